@@ -1,0 +1,55 @@
+jacmix gain compression at -12 dBm and signal-path headroom
+.include ../ip/core.spice
+.include ../ip/jacmix.spice
+
+.param prf=-30 fif=0.5g
+.param flo=24g frf={flo+fif}
+.param alo={sqrt(0.8)/2} arf={sqrt(0.8*pow(10, prf/10))/2}
+.param tsettle=5n twin=2n
+
+vdd vdd 0 {vdd}
+vwide wide 0 {vdd}
+
+vlop lop0 0 dc 0 sin(0 {alo} {flo} 0 0 0)
+vlon lon0 0 dc 0 sin(0 {alo} {flo} 0 0 180)
+rlop lop0 lop 50
+rlon lon0 lon 50
+vrfp rfp0 0 dc 0 sin(0 {arf} {frf} 0 0 0)
+vrfn rfn0 0 dc 0 sin(0 {arf} {frf} 0 0 180)
+rrfp rfp0 rfp 50
+rrfn rfn0 rfn 50
+
+xdut vdd 0 lop lon rfp rfn ifp ifn wide jacmix
+
+cifp ifp 0 300f
+cifn ifn 0 300f
+rif ifp ifn 1k
+
+vfif par_fif 0 {fif}
+vflo par_flo 0 {flo}
+
+* saturation voltage of each signal-path device
+.save all
++ @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xgm.xm2.nsg13_lv_nmos[vdss]
++ @n.xdut.xcore.xquad.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xquad.xm2.nsg13_lv_nmos[vdss]
++ @n.xdut.xcore.xquad.xm3.nsg13_lv_nmos[vdss] @n.xdut.xcore.xquad.xm4.nsg13_lv_nmos[vdss]
++ @n.xdut.xcore.xload.xmlp.nsg13_lv_pmos[vdss] @n.xdut.xcore.xload.xmln.nsg13_lv_pmos[vdss]
++ @n.xdut.xif.xm1.nsg13_lv_pmos[vdss] @n.xdut.xif.xm2.nsg13_lv_pmos[vdss]
++ @n.xdut.xif.xm3.nsg13_lv_pmos[vdss] @n.xdut.xif.xm4.nsg13_lv_pmos[vdss]
+
+.options method=gear reltol=1e-4
+.tran 1p {tsettle+twin} {tsettle} 1p
+
+.control
+set num_threads=1
+set filetype=ascii
+run
+linearize
+write p1db_small.raw
+alterparam prf=-12
+reset
+run
+linearize
+write p1db_large.raw
+.endc
+.end

@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, and a second reading of the plan and the
+specification added cases S1 and S2. Each finding is kept below with the test or run that now
+covers it. Figures are from ``signoff run signoff/mixer.toml`` on the schematic unless a row says
+otherwise, and the runs outside CI are named where they are used.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - The wide-mode loop is positive feedback. With only the inductor's loss and the pair's gds as
+       damping, its closed-loop poles sit in the right half-plane near 11 GHz, and a margin taken as
+       180° less the phase prints 12° for this unstable loop.
+     - serious
+     - A rppd damping resistor across each feedback inductor. The loops bench decides stability by
+       the Nyquist winding of 1 + T and prints a negative margin for an unstable loop, with the peak
+       return ratio beside it.
+     - ``loops`` bench, rows phase_margin_dm and peak_return_ratio_dm (0.58 to 0.72, worst at ff).
+       Measurement tests of an unstable loop at -168° and of a loop that never reaches unity.
+       ``make kick``: a 20 fC differential kick at ff rings down below 1% of its 200 mV peak within
+       0.5 ns.
+   * - R2
+     - gmp·gmf follows 1/R² through the bias, so k spreads from about 0.55 at ss to 0.9 at ff. At ss
+       the core pole falls to 5.7 GHz and if_flatness fails, while raising k puts ff past k = 1.
+     - serious
+     - Not fixed yet. The first circuit holds its output capacitance near 290 fF, twice the plan's
+       estimate, and the feedback peaks at ff (+3.1 dB) while it droops at ss_cold (-5.3 dB). The
+       crossing of ss transistors with best-case passives at 1.32 V has not been run.
+     - ``ifac`` bench at every corner, row if_flatness (pending, 2.0 dB at tt to 5.3 dB at ss_cold).
+   * - R3
+     - The LO buffer's drain swings above VDD. At ff the drain-gate voltage reaches 1.66 V, over the
+       1.65 V gate-voltage limit, and an untailed pair overdriven by 0 dBm has no bound on its swing.
+     - serious
+     - A cascoded NMOS pair with a tail, so the swing is set by the tail current. The conv bench
+       prints the largest voltage across any gate oxide or channel (vmax_v) and, apart, the largest
+       junction voltage (vjunction_v).
+     - Row device_stress, a project row of at most 1.65 V: 1.31 V to 1.43 V. The junction figure
+       reaches 1.63 V at tt and 1.75 V at ff on the cascode drains (LO buffer block bench).
+   * - R4
+     - At 24.5 GHz the RF current divides between the on-switch and the GMP/GMN capacitance, so only
+       about 0.7 of it is switched and the gain falls 2.6 dB below the budget.
+     - serious
+     - Quad switches at 125 µA/µm when on and the transconductor at 50 µA/µm. The loss was taken
+       from a core simulation with a 4 GHz LO against a 24 GHz LO (2.9 dB) before the loads were sized.
+     - ``nf`` bench prints eta_rf, the held-state ratio of the GMP/GMN signal at 24.5 GHz to that at
+       0.5 GHz. Row conversion_gain: 3.22 dB at ss to 8.61 dB at ff.
+   * - R5
+     - At ss_cold and -12 dBm the output swing of about ±0.28 V leaves the PMOS loads 0.16 V at the
+       top, and an NMOS follower would leave its sink 0.06 V at the trough and lose 2.5 dB.
+     - serious
+     - PMOS followers with bulk on source and gates at VSS. The p1db bench prints the least Vds
+       margin of the transconductor, loads and followers at the -12 dBm peak, and that of the quad
+       at the LO crossings. Compression is still over the limit.
+     - ``p1db`` bench, row compression (pending, 1.11 dB at ff to 2.32 dB at ss_cold).
+   * - R6
+     - With mismatch, the LO turning on steers a differential step that decays through the follower
+       coupling, and its 200 MHz content alone exceeds what 30 dB allows.
+     - serious
+     - Each psrr run simulates the same sample twice, ripple on and off, and takes the FFT of the
+       difference.
+     - ``psrr`` bench. Measurement test of a decaying offset under a 200 MHz tone. Row
+       supply_rejection_mismatch is pending: 29.4 dB in one of ten samples.
+   * - R7
+     - The ifac bench drives the RF pins, so the RF input high-pass (53 to 80 MHz with the first
+       values tried) costs up to 2.1 dB at 0.1 GHz, and a -3 dB search from 0.1 GHz can land on the
+       low side.
+     - moderate
+     - Every coupling that the IF or the ifac signal crosses has Rb·Cc between 11 and 40 ns: RF
+       input 19 ns, follower inputs 19 ns, feedback pair inputs 20 ns. The narrow bandwidth is
+       referenced to 0.5 GHz and searched upward.
+     - ``ifac`` bench. Measurement test of a band-pass response.
+   * - R8
+     - About 34 transients at 5 minutes each overrun the 30 minutes of CI.
+     - moderate
+     - Transients of 7 to 10 ns with a 1 ps step only where an FFT is taken, start-up on a 1 ns
+       step, and the planted fault aimed at the ifac AC bench.
+     - One conv run takes 9.5 s and one psrr run, two transients, 32 s at tt on one thread. A whole
+       ``signoff run`` took 98 s on 8 cores.
+   * - R9
+     - A fault that changes both the block simulations and the transistor run cannot move
+       model_agreement, and a signed error of -5 dB would pass a limit of 1 dB.
+     - moderate
+     - Not built. The model bench must print gain_error_db as an absolute difference, and its fault
+       must name the row that it really fails, found by applying it.
+     - Pending: the model, its bench and the fault that moves it.
+   * - R10
+     - A mode change moves the whole feedback tail current into or out of VCM, and the outputs move
+       toward a rail until the common-mode loop recovers.
+     - moderate
+     - A sink switched with the feedback tail and mirrored at the same ratio takes the feedback
+       current out of VCM, so the error amplifier sees no step between modes.
+     - ``make modeswitch`` (LO off, WIDE toggled both ways). At ss_cold the output common mode
+       recovers within 1% in 4.5 ns (wide to narrow) and 33 ns (narrow to wide); at ff in 1.6 ns
+       and 24 ns. The common mode dips by up to 0.58 V for about 2 ns during the change, and no
+       operating point is lost.
+   * - S1
+     - No block port cuts the feedback loops. A Tian probe in series with the inductor at GP has a
+       passive one-port on one side, reads a return ratio of zero and prints 180°.
+     - serious
+     - The PMOS loads' gates are afload ports of their own (LGP, LGN), joined to GP and GN in
+       core.spice. The loops bench instantiates the sub-blocks and puts the differential and
+       common-mode probes at that joint.
+     - ``loops`` bench. With the probe moved to the inductor terminal the same bench reads a
+       differential return ratio of 6e-9 and a common-mode margin of -67°, which is how the case was
+       shown; at the joint it reads 0.65 at tt.
+   * - S2
+     - A load on the edge of oscillation has no unity crossing, so phase_margin_dm prints 180 and
+       passes while the peak return ratio may be 0.97.
+     - serious
+     - Row peak_return_ratio_dm, at most 0.8 over frozen LO states and both modes at every corner.
+     - ``loops`` bench. A variant with weaker damping and more neutralization reads a peak of 0.95
+       with phase_margin_dm at 180°, which the new row fails.
+
+Changes to the plan
+-------------------
+
+The first circuit departs from the plan where simulation showed the plan's circuit could not work.
+These changes have not yet been through an independent review, and the next review must cover them.
+
+- The feedback pair is PMOS and takes its inputs from the buffered outputs IFP and IFN. An NMOS
+  pair fed from OUTP and OUTN latched the outputs near 0.1 V: its tail fell into triode as the
+  output common mode dropped, and the loss of its current through VCM weakened the loads further.
+  A falling common mode only widens a PMOS tail's headroom, and the pair no longer loads the
+  output node.
+- Capacitors from the opposite buffered output to each gate node neutralize the loads' gate-drain
+  charge. Without them the loads' Miller capacitance pulled the feedback inductor's resonance with
+  the gate node into the band, and wide mode was no wider than narrow mode.
+- The common-mode error amplifier has grounded sources. The sense device's current is mirrored
+  into VCM against a reference device on VREF, and the diode's current is set by a sink mirrored
+  from the bias block. An NMOS pair with a tail had no headroom at 1.14 V, and a reference current
+  taken from VREF alone collapsed at the slow corners.
+- The mode switch moves a sink on VCM together with the feedback tail, in place of a switched
+  share of the VCM diode.
+- The bias line IBFB is sunk by the bias block, and afload has the extra ports LGP, LGN, IFP and IFN.

@@ -1,0 +1,286 @@
+"""Figures of the benches, from the files that each deck writes in its run folder.
+
+Run as ``python3 -m jacmix.post BENCH`` with SIGNOFF_DIR set to the run folder.
+Each figure is printed as ``name = value``; anything that cannot be measured
+raises, so the run gives no figure rather than a wrong one.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, netlist, waveform
+
+# gate-voltage limit of the process, and the devices' terminal pairs it covers
+GATE_PAIRS = (("gate", "drain"), ("gate", "source"), ("gate", "bulk"), ("drain", "source"))
+JUNCTION_PAIRS = (("drain", "bulk"), ("source", "bulk"))
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def node_voltage(vectors, node, length):
+    if node == "0":
+        return np.zeros(length)
+    try:
+        return vectors[f"v({node})"]
+    except KeyError:
+        raise measure.MeasureError(f"no saved voltage for node {node}") from None
+
+
+def window(t):
+    """The saved span [t0, t0 + span), which the decks make a whole number of periods."""
+    return t[0], t[-1]
+
+
+def stress(folder, t, vectors):
+    """Largest voltage across a gate or a channel, and across a junction, of any MOS."""
+    gate_worst = (0.0, "")
+    junction_worst = (0.0, "")
+    for device in netlist.mos_devices(folder / "run.sp"):
+        terminals = {role: node_voltage(vectors, getattr(device, role), len(t)) for role in ("drain", "gate", "source", "bulk")}
+        for pairs, worst_name in ((GATE_PAIRS, "gate"), (JUNCTION_PAIRS, "junction")):
+            for first, second in pairs:
+                peak = float(np.max(np.abs(terminals[first] - terminals[second])))
+                label = f"{device.name} {first}-{second}"
+                if worst_name == "gate" and peak > gate_worst[0]:
+                    gate_worst = (peak, label)
+                if worst_name == "junction" and peak > junction_worst[0]:
+                    junction_worst = (peak, label)
+    return gate_worst, junction_worst
+
+
+def conv(folder):
+    t, v = waveform.read_raw(folder / "conv.raw")
+    fif = float(v["v(par_fif)"][0])
+    flo = float(v["v(par_flo)"][0])
+    start, stop = window(t)
+
+    output = v["v(ifp)"] - v["v(ifn)"]
+    source = v["v(rfp)"] - v["v(rfn)"]
+    if_tone = measure.tone(t, output, fif, start, stop)
+    rf_tone = measure.tone(t, source, flo + fif, start, stop)
+    lo_tone = measure.tone(t, output, flo, start, stop)
+    report("gain_db", measure.gain_db(abs(if_tone), abs(rf_tone)))
+    report("lo_feedthrough_dbc", measure.dbc(max(abs(lo_tone), 1e-15), abs(if_tone)))
+
+    supply = float(np.mean(v["v(vdd)"]))
+    current = -float(np.mean(v["i(vdd)"]))
+    report("power_mw", supply * current * 1e3)
+
+    quad_drive = measure.tone(t, v["v(xdut.loqp)"] - v["v(xdut.loqn)"], flo, start, stop)
+    report("lo_at_quad_v", abs(quad_drive) / 2)
+
+    (gate_peak, gate_label), (junction_peak, junction_label) = stress(folder, t, v)
+    report("vmax_v", gate_peak)
+    report("vjunction_v", junction_peak)
+    print(f"note: vmax_v is across {gate_label}, vjunction_v across {junction_label}")
+
+
+def ifac(folder):
+    freq, wide = waveform.read_raw(folder / "ifac_wide.raw")
+    report("flat_db", measure.flatness_db(freq, wide["response"]))
+    freq, narrow = waveform.read_raw(folder / "ifac_narrow.raw")
+    report("narrow_bw_ghz", measure.bandwidth_hz(freq, narrow["response"]) / 1e9)
+    in_band = (freq >= 0.1e9) & (freq <= 4e9)
+    levels = 20 * np.log10(np.abs(wide["response"][in_band]))
+    reference = 20 * np.log10(np.abs(np.interp(np.log(0.5e9), np.log(freq), np.abs(wide["response"]))))
+    report("wide_gain_db", reference)
+    report("wide_peak_db", float(levels.max() - reference))
+    report("wide_dip_db", float(levels.min() - reference))
+
+
+def conversion(t, v):
+    fif = float(v["v(par_fif)"][0])
+    flo = float(v["v(par_flo)"][0])
+    start, stop = window(t)
+    output = measure.tone(t, v["v(ifp)"] - v["v(ifn)"], fif, start, stop)
+    source = measure.tone(t, v["v(rfp)"] - v["v(rfn)"], flo + fif, start, stop)
+    return measure.gain_db(abs(output), abs(source))
+
+
+SATURATION = re.compile(r"^(v\()?@n\.(?P<path>.+)\.nsg13_(lv|hv)_(n|p)mos\[vdss\]\)?$")
+# the quad's switches are judged only where the lo crosses, since they run in triode when fully on
+SWITCHES = re.compile(r"\.xquad\.xm[1-4]$")
+
+
+def headroom(folder, t, vectors):
+    """Least drain-source voltage above saturation of the saved signal-path devices at every instant,
+    and of the quad's switches at the lo crossings."""
+    devices = {device.name: device for device in netlist.mos_devices(folder / "run.sp")}
+    drive = node_voltage(vectors, "xdut.loqp", len(t)) - node_voltage(vectors, "xdut.loqn", len(t))
+    crossings = np.nonzero(np.sign(drive[1:]) != np.sign(drive[:-1]))[0]
+    if crossings.size == 0:
+        raise measure.MeasureError("the lo never crosses in the window")
+    margins = {}
+    switch_margins = {}
+    for name, saturation in vectors.items():
+        match = SATURATION.match(name)
+        if not match:
+            continue
+        device = devices.get(match["path"])
+        if device is None:
+            raise measure.MeasureError(f"saved saturation voltage of {match['path']}, which the netlist lacks")
+        drain = node_voltage(vectors, device.drain, len(t))
+        source = node_voltage(vectors, device.source, len(t))
+        margin = np.abs(drain - source) - np.abs(saturation)
+        if SWITCHES.search(device.name):
+            switch_margins[device.name] = float(np.min(margin[crossings]))
+        else:
+            margins[device.name] = float(np.min(margin))
+    if not margins or not switch_margins:
+        raise measure.MeasureError("the deck saved no saturation voltage of the quad or of the other signal-path devices")
+    return measure.worst(margins, "min"), measure.worst(switch_margins, "min")
+
+
+def p1db(folder):
+    t, small = waveform.read_raw(folder / "p1db_small.raw")
+    small_gain = conversion(t, small)
+    t, large = waveform.read_raw(folder / "p1db_large.raw")
+    large_gain = conversion(t, large)
+    report("gain_small_db", small_gain)
+    report("gain_large_db", large_gain)
+    report("compression_db", measure.compression_db(small_gain, large_gain))
+    (device, margin), (switch, switch_margin) = headroom(folder, t, large)
+    report("vds_margin_v", margin)
+    report("quad_crossing_margin_v", switch_margin)
+    print(f"note: least vds margin at -12 dBm is in {device}, and of the quad at the lo crossings in {switch}")
+
+
+def psrr(folder):
+    t, on = waveform.read_raw(folder / "psrr_on.raw")
+    t_off, off = waveform.read_raw(folder / "psrr_off.raw")
+    fripple = float(on["v(par_fripple)"][0])
+    ripple = float(on["v(par_ripple)"][0])
+    start, stop = window(t)
+    residue = measure.difference_tone(t, on["v(ifp)"] - on["v(ifn)"], off["v(ifp)"] - off["v(ifn)"], fripple, start, stop, t_off=t_off)
+    at_pin = measure.difference_tone(t, on["v(vdd)"], off["v(vdd)"], fripple, start, stop, t_off=t_off)
+    # a perfectly balanced sample leaves only numerical residue, so the figure is floored at 1 nV
+    report("rejection_db", measure.rejection_db(ripple, max(abs(residue), 1e-9)))
+    report("ripple_at_pin_mv", abs(at_pin) * 1e3)
+
+
+# nominal bias line current; an operating point far below it is the zero-current state
+NOMINAL_BIAS = 50e-6
+BIAS_LINES = {
+    "ibgm": "@n.xdut.xbias.xgm2.nsg13_lv_pmos[ids]",
+    "iblo": "@n.xdut.xbias.xlo2.nsg13_lv_pmos[ids]",
+    "ibq": "@n.xdut.xbias.xq2.nsg13_lv_pmos[ids]",
+    "ibcm": "@n.xdut.xbias.xcm2.nsg13_lv_pmos[ids]",
+    "ibfb": "@n.xdut.xbias.xfb2.nsg13_lv_nmos[ids]",
+    "ibif": "@n.xdut.xbias.xif2.nsg13_lv_nmos[ids]",
+}
+
+
+def saved(vectors, name):
+    for key in (name, f"v({name})", f"i({name})"):
+        if key in vectors:
+            return vectors[key]
+    raise measure.MeasureError(f"the deck saved no vector {name}")
+
+
+def startup(folder):
+    _, op = waveform.read_raw_point(folder / "startup_op.raw")
+    t, tran = waveform.read_raw(folder / "startup_tran.raw")
+    ramp_end = float(saved(tran, "par_tramp")[-1])
+    design = {}
+    currents = {}
+    for line, vector in BIAS_LINES.items():
+        design[line] = abs(float(saved(op, vector)[0]))
+        if design[line] < 0.5 * NOMINAL_BIAS:
+            raise measure.MeasureError(f"operating point has {line} at {design[line]:.3g} A, the zero-current state")
+        currents[line] = np.abs(saved(tran, vector))
+    report("settle_ns", measure.settle_time(t, currents, ramp_end, design) * 1e9)
+
+
+# file name parts of the loops deck: mode, quad hold and probe sign
+LOOP_FILES = {"wide": "1", "narrow": "0", "switched": "0.3", "balanced": "0", "dm": "-1", "cm": "1"}
+LOOP_STATES = [(mode, state) for mode in ("wide", "narrow") for state in ("switched", "balanced")]
+
+
+def return_ratio(folder, mode, state, loop):
+    stem = "loops_" + "_".join(LOOP_FILES[part] for part in (mode, state, loop))
+    freq, voltage = waveform.read_raw(folder / f"{stem}_voltage.raw")
+    freq_current, current = waveform.read_raw(folder / f"{stem}_current.raw")
+    if len(freq) != len(freq_current) or not np.allclose(freq, freq_current):
+        raise measure.MeasureError(f"{mode} {state} {loop}: the two probe runs have different sweeps")
+    # double injection: voltage and current return ratios, then their combination
+    voltage_ratio = -voltage["v(gp)"] / voltage["v(lgp)"]
+    injected = current["i(vprp)"]
+    current_ratio = -injected / (1 + injected)
+    return freq, (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def loops(folder):
+    margins = {"dm": {}, "cm": {}}
+    peaks = {"dm": {}, "cm": {}}
+    for mode, state in LOOP_STATES:
+        for loop in ("dm", "cm"):
+            freq, ratio = return_ratio(folder, mode, state, loop)
+            result = measure.loop_margin(freq, ratio)
+            label = f"{mode}_{state}"
+            margins[loop][label] = result.margin_deg
+            peaks[loop][label] = result.peak
+            report(f"pm_{loop}_{label}_deg", result.margin_deg)
+            report(f"peak_rr_{loop}_{label}", result.peak)
+    for loop in ("dm", "cm"):
+        label, margin = measure.worst(margins[loop], "min")
+        report(f"pm_{loop}_deg", margin)
+        print(f"note: least {loop} margin in {label}")
+    label, peak = measure.worst(peaks["dm"], "max")
+    report("peak_rr_dm", peak)
+    print(f"note: largest dm return ratio in {label}")
+
+
+BOLTZMANN = 1.380649e-23
+NOISE_TEMPERATURE = 290.0
+# differential source resistance of the rf port
+SOURCE_OHMS = 100.0
+# lo amplitude per side at the quad gates that weights the frozen states, the lo buffer's design floor
+LO_AT_QUAD = 0.35
+
+
+def nf(folder):
+    outputs = {}
+    for state, hold in (("switched", "0.3"), ("balanced", "0")):
+        freq, ac = waveform.read_raw(folder / f"nf_{hold}_ac.raw")
+        _, noise = waveform.read_raw_point(folder / f"nf_{hold}_noise.raw")
+        outputs[state] = float(saved(noise, "onoise_spectrum")[0]) ** 2
+        if state == "switched":
+            held_gain = abs(saved(ac, "gain")[0])
+            rf_loss = abs(saved(ac, "rfnode")[-1]) / abs(saved(ac, "rfnode")[0])
+        else:
+            _, op = waveform.read_raw_point(folder / f"nf_{hold}_op.raw")
+            overdrive = float(saved(op, "quad_vgs")[0]) - float(saved(op, "quad_vth")[0])
+    # share of the lo period in which the differential lo lies inside the pair's steering range
+    steering = np.sqrt(2) * max(overdrive, 0.05)
+    balanced_share = 2 / np.pi * np.arcsin(min(1.0, steering / (2 * LO_AT_QUAD)))
+    circuit_noise = balanced_share * outputs["balanced"] + (1 - balanced_share) * outputs["switched"]
+    conversion = 2 / np.pi * held_gain * rf_loss
+    source_noise = 4 * BOLTZMANN * NOISE_TEMPERATURE * SOURCE_OHMS
+    factor = 1 + circuit_noise / (2 * conversion**2 * source_noise)
+    report("nf_dsb_db", 10 * np.log10(factor))
+    report("nf_balanced_share", balanced_share)
+    report("eta_rf", rf_loss)
+    print("note: nf_dsb_db is an estimate from .noise at frozen lo states, not a periodic noise analysis")
+
+
+BENCHES = {"conv": conv, "ifac": ifac, "p1db": p1db, "psrr": psrr, "startup": startup, "loops": loops, "nf": nf}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m jacmix.post {{{'|'.join(BENCHES)}}}")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set: the post script runs in a signoff run folder")
+    BENCHES[argv[0]](Path(folder))
+
+
+if __name__ == "__main__":
+    main()

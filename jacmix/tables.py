@@ -1,0 +1,117 @@
+"""Tables from signoff's results: the make typ table and the README's results table.
+
+``python3 -m jacmix.tables typ`` prints the conversion gains of ``make typ``.
+``python3 -m jacmix.tables readme`` rewrites the README's results section from
+the last ``signoff run signoff/mixer.toml``.
+"""
+
+import csv
+import json
+import sys
+import tomllib
+from datetime import datetime, timezone
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TYP = ROOT / "build" / "signoff" / "mixer.sim.conv" / "spec" / "values.csv"
+RUN = ROOT / "build" / "signoff" / "mixer"
+README = ROOT / "README.md"
+BEGIN = "<!-- results: written by python3 -m jacmix.tables readme from the run below -->"
+END = "<!-- end of results -->"
+
+
+def read_values(path):
+    if not path.is_file():
+        raise SystemExit(f"{path} does not exist: run signoff first")
+    with open(path, newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def typ():
+    gains = {}
+    for row in read_values(TYP):
+        if row["row"] != "conversion_gain":
+            continue
+        settings = dict(part.split("=") for part in row["where"].split()[1:])
+        if not {"wide", "fif"} <= set(settings):
+            raise SystemExit(f"{TYP} is not from make typ: it has no wide and fif settings")
+        mode = "wide" if float(settings["wide"]) else "narrow"
+        gains[(mode, settings["fif"])] = float(row["value"])
+    frequencies = sorted({fif for _, fif in gains}, key=lambda text: float(text.rstrip("g")))
+    missing = [f"{mode} {fif}" for mode in ("wide", "narrow") for fif in frequencies if (mode, fif) not in gains]
+    if not frequencies or missing:
+        raise SystemExit(f"{TYP} lacks the conversion gain of {', '.join(missing) or 'every run'}")
+    print("conversion gain at tt, schematic, LO 24 GHz 0 dBm, RF -30 dBm")
+    print("IF GHz   " + "".join(f"{fif.rstrip('g'):>9}" for fif in frequencies))
+    for mode in ("wide", "narrow"):
+        print(f"{mode:<9}" + "".join(f"{gains[(mode, fif)]:>7.2f}dB" for fif in frequencies))
+
+
+def rows_of_limits():
+    with open(ROOT / "signoff" / "mixer.limits.toml", "rb") as handle:
+        locked = tomllib.load(handle)["spec"]
+    with open(ROOT / "signoff" / "mixer.toml", "rb") as handle:
+        own = tomllib.load(handle).get("spec", [])
+    return locked + own
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f"≥ {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"≤ {spec['max']:g}")
+    return " ".join(parts) + (f" {spec['unit']}" if spec.get("unit") else "")
+
+
+def readme():
+    report = json.loads((RUN / "report.json").read_text())
+    values = read_values(RUN / "spec" / "values.csv")
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    stamp = datetime.fromtimestamp((RUN / "report.json").stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
+    lines = [
+        BEGIN,
+        f"From `signoff run signoff/mixer.toml` (signoff {report['version']}, {stamp}), verdict {report['verdict']}"
+        " before the pending list. Every figure is from the schematic; nothing is extracted or from the model yet.",
+        "",
+        "| row | limit | worst | corner | least | greatest | status |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for spec in rows_of_limits():
+        name = spec["name"]
+        figures = [row for row in values if row["row"] == name]
+        unit = f" {spec['unit']}" if spec.get("unit") else ""
+        kind = " (stretch)" if spec.get("stretch") else ""
+        item = items.get(name, {})
+        status = item.get("status", "stretch" if spec.get("stretch") else "not run")
+        if not figures:
+            lines.append(f"| {name}{kind} | {limit_text(spec)} | not measured | | | | {status} |")
+            continue
+        numbers = [float(row["value"]) for row in figures]
+        worst = max(figures, key=lambda row: float(row["value"])) if "max" in spec else min(figures, key=lambda row: float(row["value"]))
+        lines.append(
+            f"| {name}{kind} | {limit_text(spec)} | {float(worst['value']):.3g}{unit} | {worst['where']} | "
+            f"{min(numbers):.3g} | {max(numbers):.3g} | {status}, {worst['netlist']} |"
+        )
+    lines.append(END)
+
+    text = README.read_text()
+    if BEGIN not in text or END not in text:
+        raise SystemExit(f"{README} has no results section to rewrite")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    README.write_text(head + "\n".join(lines) + tail)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv == ["typ"]:
+        typ()
+    elif argv == ["readme"]:
+        readme()
+    else:
+        raise SystemExit("usage: python3 -m jacmix.tables {typ|readme}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,119 @@
+# jacmix-wideif
+
+jacmix-wideif is a 24 GHz double-balanced down-conversion mixer for IHP SG13G2, built from
+sg13_lv MOS at 1.2 V, cap_cmim and rppd. A pseudo-differential transconductor turns the RF voltage
+into current, an NMOS quad commutates it at the LO rate, and PMOS loads turn the IF current back
+into voltage. A feedback amplifier drives the loads' gates through inductors, which adds a negative
+capacitance at the output node and widens the IF response in wide mode. In narrow mode the
+feedback tail is off and the plain output pole sets the bandwidth. PMOS source followers drive the
+IF load, and a beta-multiplier bias feeds every block. It feeds the receive path of a multi-gigabit
+short-range link, and it is the first circuit of that path: the corners, the drawn core, the model
+and the long sweeps are still open (see Status).
+
+```
+ LOP/LON ─► lobuf ──(Ltank x2 to VDD)──► LOQP/LOQN ─┐
+                                                    ▼
+ RFP/RFN ─► gm ─► GMP/GMN ─────────────────────► quad ─► OUTP/OUTN ─► ifbuf ─► IFP/IFN
+                                                    ▲                             │
+                 afload: PMOS loads, CMFB, feedback pair fed from IFP/IFN ◄───────┘
+                 GP/GN ─(Lfb ∥ Rdamp, x2)─ VCM                     WIDE
+ bias (beta multiplier + start-up) ─► every block's bias lines
+```
+
+## Results
+
+<!-- results: written by python3 -m jacmix.tables readme from the run below -->
+<!-- end of results -->
+
+The whole mixer converts 24.5 GHz to 0.5 GHz at every corner. Rows marked missed are listed in
+`signoff/pending` with their reasons, and `doc/failures.rst` keeps their causes and attempts.
+
+## Setting up
+
+The kit must be installed as `ihp-sg13g2` under `PDK_ROOT`, and ngspice 45 with the kit's OSDI
+models must be on the path. Then:
+
+```
+export PDK_ROOT=/opt/pdk
+python3 -m pip install numpy pytest
+```
+
+`make test` runs the Python tests and then `signoff run` on each configuration in `signoff/`, and
+`.ci/run` does the same from a clean clone.
+
+## Sign-off
+
+`signoff` is a tool the project needs: it is the project's sign-off command, installed on the
+machine, and it runs the benches at every corner of `signoff/mixer.limits.toml` (a copy of the
+locked limits), holds each figure to its row and plants the faults listed in `signoff/mixer.toml`.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is on the pending list in `signoff/pending`, which `make test` prints.
+
+The IP has no clocked logic. WIDE is a static CMOS input decoded by transistor switches, so the
+logic bench, the reset test, the OpenROAD flow and the logic fault do not apply.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.14 to 1.32 V |
+| LOP, LON | input | LO, 24 GHz, 0 dBm differential from 50 Ω per side |
+| RFP, RFN | input | RF from 50 Ω per side, AC-coupled |
+| IFP, IFN | output | IF, for 300 fF per side and 1 kΩ across the pair |
+| WIDE | input | static CMOS: VDD selects wide mode, VSS narrow mode |
+
+## Blocks
+
+| block | file | ports |
+|---|---|---|
+| top | `ip/jacmix.spice` | VDD VSS LOP LON RFP RFN IFP IFN WIDE |
+| core | `ip/core.spice` | VDD VSS RFP RFN LOQP LOQN OUTP OUTN GP GN VCM WIDE IBGM IBCM IBFB VREF IFP IFN |
+| LO buffer | `ip/lobuf.spice` | VDD VSS LOP LON TANKP TANKN LOQP LOQN IBLO IBQ |
+| transconductor | `ip/gm.spice` | VSS RFP RFN GMP GMN IBGM |
+| quad | `ip/quad.spice` | VSS GMP GMN LOQP LOQN OUTP OUTN |
+| active-feedback load | `ip/afload.spice` | VDD VSS OUTP OUTN GP GN LGP LGN VCM WIDE IBCM IBFB VREF IFP IFN |
+| IF buffer | `ip/ifbuf.spice` | VDD VSS OUTP OUTN IFP IFN IBIF |
+| bias | `ip/bias.spice` | VDD VSS IBGM IBLO IBQ IBCM IBFB IBIF VREF |
+| inductor | `ip/inductor.spice` | A B, parameters l, q and f0 |
+
+The inductors are lumped models outside the core: the LO tank (0.405 nH, Q of 12 at 24 GHz) and
+the feedback inductors (0.8 nH, Q of 10 at 4 GHz). The bias block sources IBGM, IBLO, IBQ and IBCM
+and sinks IBFB and IBIF, 50 µA each at tt, and gives VREF at 7/12 of VDD. The loads' gates (LGP,
+LGN) are joined to GP and GN in the core, and the loops bench opens that joint for its probes.
+`doc/design_review.rst` lists where the circuit departs from the plan.
+
+## Benches
+
+| bench | figures | analysis |
+|---|---|---|
+| `benches/conv.sp` | gain_db, power_mw, lo_feedthrough_dbc, vmax_v, vjunction_v | 7 ns transient, FFT over the last 2 ns |
+| `benches/p1db.sp` | compression_db, vds_margin_v, quad_crossing_margin_v | transients at -30 and -12 dBm |
+| `benches/ifac.sp` | flat_db, narrow_bw_ghz | AC from the RF pins, quad gates held at LO DC ± 0.3 V through 50 Ω |
+| `benches/psrr.sp` | rejection_db | ripple on and off in one sample, FFT of the difference |
+| `benches/loops.sp` | pm_dm_deg, pm_cm_deg, peak_rr_dm | double-injection return ratios at the load gates, frozen LO states, both modes |
+| `benches/startup.sp` | settle_ns | 1 µs supply ramp from every node at 0 V |
+| `benches/nf.sp` | nf_dsb_db | an estimate from .noise at frozen LO states, not a periodic noise analysis |
+
+The figures are computed by `python3 -m jacmix.post BENCH` from the files that each deck writes.
+One conv run takes 9.5 s and one psrr run, two transients, 32 s at tt with one ngspice thread.
+The rppd resistors make noise in .noise (a 9.8 kΩ rppd gave 1.27e-8 V/√Hz), so they count in the
+noise estimate.
+
+## Make targets
+
+| target | does |
+|---|---|
+| `make typ` | whole mixer as schematic at tt, both modes, conversion gain at 0.5, 2 and 4 GHz IF |
+| `make test` | pytest, then `signoff run` on each configuration, then prints the pending list |
+| `make block BENCH=lobuf CORNER=ss_cold` | one block testbench of `benches/blocks/` at one corner |
+| `make modeswitch` | WIDE toggled both ways with the LO off, at ss_cold and ff |
+| `make kick` | a differential current kick into the outputs in wide mode at ff |
+| `make layout`, `make pex`, `make model`, `make sweep-if`, `make p1db-full`, `make datasheet` | not built yet: each stops with a message |
+
+## Status
+
+Built: the six blocks as transistors, the whole mixer, every bench of the specification but the
+model's, the measurement code and its tests, and the planted crossed-feedback fault. Not built: the
+model, the drawn and extracted core, its layout fault, the long sweeps and the datasheet. The rows
+that miss their limits are if_flatness, compression and supply_rejection_mismatch, and the planted
+fault waits for if_flatness to be met.
