@@ -54,25 +54,37 @@ def stress(folder, t, vectors):
     return gate_worst, junction_worst
 
 
+class Conversion:
+    """The IF, RF and LO tones of a conversion transient, over its saved window."""
+
+    def __init__(self, t, vectors):
+        self.t = t
+        self.fif = float(vectors["v(par_fif)"][0])
+        self.flo = float(vectors["v(par_flo)"][0])
+        self.start, self.stop = window(t)
+        self.output = vectors["v(ifp)"] - vectors["v(ifn)"]
+        self.if_tone = self.tone(self.output, self.fif)
+        self.rf_tone = self.tone(vectors["v(rfp)"] - vectors["v(rfn)"], self.flo + self.fif)
+
+    def tone(self, signal, freq):
+        return measure.tone(self.t, signal, freq, self.start, self.stop)
+
+    def gain_db(self):
+        return measure.gain_db(abs(self.if_tone), abs(self.rf_tone))
+
+
 def conv(folder):
     t, v = waveform.read_raw(folder / "conv.raw")
-    fif = float(v["v(par_fif)"][0])
-    flo = float(v["v(par_flo)"][0])
-    start, stop = window(t)
-
-    output = v["v(ifp)"] - v["v(ifn)"]
-    source = v["v(rfp)"] - v["v(rfn)"]
-    if_tone = measure.tone(t, output, fif, start, stop)
-    rf_tone = measure.tone(t, source, flo + fif, start, stop)
-    lo_tone = measure.tone(t, output, flo, start, stop)
-    report("gain_db", measure.gain_db(abs(if_tone), abs(rf_tone)))
-    report("lo_feedthrough_dbc", measure.dbc(max(abs(lo_tone), 1e-15), abs(if_tone)))
+    tones = Conversion(t, v)
+    report("gain_db", tones.gain_db())
+    lo_tone = tones.tone(tones.output, tones.flo)
+    report("lo_feedthrough_dbc", measure.dbc(max(abs(lo_tone), 1e-15), abs(tones.if_tone)))
 
     supply = float(np.mean(v["v(vdd)"]))
     current = -float(np.mean(v["i(vdd)"]))
     report("power_mw", supply * current * 1e3)
 
-    quad_drive = measure.tone(t, v["v(xdut.loqp)"] - v["v(xdut.loqn)"], flo, start, stop)
+    quad_drive = tones.tone(v["v(xdut.loqp)"] - v["v(xdut.loqn)"], tones.flo)
     report("lo_at_quad_v", abs(quad_drive) / 2)
 
     (gate_peak, gate_label), (junction_peak, junction_label) = stress(folder, t, v)
@@ -92,15 +104,6 @@ def ifac(folder):
     report("wide_gain_db", reference)
     report("wide_peak_db", float(levels.max() - reference))
     report("wide_dip_db", float(levels.min() - reference))
-
-
-def conversion(t, v):
-    fif = float(v["v(par_fif)"][0])
-    flo = float(v["v(par_flo)"][0])
-    start, stop = window(t)
-    output = measure.tone(t, v["v(ifp)"] - v["v(ifn)"], fif, start, stop)
-    source = measure.tone(t, v["v(rfp)"] - v["v(rfn)"], flo + fif, start, stop)
-    return measure.gain_db(abs(output), abs(source))
 
 
 SATURATION = re.compile(r"^(v\()?@n\.(?P<path>.+)\.nsg13_(lv|hv)_(n|p)mos\[vdss\]\)?$")
@@ -139,9 +142,9 @@ def headroom(folder, t, vectors):
 
 def p1db(folder):
     t, small = waveform.read_raw(folder / "p1db_small.raw")
-    small_gain = conversion(t, small)
+    small_gain = Conversion(t, small).gain_db()
     t, large = waveform.read_raw(folder / "p1db_large.raw")
-    large_gain = conversion(t, large)
+    large_gain = Conversion(t, large).gain_db()
     report("gain_small_db", small_gain)
     report("gain_large_db", large_gain)
     report("compression_db", measure.compression_db(small_gain, large_gain))
@@ -234,6 +237,9 @@ def loops(folder):
     label, peak = measure.worst(peaks["dm"], "max")
     report("peak_rr_dm", peak)
     print(f"note: largest dm return ratio in {label}")
+    label, peak = measure.worst(peaks["cm"], "min")
+    report("least_peak_rr_cm", peak)
+    print(f"note: least common-mode loop gain in {label}")
 
 
 BOLTZMANN = 1.380649e-23
