@@ -28,6 +28,7 @@ Findings
        return ratio beside it.
      - ``loops`` bench, rows phase_margin_dm and peak_return_ratio_dm (0.58 to 0.72, worst at ff).
        Measurement tests of an unstable loop at -168° and of a loop that never reaches unity.
+       Common-mode margin 57° (ff) to 119° (ss).
        ``make kick``: a 20 fC differential kick at ff rings down below 1% of its 200 mV peak within
        0.5 ns.
    * - R2
@@ -54,7 +55,7 @@ Findings
      - Quad switches at 125 µA/µm when on and the transconductor at 50 µA/µm. The loss was taken
        from a core simulation with a 4 GHz LO against a 24 GHz LO (2.9 dB) before the loads were sized.
      - ``nf`` bench prints eta_rf, the held-state ratio of the GMP/GMN signal at 24.5 GHz to that at
-       0.5 GHz. Row conversion_gain: 3.22 dB at ss to 8.61 dB at ff.
+       0.5 GHz. Row conversion_gain: 3.27 dB at ss to 8.63 dB at ff.
    * - R5
      - At ss_cold and -12 dBm the output swing of about ±0.28 V leaves the PMOS loads 0.16 V at the
        top, and an NMOS follower would leave its sink 0.06 V at the trough and lose 2.5 dB.
@@ -62,7 +63,7 @@ Findings
      - PMOS followers with bulk on source and gates at VSS. The p1db bench prints the least Vds
        margin of the transconductor, loads and followers at the -12 dBm peak, and that of the quad
        at the LO crossings. Compression is still over the limit.
-     - ``p1db`` bench, row compression (pending, 1.11 dB at ff to 2.32 dB at ss_cold).
+     - ``p1db`` bench, row compression (pending, 1.09 dB at ss to 2.12 dB at ss_cold).
    * - R6
      - With mismatch, the LO turning on steers a differential step that decays through the follower
        coupling, and its 200 MHz content alone exceeds what 30 dB allows.
@@ -70,7 +71,7 @@ Findings
      - Each psrr run simulates the same sample twice, ripple on and off, and takes the FFT of the
        difference.
      - ``psrr`` bench. Measurement test of a decaying offset under a 200 MHz tone. Row
-       supply_rejection_mismatch is pending: 29.4 dB in one of ten samples.
+       supply_rejection_mismatch: 31.2 dB to 45.4 dB over the ten samples.
    * - R7
      - The ifac bench drives the RF pins, so the RF input high-pass (53 to 80 MHz with the first
        values tried) costs up to 2.1 dB at 0.1 GHz, and a -3 dB search from 0.1 GHz can land on the
@@ -111,9 +112,10 @@ Findings
      - The PMOS loads' gates are afload ports of their own (LGP, LGN), joined to GP and GN in
        core.spice. The loops bench instantiates the sub-blocks and puts the differential and
        common-mode probes at that joint.
-     - ``loops`` bench. With the probe moved to the inductor terminal the same bench reads a
-       differential return ratio of 6e-9 and a common-mode margin of -67°, which is how the case was
-       shown; at the joint it reads 0.65 at tt.
+     - ``loops`` bench and rows return_ratio_dm_seen (peak above 0.1) and return_ratio_cm_seen
+       (common-mode loop gain above 1 in every state). With the probe moved to the inductor terminal
+       the same bench reads a differential return ratio of 6e-9 and a common-mode margin of -67°,
+       which is how the case was shown; at the joint it reads 0.65 at tt.
    * - S2
      - A load on the edge of oscillation has no unity crossing, so phase_margin_dm prints 180 and
        passes while the peak return ratio may be 0.97.

@@ -26,15 +26,10 @@ IF response not flat in wide mode
       was kept.
 
 Compression at -12 dBm
-   1.22 dB at tt and up to 2.32 dB at ss_cold (row compression, limit 1 dB). The core gain of
+   1.21 dB at tt and up to 2.12 dB at ss_cold (row compression, limit 1 dB). The core gain of
    8.4 dB at tt swings the outputs by about ±0.3 V per side, more than the stack of transconductor,
    quad and loads holds at 1.14 V, and the p1db bench finds the loads and the quad below
    saturation at the peak. No attempt made yet.
-
-Supply rejection in the mismatch run
-   Nine of ten fixed-seed samples reach 31 to 48 dB, and sample 1 gives 29.4 dB (row
-   supply_rejection_mismatch, limit 30 dB). The nominal circuit is balanced and leaves only
-   numerical residue. No attempt made yet.
 
 IBQ above the bias block's output range at ss_cold
    The quad-gate replica in the LO buffer needs IBQ within 30 mV of VDD at ss_cold, where the bias
@@ -64,7 +59,14 @@ Common-mode loop with 3.5° of margin
    A first grounded-source amplifier gave a common-mode return ratio of 16 and 3.5° of margin in
    wide mode. A capacitor from the sense node to VCM made it unstable (-8.6° with 0.49 pF). Fixed
    by matching the sense and reference devices one to three and mirroring the sense current three
-   times, which gives 66° to 123° over the corners. Attempts: 2.
+   times, which gave 66° to 123° over the corners (the ratio was later raised to 3.5, below).
+   Attempts: 2.
+
+Common-mode loop gain below unity at ss_cold
+   With the sense current mirrored three times, the common-mode return ratio at ss_cold in narrow
+   mode with the quad switched was 0.83, so the loop no longer held the output common mode there.
+   A mirror of four gave 1.43 but left 49.5° of margin at ff. Fixed by a ratio of 3.5, which gives
+   1.12 at ss_cold and 57° at ff. Attempts: 2.
 
 Conversion gain collapsed at the slow corners
    The common-mode reference current came from VREF less a threshold, which fell fourfold at
@@ -77,6 +79,12 @@ LO tank off tune in the whole mixer
    transconductor loads the quad differently, and the quad drive fell to 0.21 V and the conversion
    gain to 4.1 dB at tt. Fixed by re-centring the tank on the whole mixer (0.405 nH) and raising
    the tail to 30 times IBLO, which gives 0.39 V and 6.6 dB. Attempts: 1.
+
+Supply rejection short in one mismatch sample
+   With the common-mode sense current mirrored three times, sample 1 of the fixed-seed run gave
+   29.4 dB against 30 dB, the other nine 31 to 48 dB. After the ratio moved to 3.5 for the
+   common-mode loop gain (above), the least sample gives 31.2 dB. No change was aimed at the
+   rejection itself, so its margin is small. Attempts: 0.
 
 Feedback tail without bias current
    The bias block sourced IBFB while the feedback tail's diode expected a sunk current, so the line

@@ -18,13 +18,14 @@ xmcs VCM IBCM VSS VSS sg13_lv_nmos w=90u l=0.26u ng=30
 xmdv VCM VCM VDD VDD sg13_lv_pmos w=52u l=0.13u ng=13
 
 * common-mode error amplifier
-* the sense device's current is mirrored three times into VCM against a reference device three times
+* the sense device's current is mirrored 3.5 times into VCM against a reference device 3.5 times
 * as wide, so the correction is zero when the common mode equals VREF at any corner, and grounded
 * sources leave no tail to run out of headroom at 1.14 V
+* the ratio holds the loop gain above unity at ss_cold with the quad switched and 57 degrees at ff
 xmes DSENSE SENSE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-xmer VCM VREF VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6
+xmer VCM VREF VSS VSS sg13_lv_nmos w=14u l=0.13u ng=7
 xmsd DSENSE DSENSE VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
-xmsm VCM DSENSE VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6
+xmsm VCM DSENSE VDD VDD sg13_lv_pmos w=28u l=0.13u ng=7
 
 * feedback current sink
 * the feedback pair's current returns through the inductors into VCM in wide mode, and this sink,
