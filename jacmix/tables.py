@@ -84,7 +84,7 @@ def readme():
         kind = " (stretch)" if spec.get("stretch") else ""
         item = items.get(name, {})
         status = item.get("status", "stretch" if spec.get("stretch") else "not run")
-        if "[open:" in item.get("text", ""):
+        if item.get("pending"):
             status = "open, in signoff/pending"
         if not figures:
             lines.append(f"| {name}{kind} | {limit_text(spec)} | not measured | | | | {status} |")
