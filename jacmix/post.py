@@ -1,8 +1,6 @@
-"""Figures of the benches, from the files that each deck writes in its run folder.
+"""Figures of the benches, from the files that each deck writes in its signoff run folder.
 
-Run as ``python3 -m jacmix.post BENCH`` with SIGNOFF_DIR set to the run folder.
-Each figure is printed as ``name = value``; anything that cannot be measured
-raises, so the run gives no figure rather than a wrong one.
+Anything that cannot be measured raises, so a run gives no figure rather than a wrong one.
 """
 
 import os
@@ -33,29 +31,25 @@ def node_voltage(vectors, node, length):
 
 
 def window(t):
-    """The saved span [t0, t0 + span), which the decks make a whole number of periods."""
+    """Start and end of the saved span, which each deck makes a whole number of periods of every tone."""
     return t[0], t[-1]
 
 
 def stress(folder, t, vectors):
-    """Largest voltage across a gate or a channel, and across a junction, of any MOS."""
-    gate_worst = (0.0, "")
-    junction_worst = (0.0, "")
+    """(peak, label) of the largest voltage across a gate or a channel, and across a junction, of any MOS."""
+    worst = {"gate": (0.0, ""), "junction": (0.0, "")}
     for device in netlist.mos_devices(folder / "run.sp"):
         terminals = {role: node_voltage(vectors, getattr(device, role), len(t)) for role in ("drain", "gate", "source", "bulk")}
-        for pairs, worst_name in ((GATE_PAIRS, "gate"), (JUNCTION_PAIRS, "junction")):
+        for kind, pairs in (("gate", GATE_PAIRS), ("junction", JUNCTION_PAIRS)):
             for first, second in pairs:
                 peak = float(np.max(np.abs(terminals[first] - terminals[second])))
-                label = f"{device.name} {first}-{second}"
-                if worst_name == "gate" and peak > gate_worst[0]:
-                    gate_worst = (peak, label)
-                if worst_name == "junction" and peak > junction_worst[0]:
-                    junction_worst = (peak, label)
-    return gate_worst, junction_worst
+                if peak > worst[kind][0]:
+                    worst[kind] = (peak, f"{device.name} {first}-{second}")
+    return worst["gate"], worst["junction"]
 
 
 class Conversion:
-    """The IF, RF and LO tones of a conversion transient, over its saved window."""
+    """The IF and RF tones of a conversion transient, and any other tone over the same window."""
 
     def __init__(self, t, vectors):
         self.t = t

@@ -1,9 +1,4 @@
-"""Tables from signoff's results: the make typ table and the README's results table.
-
-``python3 -m jacmix.tables typ`` prints the conversion gains of ``make typ``.
-``python3 -m jacmix.tables readme`` rewrites the README's results section from
-the last ``signoff run signoff/mixer.toml``.
-"""
+"""The make typ table and the README's results table, from signoff's figures."""
 
 import csv
 import json
