@@ -5,6 +5,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 MOS_MODEL = re.compile(r"^sg13_(lv|hv)_(n|p)mos$")
+# the kit's own passive subcircuits, which hold no MOS
+KIT_PASSIVES = {"rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim", "ntap1", "ptap1"}
 
 
 class NetlistError(ValueError):
@@ -19,6 +21,7 @@ class Mos:
     gate: str
     source: str
     bulk: str
+    size: tuple = ()
 
 
 def mos_devices(path):
@@ -130,4 +133,7 @@ def _walk(lines, ports, prefix, subcircuits, devices, depth):
         elif MOS_MODEL.match(model):
             if len(nodes) != 4:
                 raise NetlistError(f"{prefix}{name}: a MOS needs 4 nodes, it has {len(nodes)}")
-            devices.append(Mos(prefix + name, model, *(node(n) for n in nodes)))
+            size = tuple(sorted(field.lower() for field in line.split() if "=" in field))
+            devices.append(Mos(prefix + name, model, *(node(n) for n in nodes), size))
+        elif model not in KIT_PASSIVES:
+            raise NetlistError(f"{prefix}{name}: subcircuit {model} is neither in the deck nor a kit device")

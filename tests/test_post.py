@@ -205,3 +205,10 @@ def test_startup_settle_figure(tmp_path, capsys):
     printed = capsys.readouterr().out
     settle = float(printed.split("settle_ns = ")[1].split()[0])
     assert settle == pytest.approx(10 * math.log(100), abs=0.6)
+
+
+def test_netlist_unknown_subcircuit(tmp_path):
+    (tmp_path / "blocks.spice").write_text(BLOCKS.replace("r1 OUT VSS 1k", "xr OUT VSS mystery"))
+    (tmp_path / "deck.sp").write_text(DECK)
+    with pytest.raises(NetlistError, match="mystery"):
+        netlist.mos_devices(tmp_path / "deck.sp")
