@@ -1,5 +1,3 @@
-# jacmix-wideif: 24 GHz wide-IF down-conversion mixer for IHP SG13G2
-
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
