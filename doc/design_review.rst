@@ -28,7 +28,6 @@ Findings
        return ratio beside it.
      - ``loops`` bench, rows phase_margin_dm and peak_return_ratio_dm (0.58 to 0.72, worst at ff).
        Measurement tests of an unstable loop at -168° and of a loop that never reaches unity.
-       Common-mode margin 57° (ff) to 119° (ss).
        ``make kick``: a 20 fC differential kick at ff rings down below 1% of its 200 mV peak within
        0.5 ns.
    * - R2
