@@ -1,17 +1,26 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the crossings and the block benches, outside CI
+CROSSINGS := benches/crossings.toml
 CORNER ?= tt
 BENCH ?= lobuf
+TYP_FIF ?= 0.5g,2g,4g
 
 .PHONY: typ test pytest signoff block modeswitch kick layout pex model sweep-if p1db-full datasheet clean
 
-# whole mixer as schematic at typical, both modes, 0.5, 2 and 4 GHz IF
-# the sim judges every run against the wide-mode 0.5 GHz rows and exits 1 on the narrow 4 GHz gain,
-# so its status is left to the table, which fails unless all six runs gave a figure
+# whole mixer as schematic at typical, both modes, conversion gain at each IF of TYP_FIF
+# the sim judges every run against the wide-mode 0.5 GHz rows, so its verdicts go to build/typ.log
+# with the rest of its output; the table judges only the wide-mode 0.5 GHz run, and fails when any
+# run gave no figure or the sim could not start
 typ:
-	-$(SIGNOFF) sim signoff/mixer.toml conv --corner tt --schematic --at wide=1,0 --at fif=0.5g,2g,4g
-	$(PYTHON) -m jacmix.tables typ
+	@mkdir -p build
+	@rm -rf build/signoff/mixer.sim.conv
+	@echo "make typ: conv at tt in both modes at $(TYP_FIF) IF, a few minutes; the log is build/typ.log"
+	@$(SIGNOFF) sim signoff/mixer.toml conv --corner tt --schematic --at wide=1,0 --at fif=$(TYP_FIF) \
+		> build/typ.log 2>&1; status=$$?; \
+	if [ $$status -gt 1 ]; then tail -n 20 build/typ.log >&2; exit $$status; fi
+	@$(PYTHON) -m jacmix.tables typ $(TYP_FIF)
 
 test: pytest signoff
 
@@ -27,16 +36,17 @@ signoff:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# one block testbench or the mode-change run at one corner, outside signoff
+# one bench of $(CROSSINGS) (a block bench, or any bench of signoff/mixer.toml) at one of its
+# corners: the locked ones or the crossings
 block:
-	$(PYTHON) -m jacmix.blocks $(BENCH) $(CORNER)
+	$(SIGNOFF) sim $(CROSSINGS) $(BENCH) --corner $(CORNER) --schematic
 
+# WIDE toggled both ways with the LO running, at ss_cold and ff
 modeswitch:
-	$(PYTHON) -m jacmix.blocks modeswitch ss_cold
-	$(PYTHON) -m jacmix.blocks modeswitch ff
+	$(SIGNOFF) sim $(CROSSINGS) modeswitch --corner ss_cold,ff --schematic -j 2
 
 kick:
-	$(PYTHON) -m jacmix.blocks kick ff
+	$(SIGNOFF) sim $(CROSSINGS) kick --corner ff --schematic
 
 layout pex:
 	@echo "make $@: the core layout (layout/core.py), its DRC, LVS and extraction are not built yet; see signoff/pending" >&2

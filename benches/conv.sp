@@ -5,7 +5,7 @@ jacmix conversion gain, supply power, lo feedthrough and device stress
 .param wide=1 fif=0.5g prf=-30 plo=0
 .param flo=24g frf={flo+fif}
 .param alo={sqrt(0.8*pow(10, plo/10))/2} arf={sqrt(0.8*pow(10, prf/10))/2}
-.param tsettle=5n twin={max(2n, 1/fif)}
+.param tau=20n tsettle={5*tau} twin={max(2n, 1/fif)}
 
 * supply and mode
 vdd vdd 0 {vdd}
@@ -32,6 +32,10 @@ rif ifp ifn 1k
 vfif par_fif 0 {fif}
 vflo par_flo 0 {flo}
 
+* the couplings of the followers and the feedback pair (rb·cc near tau) settle for five time
+* constants with the signals on before the window; a looser step while settling moves the lo
+* path's operating point (doc/design_review.rst, C3), so the whole run keeps the 1 ps step and
+* saves only the window
 .options method=gear reltol=1e-4
 .tran 1p {tsettle+twin} {tsettle} 1p
 

@@ -5,7 +5,7 @@ jacmix gain compression at -12 dBm and signal-path headroom
 .param prf=-30 fif=0.5g
 .param flo=24g frf={flo+fif}
 .param alo={sqrt(0.8)/2} arf={sqrt(0.8*pow(10, prf/10))/2}
-.param tsettle=5n twin=2n
+.param tau=20n tsettle={5*tau} twin=2n
 
 vdd vdd 0 {vdd}
 vwide wide 0 {vdd}
@@ -37,6 +37,10 @@ vflo par_flo 0 {flo}
 + @n.xdut.xif.xm1.nsg13_lv_pmos[vdss] @n.xdut.xif.xm2.nsg13_lv_pmos[vdss]
 + @n.xdut.xif.xm3.nsg13_lv_pmos[vdss] @n.xdut.xif.xm4.nsg13_lv_pmos[vdss]
 
+* the couplings of the followers and the feedback pair (rb·cc near tau) settle for five time
+* constants with the signals on before the window; a looser step while settling moves the lo
+* path's operating point (doc/design_review.rst, C3), so the whole run keeps the 1 ps step and
+* saves only the window
 .options method=gear reltol=1e-4
 .tran 1p {tsettle+twin} {tsettle} 1p
 

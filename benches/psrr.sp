@@ -4,7 +4,7 @@ jacmix supply rejection, ripple on and off in one sample
 
 .param ripple=20m fripple=200meg flo=24g
 .param alo={sqrt(0.8)/2}
-.param tsettle=5n twin=5n
+.param tau=20n tsettle={5*tau} twin=5n
 
 * supply through 1 ohm
 vsupply supply 0 dc {vdd} sin({vdd} {ripple} {fripple} 0 0 0)
@@ -30,6 +30,10 @@ vfrp par_fripple 0 {fripple}
 vrip par_ripple 0 {ripple}
 
 .save v(ifp) v(ifn) v(vdd) v(par_fripple) v(par_ripple)
+* the couplings of the followers and the feedback pair (rb·cc near tau) settle for five time
+* constants with the lo and the ripple on before the window; a looser step while settling moves
+* the lo path's operating point (doc/design_review.rst, C3), so the whole run keeps the 1 ps step
+* and saves only the window
 .options method=gear reltol=1e-4
 .tran 1p {tsettle+twin} {tsettle} 1p
 

@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, and a second reading of the plan and the
-specification added cases S1 and S2. Each finding is kept below with the test or run that now
-covers it. Figures are from ``signoff run signoff/mixer.toml`` on the schematic unless a row says
-otherwise, and the runs outside CI are named where they are used.
+specification added cases S1 and S2. The review of the first circuit added C3, the settling of the
+transient benches. Each finding is kept below with the test or run that now covers it. Figures
+are from ``signoff run signoff/mixer.toml`` on the schematic unless a row says otherwise, and the
+runs outside CI are named where they are used.
 
 Findings
 --------
@@ -83,10 +84,12 @@ Findings
    * - R8
      - About 34 transients at 5 minutes each overrun the 30 minutes of CI.
      - moderate
-     - Transients of 7 to 10 ns with a 1 ps step only where an FFT is taken, start-up on a 1 ns
-       step, and the planted fault aimed at the ifac AC bench.
-     - One conv run takes 9.5 s and one psrr run, two transients, 32 s at tt on one thread. A whole
-       ``signoff run`` took 98 s on 8 cores.
+     - Transients that settle for 100 ns before a 2 to 5 ns window (C3), start-up on a 1 ns step,
+       and the planted fault aimed at the ifac AC bench.
+     - One conv run takes 129 s and one psrr run, two transients, 272 s at tt on one thread. A
+       whole ``signoff run`` took 21 minutes on 8 cores shared with other work (110 CPU minutes,
+       psrr's 15 runs the most), against 98 s with the 5 ns settling; the extracted core will add
+       to it.
    * - R9
      - A fault that changes both the block simulations and the transistor run cannot move
        model_agreement, and a signed error of -5 dB would pass a limit of 1 dB.
@@ -100,10 +103,12 @@ Findings
      - moderate
      - A sink switched with the feedback tail and mirrored at the same ratio takes the feedback
        current out of VCM, so the error amplifier sees no step between modes.
-     - ``make modeswitch`` (LO off, WIDE toggled both ways). At ss_cold the output common mode
-       recovers within 1% in 4.5 ns (wide to narrow) and 33 ns (narrow to wide); at ff in 1.6 ns
-       and 24 ns. The common mode dips by up to 0.58 V for about 2 ns during the change, and no
-       operating point is lost.
+     - ``make modeswitch``: WIDE toggled both ways with the LO running (review C7; with the LO off
+       the first circuit recovered in 4.5 and 33 ns at ss_cold). The output common mode, averaged
+       over whole LO periods, is back within 1% of its final value 4.7 ns after the change to
+       narrow and 46 ns after the change to wide at ss_cold, and 1.6 and 24 ns at ff. It falls to
+       0.044 V and 0.12 V at ss_cold and to 0.46 V and 0.59 V at ff, and overshoots to 0.84 V and
+       1.02 V on the return to wide. No operating point is lost; C7 stays open.
    * - S1
      - No block port cuts the feedback loops. A Tian probe in series with the inductor at GP has a
        passive one-port on one side, reads a return ratio of zero and prints 180°.
@@ -122,6 +127,29 @@ Findings
      - Row peak_return_ratio_dm, at most 0.8 over frozen LO states and both modes at every corner.
      - ``loops`` bench. A variant with weaker damping and more neutralization reads a peak of 0.95
        with phase_margin_dm at 180°, which the new row fails.
+   * - C3
+     - conv, p1db and psrr started the LO and RF at t = 0 and took their window after 5 ns, while
+       the follower and feedback-pair couplings settle with about 20 ns, so the output common mode
+       was still 20 to 30 mV from its settled value in the window.
+     - moderate
+     - Each transient settles for five coupling time constants with the signals on (the deck
+       parameter tau, 20 ns, so 100 ns) and saves only its window. The settling keeps the 1 ps
+       step. ngspice holds one step limit for a whole run, and a run paused after settling and
+       resumed on a finer limit is faster only where the settling takes a looser step, which moves
+       the LO path's operating point. In conv at tt against the 1 ps run (6.590 dB, 118 s of
+       ngspice on one thread): gear with trtol 15, 30 and 100 while settling gave -0.20, -0.58 and
+       -1.16 dB in 91, 70 and 39 s; trapezoidal with trtol 7 gave +0.016 dB and 9 mV more on
+       vmax_v in 92 s; a step limit of 5 to 20 ps on the whole run is held near 1.2 ps by the
+       truncation error and took 130 s. Settling for 200 ns moves gain_db by 0.0002 dB. One conv,
+       p1db and psrr run takes 129, 238 and 272 s at tt alone on one thread (10, 18 and 28 s
+       before), and up to 245, 367 and 432 s in a whole run on 8 cores, so their minutes rise to
+       6, 9 and 11.
+     - ``signoff sim signoff/mixer.toml p1db --corner ss_cold --schematic``, with ``--at
+       tsettle=5n`` for the old settling: compression_db 2.12 dB with 5 ns and 1.82 dB with 100 ns,
+       gain_small_db 6.54 and 6.71 dB, gain_large_db 4.42 and 4.89 dB, vds_margin_v -58 and -53
+       mV, quad_crossing_margin_v -81 and -65 mV. The settled circuit compresses less, so the short
+       window judged compression at a less favourable point than the circuit keeps; the row stays
+       pending.
 
 Changes to the plan
 -------------------

@@ -282,6 +282,104 @@ def settle_time(t, currents, ramp_end, design, tolerance=0.01, far=0.2):
     return float(max(0.0, latest - ramp_end))
 
 
+# mode change and ringing
+
+def period_mean(t, v, period):
+    """(times, means): mean of v over each whole period of the uniform grid, centred on its time.
+
+    The grid must hold a whole number of samples per period, so the mean
+    removes every harmonic of 1/period below the sampling rate.
+    """
+    t, step = _uniform_time(t)
+    v = _vector(v, "waveform")
+    if len(v) != len(t):
+        raise MeasureError(f"waveform has {len(v)} samples against {len(t)} time points")
+    period = _finite(period, "period")
+    if period <= 0:
+        raise MeasureError(f"period {period:g} s must be positive")
+    samples = period / step
+    count = round(samples)
+    if count < 2 or abs(samples - count) > PERIOD_TOLERANCE * count:
+        raise MeasureError(f"a period of {period:g} s holds {samples:.9g} steps of {step:g} s, not a whole number of 2 or more")
+    if count > len(t):
+        raise MeasureError(f"the data ({t[0]:g} to {t[-1]:g} s) is shorter than one period of {period:g} s")
+    sums = np.concatenate([[0.0], np.cumsum(v)])
+    means = (sums[count:] - sums[:-count]) / count
+    return t[count - 1:] - 0.5 * (count - 1) * step, means
+
+
+def recovery_time(t, v, start, tolerance=0.01, steady=1 / 3):
+    """Time after start at which v last lies outside ±tolerance of its final value, v[-1].
+
+    The band is relative to the final value. v must stay inside it over the
+    last share steady of the span after start, or the final value is not
+    settled and the figure raises.
+    """
+    t = _vector(t, "time")
+    if not np.all(np.diff(t) > 0):
+        raise MeasureError("time does not increase")
+    v = _vector(v, "waveform")
+    if len(v) != len(t):
+        raise MeasureError(f"waveform has {len(v)} samples against {len(t)} time points")
+    start = _finite(start, "start")
+    if not t[0] <= start < t[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the data ({t[0]:g} to {t[-1]:g} s)")
+    final = float(v[-1])
+    if final == 0:
+        raise MeasureError("the final value is zero, so a band relative to it is empty")
+    excess = np.abs(v - final) - tolerance * abs(final)
+    outside = np.nonzero((t >= start) & (excess > 0))[0]
+    if outside.size == 0:
+        return 0.0
+    # the last sample is the final value, so a later sample always exists
+    index = outside[-1]
+    fraction = excess[index] / (excess[index] - excess[index + 1])
+    recovery = float(t[index] + fraction * (t[index + 1] - t[index]) - start)
+    span = t[-1] - start
+    if recovery > (1 - steady) * span:
+        raise MeasureError(
+            f"still outside {100 * tolerance:g}% of {final:.4g} at {recovery:.4g} s of a {span:.4g} s span; "
+            "the final value is not settled"
+        )
+    return recovery
+
+
+def ring_down(t, v, start, fraction=0.01, steady=1 / 3):
+    """(peak, time) of the ringing of v after start.
+
+    peak is the largest departure from the value at start, of either sign,
+    and time is how long after start the departure last exceeds fraction of
+    the peak. The departure must stay below that over the last share steady
+    of the data after start, or the ringing outlasts the data and the figure
+    raises.
+    """
+    t = _vector(t, "time")
+    if not np.all(np.diff(t) > 0):
+        raise MeasureError("time does not increase")
+    v = _vector(v, "waveform")
+    if len(v) != len(t):
+        raise MeasureError(f"waveform has {len(v)} samples against {len(t)} time points")
+    start = _finite(start, "start")
+    if not t[0] <= start < t[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the data ({t[0]:g} to {t[-1]:g} s)")
+    departure = np.abs(v - np.interp(start, t, v))
+    after = t >= start
+    peak = float(np.max(departure[after]))
+    if peak == 0:
+        raise MeasureError(f"no departure from the value at {start:g} s")
+    excess = departure - fraction * peak
+    above = np.nonzero(after & (excess > 0))[0]
+    index = above[-1]
+    span = t[-1] - start
+    if index == len(t) - 1 or t[index] - start > (1 - steady) * span:
+        raise MeasureError(
+            f"the ringing still exceeds {100 * fraction:g}% of its {peak:.4g} peak at {t[index] - start:.4g} s "
+            f"of a {span:.4g} s span"
+        )
+    crossing = t[index] + excess[index] / (excess[index] - excess[index + 1]) * (t[index + 1] - t[index])
+    return peak, float(crossing - start)
+
+
 # corners
 
 def worst(values, sense):

@@ -269,7 +269,52 @@ def nf(folder):
     print("note: nf_dsb_db is an estimate from .noise at frozen lo states, not a periodic noise analysis")
 
 
-BENCHES = {"conv": conv, "ifac": ifac, "p1db": p1db, "psrr": psrr, "startup": startup, "loops": loops, "nf": nf}
+def kick(folder):
+    """Differential ringing after the kick deck's current kick into the outputs."""
+    t, vectors = waveform.read_raw(folder / "kick.raw")
+    start = float(saved(vectors, "par_tkick")[0])
+    peak, ringing = measure.ring_down(t, saved(vectors, "out_dm"), start)
+    report("kick_peak_mv", peak * 1e3)
+    report("ring_ns", ringing * 1e9)
+
+
+# the mode changes of the modeswitch deck, named by the mode that each one enters
+MODE_CHANGES = (("narrow", "par_tnarrow"), ("wide", "par_twide"))
+
+
+def modeswitch(folder):
+    """Output common mode through each change of WIDE with the lo running.
+
+    The common mode is averaged over whole lo periods, since the quad's commutation puts more
+    than the 1% band of lo ripple on the outputs. Each change is judged up to the next one, or to
+    the end of the run.
+    """
+    t, vectors = waveform.read_raw(folder / "modeswitch.raw")
+    flo = float(saved(vectors, "par_flo")[0])
+    common = (saved(vectors, "xdut.outp") + saved(vectors, "xdut.outn")) / 2
+    times, common = measure.period_mean(t, common, 1 / flo)
+    changes = [(mode, float(saved(vectors, name)[0])) for mode, name in MODE_CHANGES]
+    if not times[0] < changes[0][1] < changes[1][1] < times[-1]:
+        raise measure.MeasureError(
+            f"the mode changes at {changes} s do not lie in order inside the data ({times[0]:g} to {times[-1]:g} s)"
+        )
+    # the lo period before the first change
+    report("cm_start_v", float(np.interp(changes[0][1] - 1 / flo, times, common)))
+    ends = [change for _, change in changes[1:]] + [times[-1]]
+    for (mode, change), end in zip(changes, ends):
+        # one lo period clear of the next change's edge
+        span = (times >= change - 1 / flo) & (times <= end - 1 / flo)
+        report(f"recovery_to_{mode}_ns", measure.recovery_time(times[span], common[span], change) * 1e9)
+        after = span & (times >= change)
+        report(f"least_cm_to_{mode}_v", float(np.min(common[after])))
+        report(f"greatest_cm_to_{mode}_v", float(np.max(common[after])))
+        report(f"cm_{mode}_v", float(common[span][-1]))
+
+
+BENCHES = {
+    "conv": conv, "ifac": ifac, "p1db": p1db, "psrr": psrr, "startup": startup, "loops": loops, "nf": nf,
+    "kick": kick, "modeswitch": modeswitch,
+}
 
 
 def main(argv=None):

@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TYP = ROOT / "build" / "signoff" / "mixer.sim.conv" / "spec" / "values.csv"
+TYP_LOG = ROOT / "build" / "typ.log"
 RUN = ROOT / "build" / "signoff" / "mixer"
 README = ROOT / "README.md"
 BEGIN = "<!-- results: written by python3 -m jacmix.tables readme from the run below -->"
@@ -22,24 +23,45 @@ def read_values(path):
         return list(csv.DictReader(handle))
 
 
-def typ():
+def typ(fifs, log=TYP_LOG):
+    """The make typ table of conversion gain, and the status of the one run that a row judges.
+
+    The rows hold wide mode at 0.5 GHz IF, so the narrow-mode runs and the other IF points are
+    shown and not judged. A run that gave no figure fails, whatever its cause.
+    """
+    if not TYP.is_file():
+        raise SystemExit(f"make typ: the sim wrote no figures ({TYP}); see {log}")
     gains = {}
     for row in read_values(TYP):
-        if row["row"] != "conversion_gain":
+        if row["row"] != "conversion_gain_typ":
             continue
         settings = dict(part.split("=") for part in row["where"].split()[1:])
         if not {"wide", "fif"} <= set(settings):
             raise SystemExit(f"{TYP} is not from make typ: it has no wide and fif settings")
         mode = "wide" if float(settings["wide"]) else "narrow"
         gains[(mode, settings["fif"])] = float(row["value"])
-    frequencies = sorted({fif for _, fif in gains}, key=lambda text: float(text.rstrip("g")))
-    missing = [f"{mode} {fif}" for mode in ("wide", "narrow") for fif in frequencies if (mode, fif) not in gains]
-    if not frequencies or missing:
-        raise SystemExit(f"{TYP} lacks the conversion gain of {', '.join(missing) or 'every run'}")
+    missing = [f"{mode} mode at {fif}" for mode in ("wide", "narrow") for fif in fifs if (mode, fif) not in gains]
+    if missing:
+        # the sim's line for a run that failed names the run and says why, with no figures
+        lines = log.read_text().splitlines() if log.is_file() else []
+        failures = [line for line in lines if line.startswith("conv ") and "gain_db=" not in line]
+        raise SystemExit("\n".join([f"make typ: no conversion gain from {', '.join(missing)}; see {log}"] + failures))
     print("conversion gain at tt, schematic, LO 24 GHz 0 dBm, RF -30 dBm")
-    print("IF GHz   " + "".join(f"{fif.rstrip('g'):>9}" for fif in frequencies))
+    print("IF GHz   " + "".join(f"{fif.rstrip('g'):>9}" for fif in fifs))
     for mode in ("wide", "narrow"):
-        print(f"{mode:<9}" + "".join(f"{gains[(mode, fif)]:>7.2f}dB" for fif in frequencies))
+        print(f"{mode:<9}" + "".join(f"{gains[(mode, fif)]:>7.2f}dB" for fif in fifs))
+
+    spec = next(spec for spec in rows_of_limits() if spec["name"] == "conversion_gain_typ")
+    judged = ("wide", "0.5g")
+    if judged not in gains:
+        raise SystemExit(f"make typ: the row {spec['name']} holds wide mode at 0.5 GHz IF, which this table lacks")
+    gain = gains[judged]
+    met = gain >= spec["min"]
+    print(f"status: {'met' if met else 'MISSED'}, {spec['name']} is {gain:.2f} dB in wide mode at 0.5 GHz IF "
+          f"(at least {spec['min']:g} dB)")
+    print("the rows hold wide mode at 0.5 GHz IF, so the other runs are shown and not judged")
+    if not met:
+        raise SystemExit(1)
 
 
 def rows_of_limits():
@@ -102,12 +124,12 @@ def readme():
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv == ["typ"]:
-        typ()
+    if len(argv) == 2 and argv[0] == "typ":
+        typ(argv[1].split(","))
     elif argv == ["readme"]:
         readme()
     else:
-        raise SystemExit("usage: python3 -m jacmix.tables {typ|readme}")
+        raise SystemExit("usage: python3 -m jacmix.tables {typ FIF,FIF,...|readme}")
 
 
 if __name__ == "__main__":

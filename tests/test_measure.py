@@ -297,3 +297,115 @@ def test_bias_stuck_at_zero_fails():
     design = {"core": 2.5e-3, "tail": 0.6e-3}
     with pytest.raises(MeasureError, match="bias tail"):
         measure.settle_time(t, currents, 1e-6, design)
+
+
+# mode change
+
+FLO = 24e9
+# ten points per lo period, as the modeswitch deck writes them
+GRID = 0.1 / FLO
+
+
+def test_period_mean_removes_the_lo_and_keeps_a_slow_ramp():
+    t = np.arange(20001) * GRID
+    slow = 0.6 + 2e6 * t
+    v = slow + 0.05 * np.cos(2 * np.pi * 2 * FLO * t) + 0.02 * np.cos(2 * np.pi * FLO * t + 1.0)
+    times, means = measure.period_mean(t, v, 1 / FLO)
+    assert len(means) == len(t) - 9
+    assert times[0] == pytest.approx(4.5 * GRID)
+    assert means == pytest.approx(0.6 + 2e6 * times, abs=1e-9)
+
+
+@pytest.mark.parametrize("period, match", [(1 / 23e9, "whole number"), (1e-6, "shorter"), (-1 / FLO, "positive")])
+def test_period_mean_rejects_a_bad_period(period, match):
+    t = np.arange(2001) * GRID
+    with pytest.raises(MeasureError, match=match):
+        measure.period_mean(t, 0.6 + 0 * t, period)
+
+
+def test_period_mean_rejects_nan():
+    t = np.arange(2001) * GRID
+    v = 0.6 + 0 * t
+    v[700] = math.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.period_mean(t, v, 1 / FLO)
+
+
+def recovering(t, start, final, step, tau):
+    return np.where(t < start, final - step, final - step * np.exp(-(t - start) / tau))
+
+
+@pytest.mark.parametrize("step", [0.3, -0.3], ids=["dip", "overshoot"])
+def test_recovery_time_of_an_exponential(step):
+    # a step of 0.3 V decays with 20 ns towards 0.6 V and enters 1% of it (6 mV) after 20 ns * ln(50)
+    t = np.arange(3001) * 0.1e-9
+    v = recovering(t, 50e-9, 0.6, step, 20e-9)
+    assert measure.recovery_time(t, v, 50e-9) == pytest.approx(20e-9 * math.log(50), rel=1e-3)
+
+
+def test_recovery_time_is_zero_inside_the_band():
+    t = np.arange(3001) * 0.1e-9
+    assert measure.recovery_time(t, 0.6 + 1e-3 * np.sin(t / 1e-9), 50e-9) == 0.0
+
+
+def test_recovery_time_refuses_a_drifting_end():
+    # a 200 ns time constant is still moving when the 250 ns span ends
+    t = np.arange(3001) * 0.1e-9
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.recovery_time(t, recovering(t, 50e-9, 0.6, 0.3, 200e-9), 50e-9)
+
+
+@pytest.mark.parametrize("start", [-1e-9, 400e-9])
+def test_recovery_time_refuses_a_start_outside_the_data(start):
+    t = np.arange(3001) * 0.1e-9
+    with pytest.raises(MeasureError, match="outside"):
+        measure.recovery_time(t, 0.6 + 0 * t, start)
+
+
+def test_recovery_time_refuses_uneven_lengths():
+    t = np.arange(3001) * 0.1e-9
+    with pytest.raises(MeasureError, match="samples"):
+        measure.recovery_time(t, np.full(3000, 0.6), 50e-9)
+
+
+# ringing
+
+def ringing(t, start, amplitude, tau, freq):
+    after = t - start
+    return np.where(after > 0, amplitude * np.exp(-after / tau) * np.sin(2 * np.pi * freq * after), 0.0)
+
+
+@pytest.mark.parametrize("amplitude", [0.2, -0.2], ids=["up", "down"])
+def test_ring_down_of_a_damped_sine(amplitude):
+    # 0.2 ns envelope at 10 GHz: the first lobe peaks where tan(wt) = w·tau, and the ringing last
+    # exceeds 1% of it within half a period before the envelope falls to that level
+    t = np.arange(8001) * 1e-12
+    v = 0.7 + ringing(t, 2e-9, amplitude, 0.2e-9, 10e9)
+    peak, time = measure.ring_down(t, v, 2e-9)
+    omega = 2 * np.pi * 10e9
+    top = math.atan(omega * 0.2e-9) / omega
+    first = 0.2 * math.exp(-top / 0.2e-9) * math.sin(omega * top)
+    envelope = 0.2e-9 * math.log(0.2 / (0.01 * first))
+    assert peak == pytest.approx(first, rel=1e-3)
+    assert envelope - 0.05e-9 <= time <= envelope
+
+
+@pytest.mark.parametrize("lobes", [(0.3, -0.5), (-0.5, 0.3)])
+def test_ring_down_peak_is_the_largest_lobe_of_either_sign(lobes):
+    t = np.arange(4001) * 1e-12
+    first, second = lobes
+    v = 0.7 + first * np.exp(-(((t - 1.2e-9) / 50e-12) ** 2)) + second * np.exp(-(((t - 1.6e-9) / 50e-12) ** 2))
+    peak, _ = measure.ring_down(t, v, 1e-9)
+    assert peak == pytest.approx(0.5, rel=1e-6)
+
+
+def test_ring_down_refuses_ringing_that_outlasts_the_data():
+    t = np.arange(4001) * 1e-12
+    with pytest.raises(MeasureError, match="still exceeds"):
+        measure.ring_down(t, 0.7 + ringing(t, 2e-9, 0.2, 2e-9, 10e9), 2e-9)
+
+
+def test_ring_down_refuses_no_response():
+    t = np.arange(4001) * 1e-12
+    with pytest.raises(MeasureError, match="no departure"):
+        measure.ring_down(t, np.full(len(t), 0.7), 2e-9)

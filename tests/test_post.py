@@ -212,3 +212,72 @@ def test_netlist_unknown_subcircuit(tmp_path):
     (tmp_path / "deck.sp").write_text(DECK)
     with pytest.raises(NetlistError, match="mystery"):
         netlist.mos_devices(tmp_path / "deck.sp")
+
+
+# mode change and kick
+
+def modeswitch_raw(path, first, second, names=None):
+    # a wide-mode common mode of 0.70 V, then each change steps it by its own amount and it decays
+    # with 2 ns towards 0.68 V (narrow) and 0.70 V (wide), under 40 mV of lo ripple at 2·flo
+    flo, tnarrow, twide = 24e9, 10e-9, 40e-9
+    t = np.arange(int(70e-9 * 10 * flo) + 1) / (10 * flo)
+    common = np.where(t < tnarrow, 0.70, 0.68 + first * np.exp(-(t - tnarrow) / 2e-9))
+    common = np.where(t < twide, common, 0.70 + second * np.exp(-(t - twide) / 2e-9))
+    ripple = 0.02 * np.cos(2 * np.pi * 2 * flo * t)
+    columns = {"time": t, "v(xdut.outp)": common + ripple + 0.1, "v(xdut.outn)": common + ripple - 0.1,
+               "v(par_flo)": np.full(len(t), flo), "v(par_tnarrow)": np.full(len(t), tnarrow),
+               "v(par_twide)": np.full(len(t), twide)}
+    names = names or list(columns)
+    write_raw(path, names, np.column_stack([columns[name] for name in names]))
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+@pytest.mark.parametrize("first, second", [(-0.25, 0.2), (0.2, -0.25)], ids=["dip then overshoot", "overshoot then dip"])
+def test_modeswitch_figures_follow_each_change(tmp_path, capsys, first, second):
+    modeswitch_raw(tmp_path / "modeswitch.raw", first, second)
+    post.modeswitch(tmp_path)
+    printed = figures(capsys.readouterr().out)
+    assert printed["cm_start_v"] == pytest.approx(0.70, abs=1e-6)
+    assert printed["cm_narrow_v"] == pytest.approx(0.68, abs=1e-6)
+    assert printed["cm_wide_v"] == pytest.approx(0.70, abs=1e-6)
+    # 1% of the final value is 6.8 mV after the first change and 7 mV after the second
+    assert printed["recovery_to_narrow_ns"] == pytest.approx(2 * math.log(abs(first) / 0.0068), abs=0.02)
+    assert printed["recovery_to_wide_ns"] == pytest.approx(2 * math.log(abs(second) / 0.007), abs=0.02)
+    # the period mean rounds the step's edge over one lo period, 42 ps of a 2 ns decay
+    assert printed["least_cm_to_narrow_v"] == pytest.approx(min(0.68, 0.68 + first), abs=0.01)
+    assert printed["greatest_cm_to_narrow_v"] == pytest.approx(max(0.68, 0.68 + first), abs=0.01)
+    assert printed["least_cm_to_wide_v"] == pytest.approx(min(0.70, 0.70 + second), abs=0.01)
+    assert printed["greatest_cm_to_wide_v"] == pytest.approx(max(0.70, 0.70 + second), abs=0.01)
+
+
+def test_modeswitch_needs_its_change_times(tmp_path):
+    modeswitch_raw(tmp_path / "modeswitch.raw", -0.25, 0.2,
+                   names=["time", "v(xdut.outp)", "v(xdut.outn)", "v(par_flo)", "v(par_tnarrow)"])
+    with pytest.raises(measure.MeasureError, match="par_twide"):
+        post.modeswitch(tmp_path)
+
+
+def test_kick_figures(tmp_path, capsys):
+    t = np.arange(8001) * 1e-12
+    after = np.maximum(t - 5e-9, 0)
+    out_dm = 0.002 + np.where(t > 5e-9, 0.2 * np.exp(-after / 0.1e-9) * np.sin(2 * np.pi * 20e9 * after), 0.0)
+    write_raw(tmp_path / "kick.raw", ["time", "out_dm", "v(par_tkick)"], np.column_stack([t, out_dm, np.full(len(t), 5e-9)]))
+    post.kick(tmp_path)
+    printed = figures(capsys.readouterr().out)
+    omega = 2 * np.pi * 20e9
+    top = math.atan(omega * 0.1e-9) / omega
+    first = 0.2 * math.exp(-top / 0.1e-9) * math.sin(omega * top)
+    assert printed["kick_peak_mv"] == pytest.approx(first * 1e3, rel=1e-3)
+    envelope = 0.1 * math.log(0.2 / (0.01 * first))
+    assert envelope - 0.025 <= printed["ring_ns"] <= envelope
+
+
+def test_kick_refuses_a_garbled_file(tmp_path):
+    t = np.arange(101) * 1e-12
+    write_raw(tmp_path / "kick.raw", ["time", "out_dm", "v(par_tkick)"], np.column_stack([t, 0 * t, np.full(len(t), 5e-11)]))
+    (tmp_path / "kick.raw").write_text((tmp_path / "kick.raw").read_text().replace("5e-11", "5e-1x", 1))
+    with pytest.raises(WaveformError, match="non-numeric"):
+        post.kick(tmp_path)

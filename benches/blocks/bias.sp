@@ -1,6 +1,5 @@
 bias block testbench
-.include corner.spice
-.include ../../ip/bias.spice
+* signoff sim benches/crossings.toml supplies the corner's models, temperature and vdd, and the cells
 
 .options method=gear reltol=1e-4
 

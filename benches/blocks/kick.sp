@@ -1,12 +1,5 @@
 jacmix wide-mode ringing after a differential current kick into the mixer outputs, lo off
-.include corner.spice
-.include ../../ip/inductor.spice
-.include ../../ip/bias.spice
-.include ../../ip/lobuf.spice
-.include ../../ip/gm.spice
-.include ../../ip/quad.spice
-.include ../../ip/afload.spice
-.include ../../ip/ifbuf.spice
+* signoff sim benches/crossings.toml supplies the corner's models, temperature and vdd, and the cells
 .include ../../ip/core.spice
 .include ../../ip/jacmix.spice
 .options method=gear reltol=1e-4
@@ -22,15 +15,17 @@ cifp ifp 0 300f
 cifn ifn 0 300f
 rif ifp ifn 1k
 
-* 1 mA for 20 ps into outp and out of outn at 5 ns
-ikick xdut.outn xdut.outp dc 0 pulse(0 1m 5n 5p 5p 20p)
+* 1 mA for 20 ps into outp and out of outn at tkick
+.param tkick=5n
+ikick xdut.outn xdut.outp dc 0 pulse(0 1m {tkick} 5p 5p 20p)
+vtk par_tkick 0 {tkick}
 
 .control
 set num_threads=1
 set filetype=ascii
 tran 1p 8n 0 2p
 let out_dm=v(xdut.outp)-v(xdut.outn)
-linearize out_dm
-write kick.raw out_dm
+linearize out_dm v(par_tkick)
+write kick.raw out_dm v(par_tkick)
 .endc
 .end

@@ -1,8 +1,5 @@
 lobuf block testbench with the quad load at 24 GHz
-.include corner.spice
-.include ../../ip/lobuf.spice
-.include ../../ip/quad.spice
-.include ../../ip/inductor.spice
+* signoff sim benches/crossings.toml supplies the corner's models, temperature and vdd, and the cells
 .options method=gear reltol=1e-4
 
 * supply and bias currents

@@ -74,6 +74,12 @@ locked limits), holds each figure to its row and plants the faults listed in `si
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list in `signoff/pending`, which `make test` prints.
 
+`benches/crossings.toml` includes `signoff/mixer.toml` and adds, outside CI, the crossings that the
+specification names (corners named `x_...`) and the block benches of `benches/blocks/`. Any bench
+of either file runs there through `signoff sim benches/crossings.toml BENCH --corner NAME
+--schematic`, which `make block`, `make modeswitch` and `make kick` call. CI runs only the
+configurations in `signoff/`.
+
 The IP has no clocked logic. WIDE is a static CMOS input decoded by transistor switches, so the
 logic bench, the reset test, the OpenROAD flow and the logic fault do not apply.
 
@@ -111,16 +117,21 @@ LGN) are joined to GP and GN in the core, and the loops bench opens that joint f
 
 | bench | figures | analysis |
 |---|---|---|
-| `benches/conv.sp` | gain_db, power_mw, lo_feedthrough_dbc, vmax_v, vjunction_v | 7 ns transient, FFT over the last 2 ns |
-| `benches/p1db.sp` | compression_db, vds_margin_v, quad_crossing_margin_v | transients at -30 and -12 dBm |
+| `benches/conv.sp` | gain_db, power_mw, lo_feedthrough_dbc, vmax_v, vjunction_v | 100 ns of settling with the signals on, then FFT over 2 ns |
+| `benches/p1db.sp` | compression_db, vds_margin_v, quad_crossing_margin_v | transients at -30 and -12 dBm, each settled as conv's |
 | `benches/ifac.sp` | flat_db, narrow_bw_ghz | AC from the RF pins, quad gates held at LO DC ± 0.3 V through 50 Ω |
-| `benches/psrr.sp` | rejection_db | ripple on and off in one sample, FFT of the difference |
+| `benches/psrr.sp` | rejection_db | ripple on and off in one sample, each settled 100 ns, FFT of the difference over 5 ns |
 | `benches/loops.sp` | pm_dm_deg, pm_cm_deg, peak_rr_dm | double-injection return ratios at the load gates, frozen LO states, both modes |
 | `benches/startup.sp` | settle_ns | 1 µs supply ramp from every node at 0 V |
 | `benches/nf.sp` | nf_dsb_db | an estimate from .noise at frozen LO states, not a periodic noise analysis |
 
 The figures are computed by `python3 -m jacmix.post BENCH` from the files that each deck writes.
-One conv run takes 9.5 s and one psrr run, two transients, 32 s at tt with one ngspice thread.
+The transient benches settle for five coupling time constants (the deck parameter tau, 20 ns)
+before their window, on the window's 1 ps step throughout, because a coarser step while settling
+moves the LO path's operating point (`doc/design_review.rst`, C3). At tt with one ngspice thread
+one conv run takes 129 s, one p1db run 238 s and one psrr run 272 s, against 10 s, 18 s and 28 s
+with the 5 ns of settling before. A whole `signoff run` took 21 minutes on 8 cores (98 s before),
+and each bench's `minutes` is set from the longest run in it.
 The rppd resistors make noise in .noise (a 9.8 kΩ rppd gave 1.27e-8 V/√Hz), so they count in the
 noise estimate.
 
@@ -128,10 +139,10 @@ noise estimate.
 
 | target | does |
 |---|---|
-| `make typ` | whole mixer as schematic at tt, both modes, conversion gain at 0.5, 2 and 4 GHz IF |
+| `make typ` | whole mixer as schematic at tt, both modes, conversion gain at 0.5, 2 and 4 GHz IF; the sim's log goes to `build/typ.log`, and only the wide-mode 0.5 GHz gain is judged |
 | `make test` | pytest, then `signoff run` on each configuration, then prints the pending list |
-| `make block BENCH=lobuf CORNER=ss_cold` | one block testbench of `benches/blocks/` at one corner |
-| `make modeswitch` | WIDE toggled both ways with the LO off, at ss_cold and ff |
+| `make block BENCH=lobuf CORNER=ss_cold` | one bench of `benches/crossings.toml` (a block bench, or any bench of the sign-off) at one of its corners |
+| `make modeswitch` | WIDE toggled both ways with the LO running, at ss_cold and ff: recovery time and extremes of the output common mode |
 | `make kick` | a differential current kick into the outputs in wide mode at ff |
 | `make layout`, `make pex`, `make model`, `make sweep-if`, `make p1db-full`, `make datasheet` | not built yet: each stops with a message |
 
