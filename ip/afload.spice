@@ -2,62 +2,77 @@
 
 * pmos loads
 * the gates are ports of their own so that a loop probe can cut both loops there
-* 120 um at 29 uA/um, short for the least drain and gate capacitance
-xmlp OUTP LGP VDD VDD sg13_lv_pmos w=120u l=0.13u ng=30
-xmln OUTN LGN VDD VDD sg13_lv_pmos w=120u l=0.13u ng=30
+* 120 um at 25 uA/um carries the whole transconductor current with 0.2 V of saturation voltage
+xmlp OUTP LGP VDD VDD sg13_lv_pmos w=120u l=0.13u ng=60
+xmln OUTN LGN VDD VDD sg13_lv_pmos w=120u l=0.13u ng=60
 
 * sense resistors
-* about 1.07 kohm each, which with the loads' output resistance sets ro
 xrsp OUTP SENSE VSS rppd w=2u l=8u
 xrsn SENSE OUTN VSS rppd w=2u l=8u
 
+* error amplifier
+* symmetrical ota, 12 uA tail, so its output swings from 0.15 V to 0.2 V below VDD and the
+* vcm sink has range both ways at every corner
+xmcb IBCM IBCM VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+xmet ETAIL IBCM VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+xmea DA VREF ETAIL VSS sg13_lv_nmos w=10u l=0.26u ng=5
+xmeb DB SENSE ETAIL VSS sg13_lv_nmos w=10u l=0.26u ng=5
+xmed DA DA VDD VDD sg13_lv_pmos w=4u l=0.26u ng=2
+xmef DB DB VDD VDD sg13_lv_pmos w=4u l=0.26u ng=2
+xmem CTL DA VDD VDD sg13_lv_pmos w=4u l=0.26u ng=2
+xmeg DC DB VDD VDD sg13_lv_pmos w=4u l=0.26u ng=2
+xmeh DC DC VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+xmei CTL DC VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+
+* dominant pole
+* the series resistor puts a zero near 200 MHz against the output common-mode pole
+xcc CTL CZ cap_cmim w=40u l=40u
+xrz CZ VSS VSS rppd w=1u l=1u
+
 * vcm driver
-* the diode carries 30 times IBCM and the loads mirror it, 2.3 times wider
-xmcb IBCM IBCM VSS VSS sg13_lv_nmos w=3u l=0.26u ng=1
-xmcs VCM IBCM VSS VSS sg13_lv_nmos w=90u l=0.26u ng=30
-xmdv VCM VCM VDD VDD sg13_lv_pmos w=52u l=0.13u ng=13
+* the diode is half a load, so vcm stays near 100 ohm: the feedback pair's common-mode current,
+* which the tail's capacitance passes above 100 MHz, then moves the loads too little to matter
+xmdv VCM VCM VDD VDD sg13_lv_pmos w=60u l=0.13u ng=30
+xmsk VCM CTL VSS VSS sg13_lv_nmos w=80u l=0.5u ng=40
 
-* common-mode error amplifier
-* the sense device's current is mirrored 3.5 times into VCM against a reference device 3.5 times
-* as wide, so the correction is zero when the common mode equals VREF at any corner, and grounded
-* sources leave no tail to run out of headroom at 1.14 V
-* the ratio holds the loop gain above unity at ss_cold with the quad switched and 57 degrees at ff
-xmes DSENSE SENSE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-xmer VCM VREF VSS VSS sg13_lv_nmos w=14u l=0.13u ng=7
-xmsd DSENSE DSENSE VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
-xmsm VCM DSENSE VDD VDD sg13_lv_pmos w=28u l=0.13u ng=7
-
-* feedback current sink
-* the feedback pair's current returns through the inductors into VCM in wide mode, and this sink,
-* 50 times IBCM like the tail is 50 times IBFB, takes it so the error amplifier sees no step between modes
-xmws VCM SGATE VSS VSS sg13_lv_nmos w=150u l=0.26u ng=50
+* feedback return sink
+* a replica of the tail drives half the tail current out of vcm in wide mode, so a mode change
+* leaves the error amplifier half the step; never more than the tail, or the loads would starve
+xmtr TREP TGATE VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
+xmrd TREP TREP VSS VSS sg13_lv_nmos w=2u l=0.26u ng=1
+xmws VCM TREP VSS VSS sg13_lv_nmos w=50u l=0.26u ng=25
 
 * feedback pair gate bias
-* 0.35 V across the replica resistor keeps the tail in saturation while the common mode rises
-xrfr VDD FSRC VSS rppd w=0.5u l=13.3u
+* 0.65 V across the replica resistor leaves the cascoded tail about 0.35 V at 1.14 V
+xrfr VDD FSRC VSS rppd w=0.5u l=26u
 xmrp FSRC FBIAS FBIAS VDD sg13_lv_pmos w=3u l=0.13u ng=1
-xmrs FBIAS IBCM VSS VSS sg13_lv_nmos w=3u l=0.26u ng=1
+xmrs FBIAS IBCM VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 xcfb FBIAS VSS cap_cmim w=26u l=26u
 
 * feedback pair inputs
-* taken from the buffered outputs, so the pair adds no capacitance to OUTP and OUTN and its
-* common mode is that of the followers, rb·cc 20 ns
+* taken from the buffered outputs, rb·cc 20 ns
 xcfp IFP FGP cap_cmim w=26u l=26u
 xcfn IFN FGN cap_cmim w=26u l=26u
 xrfp FGP FBIAS VSS rppd w=0.5u l=38u
 xrfn FGN FBIAS VSS rppd w=0.5u l=38u
 
-* feedback pair and tail
+* feedback pair
 * drains on the same side's gate node, which turns the loop positive and cancels part of the output capacitance
-* pmos, so a falling common mode only widens the tail's headroom, 25 times the replica at 1.25 mA each
 xmfp GP FGP FTAIL VDD sg13_lv_pmos w=75u l=0.13u ng=25
 xmfn GN FGN FTAIL VDD sg13_lv_pmos w=75u l=0.13u ng=25
+
+* cascoded tail
+* 50 times the replica; the cascode keeps the tail's own capacitance off ftail
 xmtb IBFB IBFB VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
-xmft FTAIL TGATE VDD VDD sg13_lv_pmos w=200u l=0.5u ng=50
+xmft FTAILM TGATE VDD VDD sg13_lv_pmos w=200u l=0.5u ng=50
+xmfc FTAIL FCAS FTAILM VDD sg13_lv_pmos w=60u l=0.13u ng=30
+xrcb VDD CSRC VSS rppd w=0.5u l=9.6u
+xmcd CSRC FCAS FCAS VDD sg13_lv_pmos w=1.4u l=0.13u ng=1
+xmcs FCAS IBCM VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+xccs FCAS VDD cap_cmim w=15u l=15u
 
 * miller neutralization
-* the opposite buffered output cancels the load's gate-drain charge at the gate node, which keeps
-* the feedback inductor's resonance with that node above the band
+* the opposite buffered output cancels the load's gate-drain charge at the gate node
 xcnp IFN GP cap_cmim w=8u l=8u
 xcnn IFP GN cap_cmim w=8u l=8u
 
@@ -66,13 +81,11 @@ xrdp GP VCM VSS rppd w=6u l=8u
 xrdn GN VCM VSS rppd w=6u l=8u
 
 * mode decode
-* WIDE passes IBFB to the tail and IBCM to the sink, and its inverse pulls both gates off
+* WIDE passes IBFB to the tail, and its inverse pulls the tail gate to VDD, which also turns
+* off the replica and so the return sink
 xmip WIDEB WIDE VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xmin WIDEB WIDE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xmtn IBFB WIDE TGATE VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xmtp IBFB WIDEB TGATE VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xmto TGATE WIDE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xmsn IBCM WIDE SGATE VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xmsp IBCM WIDEB SGATE VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xmso SGATE WIDEB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 .ends afload
