@@ -2,7 +2,7 @@ jacmix if response with the quad held switched
 .include ../ip/core.spice
 .include ../ip/jacmix.spice
 
-.param hold=0.3
+.param hold=0.3 rbias=10.9k
 
 vdd vdd 0 {vdd}
 vwide wide 0 {vdd}
@@ -17,13 +17,11 @@ rrfn rfn0 rfn 50
 
 xdut vdd 0 lop lon rfp rfn ifp ifn wide jacmix
 
-* quad gates held at the lo buffer's bias plus and minus hold, through 50 ohm
-eqp qp0 0 xdut.ibq 0 1
-eqn qn0 0 xdut.ibq 0 1
-vqp qp1 qp0 dc {hold}
-vqn qn1 qn0 dc {-hold}
-rqp qp1 xdut.loqp 50
-rqn qn1 xdut.loqn 50
+* quad held switched
+* a current through each gate's bias resistor (rbias, its typical value) moves the gates apart by
+* twice hold, so they keep the lo buffer's own loading: the coupling capacitors into the tank
+iqp xdut.ibq xdut.loqp dc {hold/rbias}
+iqn xdut.loqn xdut.ibq dc {hold/rbias}
 
 cifp ifp 0 300f
 cifn ifn 0 300f

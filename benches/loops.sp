@@ -4,12 +4,10 @@ jacmix differential and common-mode return ratios at frozen lo states
 vdd vdd 0 {vdd}
 vwide wide 0 {vdd}
 
-* the top level and the core, joined as in jacmix.spice and core.spice except at the load gates
+* the top level, joined as in jacmix.spice except at the load gates
 xbias vdd 0 ibgm iblo ibq ibcm ibfb ibif vref bias
 xlo vdd 0 lop lon tankp tankn loqp loqn iblo ibq lobuf
-xgm 0 rfp rfn gmp gmn ibgm gm
-xquad 0 gmp gmn loqp loqn outp outn quad
-xload vdd 0 outp outn gp gn lgp lgn vcm wide ibcm ibfb vref ifp ifn afload
+xcore vdd 0 rfp rfn loqp loqn outp outn gp gn lgp lgn vcm wide ibgm ibcm ibfb vref ifp ifn core
 xif vdd 0 outp outn ifp ifn ibif ifbuf
 xltp tankp vdd inductor l=0.405n q=12 f0=24g
 xltn tankn vdd inductor l=0.405n q=12 f0=24g
@@ -35,17 +33,14 @@ vprn gn lgn dc 0 ac -1
 iprp 0 lgp dc 0 ac 0
 iprn 0 lgn dc 0 ac 0
 
-* lo and rf terminated, quad gates held at the lo buffer's bias plus and minus 0.3 V
+* lo and rf terminated, quad gates held at the lo buffer's bias plus and minus the hold, by a
+* current through each gate's bias resistor (10.9 kohm typical), which keeps the lo buffer's loading
 rlop lop 0 50
 rlon lon 0 50
 rrfp rfp 0 50
 rrfn rfn 0 50
-eqp qp0 0 ibq 0 1
-eqn qn0 0 ibq 0 1
-vqp qp1 qp0 dc 0.3
-vqn qn1 qn0 dc -0.3
-rqp qp1 loqp 50
-rqn qn1 loqn 50
+iqp ibq loqp dc 0
+iqn loqn ibq dc 0
 
 cifp ifp 0 300f
 cifn ifn 0 300f
@@ -63,8 +58,9 @@ foreach wide 1 0
     alter vwide dc=0
   end
   foreach hold 0.3 0
-    alter vqp dc=$hold
-    alter vqn dc=-$hold
+    let hold_current = $hold/10.9e3
+    alter iqp dc=$&hold_current
+    alter iqn dc=$&hold_current
     foreach sign -1 1
       alter iprp acmag=0
       alter iprn acmag=0

@@ -16,13 +16,10 @@ rrfn rfn0 rfn 50 noisy=0
 
 xdut vdd 0 lop lon rfp rfn ifp ifn wide jacmix
 
-* quad gates held at the lo buffer's bias plus and minus hold, through 50 ohm
-eqp qp0 0 xdut.ibq 0 1
-eqn qn0 0 xdut.ibq 0 1
-vqp qp1 qp0 dc 0
-vqn qn1 qn0 dc 0
-rqp qp1 xdut.loqp 50
-rqn qn1 xdut.loqn 50
+* quad gates held at the lo buffer's bias plus and minus hold, by a current through each gate's
+* bias resistor (10.9 kohm typical), which keeps the lo buffer's loading
+iqp xdut.ibq xdut.loqp dc 0
+iqn xdut.loqn xdut.ibq dc 0
 
 cifp ifp 0 300f
 cifn ifn 0 300f
@@ -35,8 +32,9 @@ set num_threads=1
 set filetype=ascii
 * file names carry the quad hold in volts, 0.3 switched and 0 balanced
 foreach hold 0.3 0
-  alter vqp dc=$hold
-  alter vqn dc=-$hold
+  let hold_current = $hold/10.9e3
+  alter iqp dc=$&hold_current
+  alter iqn dc=$&hold_current
   op
   let quad_vgs=@n.xdut.xcore.xquad.xm1.nsg13_lv_nmos[vgs]
   let quad_vth=@n.xdut.xcore.xquad.xm1.nsg13_lv_nmos[vth]

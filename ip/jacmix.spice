@@ -1,7 +1,8 @@
 .subckt jacmix VDD VSS LOP LON RFP RFN IFP IFN WIDE
 xbias VDD VSS IBGM IBLO IBQ IBCM IBFB IBIF VREF bias
 xlo VDD VSS LOP LON TANKP TANKN LOQP LOQN IBLO IBQ lobuf
-xcore VDD VSS RFP RFN LOQP LOQN OUTP OUTN GP GN VCM WIDE IBGM IBCM IBFB VREF IFP IFN core
+* the load gates join the feedback node here, outside the drawn core, so a loop probe can cut them
+xcore VDD VSS RFP RFN LOQP LOQN OUTP OUTN GP GN GP GN VCM WIDE IBGM IBCM IBFB VREF IFP IFN core
 xif VDD VSS OUTP OUTN IFP IFN IBIF ifbuf
 
 * tank inductors, centred on 24 GHz with the tank's own capacitance

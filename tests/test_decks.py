@@ -6,10 +6,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["inductor", "bias", "lobuf", "gm", "quad", "afload", "ifbuf"]
 
 # where each block of the loops deck sits in the top level
-PLACES = {"xbias": "xdut.xbias", "xlo": "xdut.xlo", "xgm": "xdut.xcore.xgm", "xquad": "xdut.xcore.xquad",
-          "xload": "xdut.xcore.xload", "xif": "xdut.xif"}
+PLACES = {"xbias": "xdut.xbias", "xlo": "xdut.xlo", "xcore": "xdut.xcore", "xif": "xdut.xif"}
 # nets of the loops deck that are top-level nets of jacmix, all but the probe's sensing side
-NETS = {"lgp": "xdut.gp", "lgn": "xdut.gn", "gmp": "xdut.xcore.gmp", "gmn": "xdut.xcore.gmn"}
+NETS = {"lgp": "xdut.gp", "lgn": "xdut.gn"}
 
 
 def devices(bench, tmp_path):
