@@ -11,8 +11,8 @@ xcore vdd 0 rfp rfn loqp loqn outp outn gp gn lgp lgn vcm wide ibgm ibcm ibfb vr
 xif vdd 0 outp outn ifp ifn ibif ifbuf
 xltp tankp vdd inductor l=0.405n q=12 f0=24g
 xltn tankn vdd inductor l=0.405n q=12 f0=24g
-xlfp gp vcm inductor l=0.8n q=10 f0=4g
-xlfn gn vcm inductor l=0.8n q=10 f0=4g
+xlfp gp vcm inductor l=1.1n q=10 f0=4g
+xlfn gn vcm inductor l=1.1n q=10 f0=4g
 cwrp rfp 0 10f
 cwrn rfn 0 10f
 cwtp tankp 0 10f

@@ -36,14 +36,14 @@ xmdv VCM VCM VDD VDD sg13_lv_pmos w=60u l=0.13u ng=30
 xmsk VCM CTL VSS VSS sg13_lv_nmos w=80u l=0.5u ng=40
 
 * feedback return sink
-* a replica of the tail drives half the tail current out of vcm in wide mode, so a mode change
+* a replica of the tail takes half the tail current out of vcm in wide mode, so a mode change
 * leaves the error amplifier half the step; never more than the tail, or the loads would starve
-xmtr TREP TGATE VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
+xmtr TREP TGATE VDD VDD sg13_lv_pmos w=8u l=0.26u ng=4
 xmrd TREP TREP VSS VSS sg13_lv_nmos w=2u l=0.26u ng=1
-xmws VCM TREP VSS VSS sg13_lv_nmos w=50u l=0.26u ng=25
+xmws VCM TREP VSS VSS sg13_lv_nmos w=20u l=0.26u ng=10
 
 * feedback pair gate bias
-* 0.65 V across the replica resistor leaves the cascoded tail about 0.35 V at 1.14 V
+* 0.65 V across the replica resistor puts the pair's gates 0.1 to 0.2 V above VSS
 xrfr VDD FSRC VSS rppd w=0.5u l=26u
 xmrp FSRC FBIAS FBIAS VDD sg13_lv_pmos w=3u l=0.13u ng=1
 xmrs FBIAS IBCM VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
@@ -61,15 +61,11 @@ xrfn FGN FBIAS VSS rppd w=0.5u l=38u
 xmfp GP FGP FTAIL VDD sg13_lv_pmos w=75u l=0.13u ng=25
 xmfn GN FGN FTAIL VDD sg13_lv_pmos w=75u l=0.13u ng=25
 
-* cascoded tail
-* 50 times the replica; the cascode keeps the tail's own capacitance off ftail
-xmtb IBFB IBFB VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
-xmft FTAILM TGATE VDD VDD sg13_lv_pmos w=200u l=0.5u ng=50
-xmfc FTAIL FCAS FTAILM VDD sg13_lv_pmos w=60u l=0.13u ng=30
-xrcb VDD CSRC VSS rppd w=0.5u l=9.6u
-xmcd CSRC FCAS FCAS VDD sg13_lv_pmos w=1.4u l=0.13u ng=1
-xmcs FCAS IBCM VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
-xccs FCAS VDD cap_cmim w=15u l=15u
+* tail
+* 20 times the replica at 0.15 V of saturation voltage, so it stays saturated with the 0.34 V that
+* the pair leaves it at 1.14 V; a tail in triode gives the pair a common-mode transconductance
+xmtb IBFB IBFB VDD VDD sg13_lv_pmos w=8u l=0.26u ng=4
+xmft FTAIL TGATE VDD VDD sg13_lv_pmos w=160u l=0.26u ng=40
 
 * miller neutralization
 * the opposite buffered output cancels the load's gate-drain charge at the gate node

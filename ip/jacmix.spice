@@ -10,8 +10,8 @@ xltp TANKP VDD inductor l=0.405n q=12 f0=24g
 xltn TANKN VDD inductor l=0.405n q=12 f0=24g
 
 * feedback inductors
-xlfp GP VCM inductor l=0.8n q=10 f0=4g
-xlfn GN VCM inductor l=0.8n q=10 f0=4g
+xlfp GP VCM inductor l=1.1n q=10 f0=4g
+xlfn GN VCM inductor l=1.1n q=10 f0=4g
 
 * wire estimates outside the core
 cwrp RFP VSS 10f

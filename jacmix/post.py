@@ -311,8 +311,33 @@ def modeswitch(folder):
         report(f"cm_{mode}_v", float(common[span][-1]))
 
 
+# drain currents of the budget deck, in the order of its quad and transconductor
+QUAD_CURRENT = "i(@n.xdut.xcore.xquad.xm{}.nsg13_lv_nmos[ids])"
+GM_CURRENT = "i(@n.xdut.xcore.xgm.xm{}.nsg13_lv_nmos[ids])"
+
+
+def budget(folder):
+    """Terms of the conversion gain from one transient of the whole mixer.
+
+    switched_share is the rf current that reaches the quad over the transconductor's own rf
+    current, switching the if current that leaves the quad over 2/pi of that rf current.
+    """
+    t, v = waveform.read_raw(folder / "budget.raw")
+    tones = Conversion(t, v)
+    quad = [saved(v, QUAD_CURRENT.format(k)) for k in range(1, 5)]
+    gm = [saved(v, GM_CURRENT.format(k)) for k in range(1, 3)]
+    frf = tones.flo + tones.fif
+    gm_rf = abs(tones.tone(gm[0] - gm[1], frf))
+    quad_rf = abs(tones.tone(quad[0] + quad[1] - quad[2] - quad[3], frf))
+    quad_if = abs(tones.tone(quad[0] + quad[2] - quad[1] - quad[3], tones.fif))
+    report("switched_share", quad_rf / gm_rf)
+    report("switching", quad_if / (2 / np.pi * quad_rf))
+    report("gm_rf_ms", gm_rf / abs(tones.rf_tone) * 1e3)
+    report("conversion_db", tones.gain_db())
+
+
 BENCHES = {
-    "conv": conv, "ifac": ifac, "p1db": p1db, "psrr": psrr, "startup": startup, "loops": loops, "nf": nf,
+    "budget": budget, "conv": conv, "ifac": ifac, "p1db": p1db, "psrr": psrr, "startup": startup, "loops": loops, "nf": nf,
     "kick": kick, "modeswitch": modeswitch,
 }
 
