@@ -1,7 +1,8 @@
 .subckt jacmix VDD VSS LOP LON RFP RFN IFP IFN WIDE
 xbias VDD VSS IBGM IBLO IBQ IBCM IBFB IBIF VREF bias
 xlo VDD VSS LOP LON TANKP TANKN LOQP LOQN IBLO IBQ lobuf
-xcore VDD VSS RFP RFN LOQP LOQN OUTP OUTN GP GN VCM WIDE IBGM IBCM IBFB VREF IFP IFN core
+* the load gates join the feedback node here, outside the drawn core, so a loop probe can cut them
+xcore VDD VSS RFP RFN LOQP LOQN OUTP OUTN GP GN GP GN VCM WIDE IBGM IBCM IBFB VREF IFP IFN core
 xif VDD VSS OUTP OUTN IFP IFN IBIF ifbuf
 
 * tank inductors, centred on 24 GHz with the tank's own capacitance
@@ -9,8 +10,8 @@ xltp TANKP VDD inductor l=0.405n q=12 f0=24g
 xltn TANKN VDD inductor l=0.405n q=12 f0=24g
 
 * feedback inductors
-xlfp GP VCM inductor l=0.8n q=10 f0=4g
-xlfn GN VCM inductor l=0.8n q=10 f0=4g
+xlfp GP VCM inductor l=1.1n q=10 f0=4g
+xlfn GN VCM inductor l=1.1n q=10 f0=4g
 
 * wire estimates outside the core
 cwrp RFP VSS 10f
