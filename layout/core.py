@@ -3,17 +3,19 @@
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
 Sizes (w, l, ng) are read from ip/core.spice and the blocks that it instantiates, every time.
-Placement: ROWS stacks rows of device units from the bottom up. A device named n times in the rows
-is split into n parallel units (its fingers shared out), a resistor item ("name", k) into k series
-segments; units right of the vertical axis are mirrored. "dummy" is a shorted device of its
-neighbour's size, "tap" a substrate or well tie.
-Wiring: WIRES lists for each net the channels that hold a Metal4 trunk of it, and the side whose
-Metal3 spine joins those trunks. Each terminal drops one straight stub to its net's trunk in the
-channel above its row (Metal3) or below it (Metal5), as its row's directions say.
+ROWS stacks rows of units and channels from the bottom up, each row centred on the vertical axis,
+with the units right of the axis mirrored. A device named n times in the rows is split into n
+parallel units, a resistor item (name, k) into k series segments. COVERS lays capacitors over the
+rows beside a channel. CHANNELS gives each channel its tracks, bottom up, and the nets on each.
 
-A resized device needs nothing here. A device added or removed needs its name in ROWS, and a net
-that is new to a channel needs that channel in WIRES: the script stops and says which, as it does
-for every device, net or channel that the lists and the netlist disagree on.
+Every terminal sends straight Metal3 stubs to its net's Metal4 lane in the channels that its row
+names for it, across any rows between; a capacitor's plates reach their lanes on Metal5. A lane
+spans only its stubs. RISERS joins a net's lanes in several channels on a vertical Metal3 line,
+at an x or at the left (L) or right (R) edge; nets in SPLIT keep a lane on each side of the axis,
+each joined to its own edge.
+
+The script stops and says what to change wherever the tables and the netlist disagree, or a stub
+finds no free place.
 """
 
 import math
@@ -29,122 +31,119 @@ TOP = "core"
 
 L = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
      "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0),
-     "tm1": (126, 0), "nwell": (31, 0), "polyres": (128, 0)}
-LABEL = {"m4": (50, 25)}
+     "tm1": (126, 0), "nwell": (31, 0)}
+LABEL = (50, 25)
 
-
-def parts(*items):
-    return [item for one in items for item in (one if isinstance(one, list) else [one])]
-
-
-def alternate(a, b, n):
-    """a b a b ... n of each, which the vertical axis maps onto itself with a and b exchanged."""
-    return [a, b] * n
-
-
-# Bottom to top. A channel holds the trunks of the nets that WIRES lists in it.
-# A row: its items, left to right, and where each terminal's stub goes (d, g, s; a, b of resistors;
-# t, b of capacitors; rail of taps and dummies; a device's name for all of its own): up, down or both.
-# The quad's two rows face each other across the channel of its gates, shielded by VSS, and take
-# their sources and drains to the channels outside them, where the gm pair's drains come up; the gm
-# pair's gates lie on the channel of the input capacitors.
+# rows, bottom up
+# a row: its items left to right, where each role's stubs go, and options
+# roles: g, s, d of a mos; a, b of a resistor; t (top plate) and b of a capacitor; rail of taps and
+# dummies. A device's own name gives a dict of its roles, and by_net sends a net's stubs anywhere.
+# options: gate "up" or "down"; bar "s" or "d", the side strapped on a Metal1 bar beyond the
+# diffusion opposite the gates (the other is strapped on Metal2 across the fingers); align "top";
+# flip (resistors with their heads at the top); turn (resistors lying along the row); swap
+# (resistors joined the other way round); near (roles with one stub, at the strap's end nearest the axis)
 ROWS = [
-    ("row", "rf", ["gm.xccp", ("gm.xrbp", 2), ("gm.xrbn", 2), "gm.xccn"], dict(t="up", b="up", a="up")),
-    ("channel", "x"),
-    ("row", "gm", parts("tap", "dummy", alternate("gm.xm1", "gm.xm2", 5)[:5], "tap", "gm.xmb", "tap",
-                        alternate("gm.xm1", "gm.xm2", 5)[5:], "dummy", "tap"),
-     dict(d="up", g="down", s="down", rail="up", **{"gm.xmb": "down"})),
+    ("channel", "rf"),
+    ("row", "input", ["gm.xccp", ("gap", 1.2), ("gm.xrbp", 2), ("gm.xrbn", 2), ("gap", 1.2), "gm.xccn"],
+     dict(t="rf", b="gate", a="gate"), dict(align="top", flip={"gm.xrbp", "gm.xrbn"})),
+    ("channel", "gate"),
+    ("row", "gm", ["tap", "dummy", "gm.xm1", "tap", "gm.xmb", "tap", "gm.xm2", "dummy", "tap"],
+     dict(g="gate", s="gate", d="a", rail="gate", **{"gm.xmb": dict(d="gate")}),
+     dict(gate="down", bar="d", near={"d"}, split=True)),
     ("channel", "a"),
     ("row", "quad1", ["tap", "dummy", "quad.xm1", "quad.xm2", "quad.xm3", "quad.xm4", "dummy", "tap"],
-     dict(d="down", g="up", s="down", rail="up")),
+     dict(g="m", s="a", d="b", rail="m"), dict(gate="up", bar="s", split=True, at=dict(d=0.05, s=0.7, g=0.5))),
     ("channel", "m"),
-    ("row", "quad2", ["tap", "dummy", "quad.xm4", "quad.xm3", "quad.xm2", "quad.xm1", "dummy", "tap"],
-     dict(d="up", g="down", s="up", rail="down")),
+    ("row", "quad2", ["afload.xrsp", ("gap", 3.0), "tap", "dummy", "quad.xm4", "quad.xm3", "quad.xm2", "quad.xm1",
+                      "dummy", "tap", ("gap", 3.0), "afload.xrsn"],
+     dict(g="m", s="a", d="b", rail="m", a="b", b="b"),
+     dict(gate="down", bar="d", split=True, at=dict(s=0.95, d=0.3, g=0.5), turn={"afload.xrsp", "afload.xrsn"}, swap={"afload.xrsp"})),
     ("channel", "b"),
-    ("row", "res", [("afload.xrfp", 4), "afload.xrdp", "afload.xrsp", ("afload.xrfr", 2), "afload.xrsn",
-                    "afload.xrdn", ("afload.xrfn", 4)], dict(a="up", b="up")),
+    ("row", "load", ["tap", "dummy", "afload.xmlp", "tap", "afload.xmln", "dummy", "tap"],
+     dict(g="e", s="e", d="b", rail="e"), dict(gate="up", bar="d", near={"d", "g"}, split=True)),
     ("channel", "e"),
-    ("row", "pload", parts("tap", "dummy", alternate("afload.xmlp", "afload.xmln", 3)[:3], "tap",
-                           alternate("afload.xmlp", "afload.xmln", 3)[3:], "dummy", "tap"),
-     dict(d="down", g="up", s="up", rail="up")),
-    ("channel", "p"),
-    ("row", "pfb", parts("tap", "dummy", alternate("afload.xmfp", "afload.xmfn", 5)[:5], "tap",
-                         alternate("afload.xmfp", "afload.xmfn", 5)[5:], "dummy", "tap"),
-     dict(d="down", g="down", s="up", rail="down")),
-    ("channel", "q"),
-    ("row", "ptail", ["tap", "afload.xmft", "tap", "afload.xmft", "tap"], dict(d="down", g="down", s="down", rail="down")),
-    ("channel", "g"),
-    ("row", "caps_n", ["afload.xcnp", "gm.xcb", "afload.xcnn"], dict(t="up", b="up")),
-    ("channel", "h"),
-    ("row", "pmisc", ["tap", "afload.xmsd", "afload.xmsm", "afload.xmip", "afload.xmtp", "afload.xmto", "tap",
-                      "afload.xmsp", "afload.xmrp", "afload.xmtb", "afload.xmdv", "tap"],
-     dict(d="up", g="up", s="up", rail="up")),
+    ("row", "fb", ["afload.xcnp", ("gap", 0.6), "afload.xrdp", ("gap", 2.0), "tap", "dummy", "afload.xmfp", "tap",
+                   "afload.xmfn", "dummy", "tap", ("gap", 2.0), "afload.xrdn", ("gap", 0.6), "afload.xcnn"],
+     dict(g="f", s="f", d="e", rail="e", t="f", b="e", a="e"),
+     dict(gate="up", bar="d", split=True, at=dict(d=0.0), by_net={"VCM": "f"})),
     ("channel", "f"),
-    ("row", "nload", ["tap", "dummy", "afload.xmws", "afload.xmcs", "afload.xmcb", "afload.xmes", "afload.xmin",
-                      "afload.xmtn", "tap", "afload.xmsn", "afload.xmso", "afload.xmer", "afload.xmrs", "afload.xmcs",
-                      "afload.xmws", "dummy", "tap"],
-     dict(d="down", g="down", s="down", rail="down")),
-    ("channel", "k"),
-    ("row", "caps_fb", ["afload.xcfp", "afload.xcfb", "afload.xcfn"], dict(t="up", b="up")),
+    ("row", "tail", [("afload.xrfp", 4), ("gap", 2.0), "tap", "afload.xmft", "afload.xmtb", "afload.xmft", "tap",
+                     ("gap", 2.0), ("afload.xrfn", 4)],
+     dict(d="f", g="g", s="g", rail="g", a="f", b="f", **{"afload.xmtb": dict(d="g")}),
+     dict(gate="up", bar="d")),
+    ("channel", "g"),
+    ("row", "misc_n", ["tap", "afload.xmin", "afload.xmtn", "afload.xmws", "afload.xmrd", "tap", "afload.xmsk", "tap",
+                       "afload.xmrs", "afload.xmcb", "tap"],
+     dict(d="g", g="h", s="h", rail="h"),
+     dict(gate="up", bar="d", by_net={"TREP": "h", "WIDEB": "h", "FBIAS": "h", "IBCM": "h"})),
+    ("channel", "h"),
+    ("row", "misc_p", ["tap", "afload.xmdv", "afload.xmtr", "afload.xmto", "tap", "afload.xmip", "afload.xmtp",
+                       "afload.xmrp", "tap", ("gap", 2.0), ("afload.xrfr", 2)],
+     dict(d="h", g="h", s="h", rail="h", a="i", b="i"),
+     dict(gate="up", bar="s", by_net={"FSRC": "i"}, flip={"afload.xrfr"})),
     ("channel", "i"),
+    ("row", "amp_p", ["tap", "afload.xmem", "afload.xmed", "tap", "afload.xmef", "afload.xmeg", "tap"],
+     dict(d="k", g="k", s="i", rail="i"), dict(gate="up", bar="s")),
+    ("channel", "k"),
+    ("row", "amp_n", ["tap", "afload.xmeh", "afload.xmea", "afload.xmet", "afload.xmeb", "afload.xmei", "tap",
+                      "afload.xrz"],
+     dict(d="k", g="j", s="j", rail="j", a="j", b="j",
+          **{"afload.xmeh": dict(g="k"), "afload.xmei": dict(g="k"), "afload.xmet": dict(d="j")}),
+     dict(gate="up", bar="d", axis=3, flip={"afload.xrz"})),
+    ("channel", "j"),
 ]
 
-# net: (side of its spine, channels that hold its trunk). Within a channel the trunks lie in this
-# order, but twins (names that differ only in a last P or N) lie mirrored about the others, and
-# twins on opposite sides get mirrored spines.
-WIRES = {
-    "VSS": ("L", "x a m f h i"),
-    "VDD": ("R", "e p q f"),
-    "RFP": (None, "x"),
-    "RFN": (None, "x"),
-    "GATEP": (None, "x"),
-    "GATEN": (None, "x"),
-    "IBGM": ("L", "x h"),
-    "GMP": ("L", "a b"),
-    "GMN": ("R", "a b"),
-    "LOQP": (None, "m"),
-    "LOQN": (None, "m"),
-    "OUTP": ("L", "a b e"),
-    "OUTN": ("R", "a b e"),
-    "GP": ("L", "e p h"),
-    "GN": ("R", "e p h"),
-    "FGP": ("L", "e p i"),
-    "FGN": ("R", "e p i"),
-    "FTAIL": (None, "q"),
-    "TGATE": ("R", "q f"),
-    "VCM": ("R", "e f"),
-    "SENSE": ("R", "e f"),
-    "FSRC": ("R", "e f"),
-    "FBIAS": ("L", "e f i"),
-    "IBCM": (None, "f"),
-    "SGATE": (None, "f"),
-    "DSENSE": (None, "f"),
-    "VREF": (None, "f"),
-    "WIDE": (None, "f"),
-    "WIDEB": (None, "f"),
-    "IBFB": (None, "f"),
-    "IFP": ("L", "h i"),
-    "IFN": ("R", "h i"),
+# capacitors laid over the rows beside a channel: (channel, "up" or "down" from it, items)
+COVERS = [
+    ("f", "up", ["afload.xcfp", ("gap", 1.2), "afload.xcfb", ("gap", 1.2), "afload.xcfn"]),
+    ("top", "down", ["afload.xcc", ("gap", 1.2), "gm.xcb"]),
+]
+
+# a channel's tracks, bottom up; nets that share a track keep apart along it, and a rail may take
+# a second track (VSS2)
+CHANNELS = {
+    "rf": ["RFP RFN"],
+    "gate": ["GATEP GATEN", "IBGM", "VSS"],
+    "a": ["GMP", 2.4, "GMN"],
+    "m": ["LOQP", 1.5, "LOQN VSS"],
+    "b": ["OUTP", 2.4, "OUTN SENSE"],
+    "e": ["LGP LGN", "VDD", "GP GN"],
+    "f": ["VSS", "FBIAS", "IFN", "IFP", "VCM", "FTAIL", "FGP FGN"],
+    "g": ["VCM", "IBFB", "TGATE", "VDD"],
+    "h": ["VSS", "CTL", "TREP", "WIDE", "WIDEB", "IBCM", "FBIAS", "VCM", "TGATE", "IBFB", "VDD"],
+    "i": ["VDD", "FSRC"],
+    "k": ["DA", "DB", "DC", "CTL"],
+    "j": ["VSS", "ETAIL", "VREF", "SENSE", "IBCM", "CZ"],
+    "top": ["VSS", "IBGM", "CTL", "CZ"],
 }
+
+# vertical lines that join a net's lanes: at an x, or at the left (L) or right (R) edge beyond the
+# rows, in the order of EDGE_ORDER outwards; nets in SPLIT keep one lane on each side of the axis
+RISERS = {"VSS": ["L", "R"], "VDD": ["L", "R"], "SENSE": ["L", "R"], "IBGM": ["L"],
+          "VCM": [33.4], "TGATE": [35.0], "IBFB": [36.6], "CTL": [38.2], "CZ": [33.4], "FBIAS": [-33.4], "IBCM": [-35.0]}
+SPLIT = {"VSS", "VDD", "SENSE"}
+EDGE_ORDER = ["VSS", "VDD", "SENSE", "IBGM"]
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
-WIDE_NETS = {"VSS", "VDD"}
 
 # geometry, um
 GRID = 0.005
-NWELL_MARGIN = 1.5  # the NWell of a PMOS row beyond its units, so the buried layer that the deck derives covers the ties'
+NWELL_MARGIN = 1.5  # beyond the units, so the buried layer that the deck derives covers the ties
 GAP = {"mos": 0.6, "res": 0.8, "cap": 1.2}
-TRACK, WIDE_TRACK, TRACK_SPACE, TWIN_SPACE = 0.5, 1.0, 0.4, 1.2
-STUB = 0.3
-SPINE, SPINE_SPACE = 0.5, 1.5  # spines run long, so they keep apart
-VIA = {"via1": (0.19, 0.29, 0.05), "via2": (0.19, 0.29, 0.05), "via3": (0.19, 0.29, 0.05),
-       "via4": (0.19, 0.29, 0.05), "cont": (0.16, 0.2, 0.07), "topvia1": (0.42, 0.42, 0.42)}
+LANE, SUPPLY_LANE, LANE_SPACE = 0.5, 0.8, 0.9
+CHANNEL_MARGIN = 0.6
+STUB, STUB_SPACE = 0.3, 0.3
+REACH = 0.7
+SPLIT_FINGER, SPLIT_SHARE = 1.2, 0.45  # fingers this wide or wider are split, each role contacted on this share
+EDGE, EDGE_PITCH = 1.0, 1.6
+VIA = {"via1": (0.19, 0.22, 0.05), "via2": (0.19, 0.22, 0.05), "via3": (0.19, 0.22, 0.05),
+       "via4": (0.19, 0.22, 0.05), "cont": (0.16, 0.18, 0.07), "topvia1": (0.42, 0.42, 0.42)}
 
 
 class Stop(Exception):
     pass
 
 
-# ---------------------------------------------------------------- the netlist
+# netlist
 
 def number(text):
     match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[munpfk]?)", text.strip().lower())
@@ -215,7 +214,7 @@ def devices():
     return flat, ports
 
 
-# ---------------------------------------------------------------- drawing helpers
+# drawing helpers
 
 ly = db.Layout()
 ly.dbu = 0.001
@@ -225,7 +224,6 @@ layer = {name: ly.layer(*spec) for name, spec in L.items()}
 
 
 def snap(value):
-    """To the 5 nm grid of the kit."""
     return round(value / GRID) * GRID
 
 
@@ -235,7 +233,7 @@ def box(cell, name, x1, y1, x2, y2):
 
 
 def vias(cell, name, x1, y1, x2, y2):
-    """As many cuts as fit in the overlap x1..x2, y1..y2 with their enclosure all round."""
+    """As many cuts as fit in x1..x2, y1..y2 with their enclosure all round."""
     size, space, enclosure = VIA[name]
     x1, x2, y1, y2 = min(x1, x2) + enclosure, max(x1, x2) - enclosure, min(y1, y2) + enclosure, max(y1, y2) - enclosure
     nx, ny = (max(0, int((span - GRID + space + 1e-6) // (size + space))) for span in (x2 - x1, y2 - y1))
@@ -271,12 +269,13 @@ def boxes(cell, name):
 
 
 class Unit:
-    """A piece of a row: its cell, its gap to the next, and per role the places (x, y1, y2) where a
-    stub may start on Metal3: the cut below (Via2, or Via3 on a capacitor) spans y1 to y2."""
+    """A piece of a row: its cell, its gap to the next, and per role its straps, each (layer, x1, x2,
+    y1, y2): a Metal1 or Metal2 strap where a stub may land anywhere along x1..x2, or a Metal5 tab of
+    a capacitor, which runs on to its lane from the edge y1 (y2 says which way it leaves)."""
 
-    def __init__(self, cell, anchors, gap):
-        self.cell, self.anchors, self.gap = cell, anchors, gap
-        self.box = cell.dbbox()
+    def __init__(self, cell, straps, gap, frame=None):
+        self.cell, self.straps, self.gap = cell, straps, gap
+        self.box = frame or cell.dbbox()
 
 
 CELLS = {}
@@ -288,62 +287,91 @@ def cached(key, make):
     return CELLS[key]
 
 
-def mos_unit(kind, w, l, ng):
-    """A MOS with its straps: sources and drains on Metal2 across the fingers, gates joined by a poly bar
-    above them, and the bar on Metal1 and Metal2."""
+def mos_unit(kind, w, l, ng, bar, split=False):
+    """A MOS with its gates joined by a poly bar above the fingers (Metal1 on it), the bar role's
+    columns run down to a Metal1 bar below the diffusion, and the other role's joined on Metal2
+    across the fingers. Split, the bar role is contacted on the lower part of each finger and the
+    other on the upper part, where its Metal2 strap lies; otherwise the PCell's full columns stay
+    and the strap lies low."""
     wf = w / ng
-    if wf < 1.0 - 1e-9:
-        raise Stop(f"{kind} w={w:g}u ng={ng}: fingers under 1 um leave no room for two straps")
-    if wf < 0.3 and abs(wf * 100 - round(wf * 100)) > 1e-6:
-        raise Stop(f"{kind} w={w:g}u ng={ng}: a finger under 0.3 um that is no multiple of 10 nm gets no contacts")
+    if wf < 0.5 - 1e-9:
+        raise Stop(f"{kind} w={w:g}u ng={ng}: fingers under 0.5 um leave no room for the Metal2 strap")
+    band_role = {"s": "d", "d": "s"}[bar]
+    split = split and wf >= SPLIT_FINGER
 
     def make():
-        cell = ly.create_cell(f"{kind}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p"))
+        cell = ly.create_cell(f"{kind}_w{w:g}_l{l:g}_ng{ng}_{bar}{'_split' if split else ''}".replace(".", "p"))
         device = pcell(kind, w=w, l=l, ng=ng)
-        cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
         columns = [b for b in boxes(device, "m1") if b.top >= wf - 1e-3 and b.bottom <= 1e-3]
         columns = sorted({(round(b.left, 3), round(b.right, 3)): b for b in columns}.values(), key=lambda b: b.left)
         fingers = [b for b in boxes(device, "poly") if b.height() > wf]
         if len(columns) != ng + 1 or len(fingers) != ng:
             raise Stop(f"{kind} w={w:g} l={l:g} ng={ng}: found {len(columns)} contact columns and {len(fingers)} gates")
-        left, right = columns[0].left, columns[-1].right
-        h = min(0.8, (wf - 0.1 - 0.3) / 2)
-        bands = {"s": (0.05, 0.05 + h), "d": (wf - 0.05 - h, wf - 0.05), "g": (wf + 0.28, wf + 0.58)}
-        # stubs: s, d and g three at a time, 0.6 um apart, a set every 2.4 um or more
-        sets = max(1, int((right - left + 0.6) // 2.4))
-        anchors = {"s": [], "d": [], "g": []}
-        for n in range(sets):
-            centre = left + (n + 0.5) * (right - left) / sets
-            for role, dx in (("s", -0.6), ("d", 0.0), ("g", 0.6)):
-                anchors[role].append(centre + dx)
-        x1 = min(columns[0].center().x - 0.2, min(min(xs) for xs in anchors.values()) - STUB / 2 - 0.05)
-        x2 = max(columns[-1].center().x + 0.2, max(max(xs) for xs in anchors.values()) + STUB / 2 + 0.05)
-        for n, column in enumerate(columns):
-            y1, y2 = bands["s" if n % 2 == 0 else "d"]
-            cx = column.center().x
-            box(cell, "m1", cx - 0.15, y1, cx + 0.15, y2)
-            vias(cell, "via1", cx - 0.15, y1, cx + 0.15, y2)
-        for role in "sd":
-            box(cell, "m2", x1, bands[role][0], x2, bands[role][1])
-        # gate bar
+        cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
+        role = {n: "s" if n % 2 == 0 else "d" for n in range(ng + 1)}
+        if split:
+            # the PCell's contacts and Metal1 give way to staggered ones, so that a source column
+            # and the drain column beside it face each other over almost none of their length
+            cell.flatten(True)
+            for name in ("cont", "m1"):
+                cell.shapes(layer[name]).clear()
+            cell.shapes(ly.layer(8, 2)).clear()
+            reach = wf * SPLIT_SHARE
+            for n, column in enumerate(columns):
+                low = role[n] == bar
+                c1, c2 = (0.07, reach) if low else (wf - reach, wf - 0.07)
+                count = max(1, int((c2 - c1 + 0.18 + 1e-6) // 0.34))
+                start = c1 if low else c2 - count * 0.34 + 0.18
+                for k in range(count):
+                    y = start + k * 0.34
+                    box(cell, "cont", column.left, y, column.right, y + 0.16)
+                box(cell, "m1", column.left, start - 0.05, column.right, start + count * 0.34 - 0.18 + 0.05)
+        role = {n: "s" if n % 2 == 0 else "d" for n in range(ng + 1)}
+        # gates
         g1, g2 = wf + 0.25, wf + 0.61
         p1, p2 = min(f.left for f in fingers), max(f.right for f in fingers)
-        if p2 - p1 < 0.4:
-            p1, p2 = (p1 + p2) / 2 - 0.2, (p1 + p2) / 2 + 0.2
+        if p2 - p1 < 0.5:
+            p1, p2 = (p1 + p2) / 2 - 0.25, (p1 + p2) / 2 + 0.25
         for finger in fingers:
             box(cell, "poly", finger.left, wf, finger.right, g2)
         box(cell, "poly", p1, g1, p2, g2)
         vias(cell, "cont", p1, g1, p2, g2)
-        box(cell, "m1", min(p1, x1), bands["g"][0], max(p2, x2), bands["g"][1])
-        box(cell, "m2", x1, bands["g"][0], x2, bands["g"][1])
-        vias(cell, "via1", p1, bands["g"][0], p2, bands["g"][1])
-        points = {role: [(x, *bands[role]) for x in xs] for role, xs in anchors.items()}
-        for role, xs in anchors.items():
-            for x in xs:
-                vias(cell, "via2", x - STUB / 2, bands[role][0], x + STUB / 2, bands[role][1])
-        return Unit(cell, points, GAP["mos"])
+        box(cell, "m1", p1, g1 + 0.03, p2, g2 - 0.03)
+        # bar below the diffusion
+        ends = [c.center().x for n, c in enumerate(columns) if role[n] == bar]
+        b1, b2 = min(ends) - 0.2, max(ends) + 0.2
+        if b2 - b1 < 0.6:
+            b1, b2 = (b1 + b2) / 2 - 0.3, (b1 + b2) / 2 + 0.3
+        # a narrow unit has no room for three stubs side by side, so its straps reach out beyond it
+        narrow = columns[-1].right - columns[0].left < 2.5
+        rightward = sum(ends) / len(ends) > (columns[0].left + columns[-1].right) / 2 + 1e-3
+        if narrow and rightward:
+            b2 += REACH
+        elif narrow:
+            b1 -= REACH
+        for n, column in enumerate(columns):
+            if role[n] == bar:
+                box(cell, "m1", column.left, -0.5, column.right, 0.1)
+        box(cell, "m1", b1, -0.8, b2, -0.5)
+        # Metal2 strap
+        h = min(0.4, wf - 0.1)
+        y1, y2 = (wf - 0.1 - h, wf - 0.1) if split else (0.05, 0.05 + h)
+        xs = [c.center().x for n, c in enumerate(columns) if role[n] == band_role]
+        for cx in xs:
+            box(cell, "m1", cx - 0.15, y1, cx + 0.15, y2)
+            vias(cell, "via1", cx - 0.15, y1, cx + 0.15, y2)
+        s1, s2 = min(xs) - 0.15, max(xs) + 0.15
+        if narrow and rightward:
+            s1 = min(s1, columns[0].left - REACH)
+        elif narrow:
+            s2 = max(s2, columns[-1].right + REACH)
+        box(cell, "m2", s1, y1, s2, y2)
+        straps = {"g": [("m1", p1, p2, g1 + 0.03, g2 - 0.03)], bar: [("m1", b1, b2, -0.8, -0.5)],
+                  band_role: [("m2", s1, s2, y1, y2)]}
+        frame = cell.dbbox() + db.DBox(b1, -0.8, b2, g2) + db.DBox(s1, y1, s2, y2)
+        return Unit(cell, straps, GAP["mos"], frame)
 
-    return cached(("mos", kind, w, l, ng), make)
+    return cached(("mos", kind, w, l, ng, bar, split), make)
 
 
 def tap_unit(kind):
@@ -351,10 +379,7 @@ def tap_unit(kind):
         cell = ly.create_cell(kind)
         tie = pcell(kind, w="1u", l="1u")
         cell.insert(db.DCellInstArray(tie.cell_index(), db.DTrans()))
-        box(cell, "m2", 0.2, 0.25, 0.8, 0.75)
-        vias(cell, "via1", 0.2, 0.25, 0.8, 0.75)
-        vias(cell, "via2", 0.35, 0.25, 0.65, 0.75)
-        return Unit(cell, {"rail": [(0.5, 0.25, 0.75)]}, GAP["mos"])
+        return Unit(cell, {"rail": [("m1", 0.2, 0.8, 0.35, 0.65)]}, GAP["mos"])
 
     return cached(("tap", kind), make)
 
@@ -366,9 +391,7 @@ def res_unit(w, l, segments):
         cell = ly.create_cell(f"rppd_w{w:g}_l{l:g}_x{segments}".replace(".", "p"))
         part = pcell("rppd", w=w, l=l / segments, b="0")
         pitch = w + 1.0
-        body = boxes(part, "polyres")
-        if not body or abs(body[0].height() - l / segments) > 0.002:
-            raise Stop(f"rppd w={w:g} l={l / segments:g}: the PCell drew another length")
+        body = boxes(part, "polyres") if "polyres" in layer else None
         pins = sorted(boxes(part, "m1"), key=lambda b: b.bottom)
         low, high = pins[0], pins[-1]
         for n in range(segments):
@@ -377,296 +400,534 @@ def res_unit(w, l, segments):
             pin = high if n % 2 == 0 else low
             box(cell, "m1", n * pitch + pin.left, pin.bottom, (n + 1) * pitch + pin.right, pin.top)
         last = (segments - 1) * pitch
-        ends = {"a": (low, 0.0), "b": (high if segments % 2 else low, last)}
-        centre = (last + w) / 2
-        points = {}
-        for role, (pin, dx) in ends.items():
-            x = centre - 0.4 if role == "a" else centre + 0.4
-            y1, y2 = pin.bottom, pin.top
-            vias(cell, "via1", dx + pin.left, y1, dx + pin.right, y2)
-            box(cell, "m2", min(dx + pin.left, x - STUB / 2), y1, max(dx + pin.right, x + STUB / 2), y2)
-            vias(cell, "via2", x - STUB / 2, y1, x + STUB / 2, y2)
-            points[role] = [(x, y1, y2)]
-        return Unit(cell, points, GAP["res"])
+        far = high if segments % 2 else low
+        straps = {"a": [("m1", low.left, low.right, low.bottom, low.top)],
+                  "b": [("m1", last + far.left, last + far.right, far.bottom, far.top)]}
+        del body
+        return Unit(cell, straps, GAP["res"])
 
     return cached(("res", w, l, segments), make)
 
 
-def cap_unit(w, l):
-    """A MIM capacitor; the top plate leaves on TopMetal1 for a Metal5 island above the plate, the
-    bottom plate (Metal5) on a tab of its own. Both come down to Metal4, where the stubs start."""
+def cap_unit(w, l, edges):
+    """A MIM capacitor. Its top plate leaves on a TopMetal1 tab for a Metal5 island beyond the plate,
+    its bottom plate on a Metal5 tab, each at the edge that edges gives ("up" or "down")."""
 
     def make():
-        cell = ly.create_cell(f"cmim_w{w:g}_l{l:g}".replace(".", "p"))
+        cell = ly.create_cell(f"cmim_w{w:g}_l{l:g}_{edges['t']}_{edges['b']}".replace(".", "p"))
         cap = pcell("cmim", w=w, l=l)
         cell.insert(db.DCellInstArray(cap.cell_index(), db.DTrans()))
-        plate = [b for b in boxes(cap, "m5")][0]
-        top = plate.top
-        # top plate: TopMetal1 tab from the plate up to an island
+        plate = boxes(cap, "m5")[0]
+        straps = {}
+        # top plate, near the left edge
         tx1, tx2 = 0.6, 2.8
-        iy1, iy2 = top + 1.4, top + 3.6
-        box(cell, "tm1", tx1, l - 2.4, tx2, iy2)
-        box(cell, "m5", tx1, iy1, tx2, iy2)
-        box(cell, "m4", tx1, iy1, tx2, iy2)
-        vias(cell, "topvia1", tx1, iy1, tx2, iy2)
-        vias(cell, "via4", tx1, iy1, tx2, iy2)
-        # bottom plate: a Metal5 tab
+        if edges["t"] == "up":
+            box(cell, "tm1", tx1, l - 2.4, tx2, plate.top + 3.6)
+            box(cell, "m5", tx1, plate.top + 1.4, tx2, plate.top + 3.6)
+            vias(cell, "topvia1", tx1, plate.top + 1.4, tx2, plate.top + 3.6)
+            straps["t"] = [("m5", tx1, tx2, plate.top + 1.4, 1)]
+        else:
+            box(cell, "tm1", tx1, plate.bottom - 3.6, tx2, 2.4)
+            box(cell, "m5", tx1, plate.bottom - 3.6, tx2, plate.bottom - 1.4)
+            vias(cell, "topvia1", tx1, plate.bottom - 3.6, tx2, plate.bottom - 1.4)
+            straps["t"] = [("m5", tx1, tx2, plate.bottom - 1.4, -1)]
+        # bottom plate, near the right edge
         bx1, bx2 = w - 1.6, w - 0.4
-        box(cell, "m5", bx1, top - 0.5, bx2, top + 2.0)
-        box(cell, "m4", bx1, top + 0.6, bx2, top + 2.0)
-        vias(cell, "via4", bx1, top + 0.6, bx2, top + 2.0)
-        points = {"t": [((tx1 + tx2) / 2, (iy1 + iy2) / 2 - 0.25, (iy1 + iy2) / 2 + 0.25)],
-                  "b": [((bx1 + bx2) / 2, top + 1.05, top + 1.55)]}
-        for x, y1, y2 in points["t"] + points["b"]:
-            vias(cell, "via3", x - STUB / 2, y1, x + STUB / 2, y2)
-        return Unit(cell, points, GAP["cap"])
+        edge = plate.top if edges["b"] == "up" else plate.bottom
+        straps["b"] = [("m5", bx1, bx2, edge, 1 if edges["b"] == "up" else -1)]
+        return Unit(cell, straps, GAP["cap"], plate)
 
-    return cached(("cap", w, l), make)
+    return cached(("cap", w, l, edges["t"], edges["b"]), make)
 
 
-# ---------------------------------------------------------------- placement
+# placement
 
-def build_units(flat):
-    """Every row's units: [(row, [(unit, {role: net}, is a tap or dummy, item)], directions)]."""
+def gap_unit(width):
+    return Unit(None, {}, 0.0, db.DBox(0, 0, width, 0))
+
+
+def item_key(item):
+    return item[0] if isinstance(item, tuple) else item
+
+
+def build_rows(flat):
+    """Every row's units: [(name, [(unit, {role: net}, rail, device, flipped)], directions, options)]."""
     count = {}
     for entry in ROWS:
         for item in entry[2] if entry[0] == "row" else []:
-            key = item[0] if isinstance(item, tuple) else item
-            if key not in ("tap", "dummy"):
+            key = item_key(item)
+            if key not in ("tap", "dummy", "gap"):
                 count[key] = count.get(key, 0) + 1
+    for _, _, items in COVERS:
+        for item in items:
+            if item_key(item) != "gap":
+                count[item_key(item)] = count.get(item_key(item), 0) + 1
     missing = sorted(set(flat) - set(count))
     unknown = sorted(set(count) - set(flat))
     if missing or unknown:
-        raise Stop("ROWS must place every device of the core once or more: "
+        raise Stop("ROWS and COVERS must place every device of the core: "
                    + (f"not placed {', '.join(missing)}; " if missing else "")
                    + (f"not in the netlist {', '.join(unknown)}" if unknown else ""))
     used = {name: 0 for name in count}
+
+    def unit_for(item, directions, options, kind, neighbours):
+        if isinstance(item, tuple) and item[0] == "gap":
+            return gap_unit(item[1]), {}, False, "gap"
+        if item == "tap":
+            return tap_unit({"nmos": "ptap1", "pmos": "ntap1"}[kind]), {"rail": RAILS[kind]}, True, "tap"
+        if item == "dummy":
+            _, _, size = flat[neighbours[0]]
+            unit = mos_unit(kind, 2 * size["w"] / size["ng"], size["l"], 2, "s")
+            return unit, {role: RAILS[kind] for role in "sdg"}, True, "dummy"
+        device, segments = (item, 1) if isinstance(item, str) else item
+        dkind, nets, size = flat[device]
+        share, used[device] = used[device], used[device] + 1
+        if dkind in ("nmos", "pmos"):
+            if nets[3] != RAILS[dkind]:
+                raise Stop(f"{device}: its body is on {nets[3]}, not {RAILS[dkind]}")
+            pieces = count[device]
+            if size["ng"] < pieces:
+                raise Stop(f"{device}: ng={size['ng']} is fewer than its {pieces} places in ROWS")
+            ng = size["ng"] // pieces + (share < size["ng"] % pieces)
+            bar = options.get("bar", "s")
+            unit = mos_unit(dkind, size["w"] / size["ng"] * ng, size["l"], ng, bar, options.get("split", False))
+            return unit, {"d": nets[0], "g": nets[1], "s": nets[2]}, False, device
+        if dkind == "rppd":
+            if count[device] > 1:
+                raise Stop(f"{device}: give a resistor one place, with its segments as (name, k)")
+            if nets[2] != "VSS":
+                raise Stop(f"{device}: its body is on {nets[2]}, not the substrate (VSS)")
+            ends = {"a": nets[0], "b": nets[1]}
+            if device in options.get("swap", ()):
+                ends = {"a": nets[1], "b": nets[0]}
+            return res_unit(size["w"], size["l"], segments), ends, False, device
+        if count[device] > 1:
+            raise Stop(f"{device}: give a capacitor one place")
+        return None, {"t": nets[0], "b": nets[1]}, False, device
+
     rows = []
     for entry in ROWS:
         if entry[0] != "row":
             continue
-        _, name, items, directions = entry
-        kinds = {flat[i if isinstance(i, str) else i[0]][0] for i in items if i not in ("tap", "dummy")}
+        _, name, items, directions, options = entry
+        devices_here = [item_key(i) for i in items if item_key(i) not in ("tap", "dummy", "gap")]
+        kinds = {flat[d][0] for d in devices_here}
         mos = kinds & {"nmos", "pmos"}
-        if len(mos) > 1 or mos and kinds - mos:
-            raise Stop(f"row {name} mixes {', '.join(sorted(kinds))}")
+        if len(mos) > 1:
+            raise Stop(f"row {name} mixes nmos and pmos")
         kind = mos.pop() if mos else "passive"
         placed = []
         for n, item in enumerate(items):
-            if item == "tap":
-                placed.append((tap_unit({"nmos": "ptap1", "pmos": "ntap1"}[kind]), {"rail": RAILS[kind]}, True, item))
-                continue
-            if item == "dummy":
-                near = [i for i in items[n + 1:] + items[:n][::-1] if i not in ("tap", "dummy")]
-                _, _, size = flat[near[0]]
-                wf = size["w"] / size["ng"]
-                unit = mos_unit(kind, 2 * wf, size["l"], 2)
-                placed.append((unit, {role: RAILS[kind] for role in "sdg"}, True, item))
-                continue
-            device, segments = (item, 1) if isinstance(item, str) else item
-            dkind, nets, size = flat[device]
-            share, used[device] = used[device], used[device] + 1
-            if dkind in ("nmos", "pmos"):
-                if nets[3] != RAILS[dkind]:
-                    raise Stop(f"{device}: its body is on {nets[3]}, not {RAILS[dkind]}")
-                pieces = count[device]
-                if size["ng"] < pieces:
-                    raise Stop(f"{device}: ng={size['ng']} is fewer than its {pieces} places in ROWS")
-                ng = size["ng"] // pieces + (share < size["ng"] % pieces)
-                unit = mos_unit(dkind, size["w"] / size["ng"] * ng, size["l"], ng)
-                placed.append((unit, {"d": nets[0], "g": nets[1], "s": nets[2]}, False, device))
-            elif dkind == "rppd":
-                if count[device] > 1:
-                    raise Stop(f"{device}: give a resistor one place, with its segments as (name, k)")
-                if nets[2] != "VSS":
-                    raise Stop(f"{device}: its body is on {nets[2]}, not the substrate (VSS)")
-                placed.append((res_unit(size["w"], size["l"], segments), {"a": nets[0], "b": nets[1]}, False, device))
-            else:
-                pieces = count[device]
-                placed.append((cap_unit(size["w"], size["l"] / pieces), {"t": nets[0], "b": nets[1]}, False, device))
-        rows.append((name, placed, directions))
+            later = [item_key(i) for i in items[n + 1:] + items[:n][::-1]]
+            neighbours = [i for i in later if i in flat and flat[i][0] in ("nmos", "pmos")]
+            unit, nets, rail, device = unit_for(item, directions, options, kind, neighbours)
+            if unit is None:
+                edges = {role: ("up" if channel_side(name, route(directions, device, role, nets[role], options)) > 0 else "down")
+                         for role in ("t", "b")}
+                size = flat[device][2]
+                unit = cap_unit(size["w"], size["l"], edges)
+            placed.append((unit, nets, rail, device))
+        rows.append((name, placed, directions, options))
     return rows
 
 
-def twin(net):
-    """OUTN for OUTP, and so on, if WIRES has it."""
-    if net[-1:] not in ("P", "N"):
-        return None
-    other = net[:-1] + {"P": "N", "N": "P"}[net[-1]]
-    return other if other in WIRES else None
+def route(directions, device, role, net, options):
+    """The channels that a role's stubs go to."""
+    own = directions.get(device, {}) if isinstance(directions.get(device), dict) else {}
+    where = own.get(role) or options.get("by_net", {}).get(net) or directions.get(role)
+    if where is None:
+        raise Stop(f"{device}: no channel for its role {role}")
+    return where if isinstance(where, list) else [where]
 
 
-def place(rows):
-    """Stack the rows and channels; returns the placed anchors, each channel's tracks and each row's half width."""
-    top = ly.create_cell(TOP)
-    anchors, channels, y = [], {}, 0.0
+def channel_side(row, channels):
     order = [entry[1] for entry in ROWS]
-    built = {name: (placed, directions) for name, placed, directions in rows}
-    tracks = {}
-    for kind, name, *_ in ROWS:
-        if kind == "channel":  # twins mirrored about the lone nets, so each has the other's neighbours
-            nets = [net for net, (_, where) in WIRES.items() if name in where.split()]
-            pairs = [net for net in nets if twin(net) in nets and net.endswith("P")]
-            lone = [net for net in nets if net not in pairs and twin(net) not in pairs]
-            tracks[name] = pairs[::-1] + lone + [twin(net) for net in pairs]
-    for net, (_, where) in WIRES.items():
-        for name in where.split():
-            if name not in tracks:
-                raise Stop(f"WIRES[{net}] names the channel {name}, which ROWS lacks")
-    halves = {}
+    here = order.index(row)
+    sides = {1 if order.index(c) > here else -1 for c in channels}
+    if len(sides) != 1:
+        raise Stop(f"row {row}: a capacitor's plate goes to one channel, above or below")
+    return sides.pop()
+
+
+def cover_units(flat):
+    placed = []
+    for channel, side, items in COVERS:
+        units = []
+        for item in items:
+            if item_key(item) == "gap":
+                units.append((gap_unit(item[1]), {}, "gap"))
+                continue
+            _, nets, size = flat[item]
+            edge = "down" if side == "up" else "up"
+            units.append((cap_unit(size["w"], size["l"], {"t": edge, "b": edge}), {"t": nets[0], "b": nets[1]}, item))
+        placed.append((channel, side, units))
+    return placed
+
+
+def transform(strap, trans):
+    """A strap in the top cell's frame."""
+    kind, x1, x2, y1, y2 = strap
+    if kind == "m5":
+        a = trans * db.DPoint(x1, y1)
+        b = trans * db.DPoint(x2, y1)
+        way = (trans * db.DPoint(0, y2)).y - (trans * db.DPoint(0, 0)).y
+        return kind, min(a.x, b.x), max(a.x, b.x), a.y, 1 if way > 0 else -1
+    b = db.DBox(x1, y1, x2, y2).transformed(trans)
+    return kind, b.left, b.right, b.bottom, b.top
+
+
+def row_width(units):
+    return sum(u.box.width() for u in units) + sum(max(u.gap, p.gap) for u, p in zip(units[1:], units))
+
+
+def orientation(unit, device, rail, options, kinds):
+    """The unit's own transformation before it is put in place: turned, flipped, or not."""
+    trans = db.DTrans()
+    if device in options.get("turn", ()):
+        trans = db.DTrans(db.DTrans.R270)
+    mos = rail or kinds.get(device) in ("nmos", "pmos")
+    if (mos and options.get("gate") == "down") or device in options.get("flip", ()):
+        trans = db.DTrans(db.DTrans.M0) * trans
+    return trans
+
+
+def place(rows, covers, kinds):
+    """Stacks the rows and channels and lays the covers. Returns the top cell, the terminals
+    [(net, strap, channels, where, near)], each channel's y range and the rows' half width."""
+    top = ly.create_cell(TOP)
+    terminals, channels, y, half = [], {}, 0.0, 0.0
+    built = {name: (placed, directions, options) for name, placed, directions, options in rows}
     for entry in ROWS:
         kind, name = entry[:2]
         if kind == "channel":
-            nets = tracks[name]
-            y += 0.6
-            spots = {}
-            for n, net in enumerate(nets):
-                if n and (bool(twin(net)) != bool(twin(nets[n - 1])) or twin(net) == nets[n - 1]):  # twins keep away from the lone nets and each other
-                    y += TWIN_SPACE - TRACK_SPACE
-                width = WIDE_TRACK if net in WIDE_NETS else TRACK
-                spots[net] = (y, y + width)
-                y += width + TRACK_SPACE
-            y += 0.6 - TRACK_SPACE if nets else 0.6
-            channels[name] = spots
+            height = channel_height(name)
+            channels[name] = (y, y + height)
+            y += height
             continue
-        placed, directions = built[name]
-        width = sum(unit.box.width() for unit, *_ in placed) + sum(unit.gap for unit, *_ in placed[1:])
-        halves[name] = width / 2
-        bottom = min(unit.box.bottom for unit, *_ in placed)
-        base = y - bottom
-        x = snap(-width / 2)
-        wells = []
-        for n, (unit, nets, rail, device) in enumerate(placed):
+        placed, directions, options = built[name]
+        shapes = [unit.box.transformed(orientation(unit, device, rail, options, kinds)) if unit.cell else unit.box
+                  for unit, nets, rail, device in placed]
+        # x of each item, the row centred, or the axis item on the axis
+        lefts, x = [], 0.0
+        for n, ((unit, *_), shape) in enumerate(zip(placed, shapes)):
             if n:
                 x += max(unit.gap, placed[n - 1][0].gap)
-            mirrored = x + unit.box.width() / 2 > 1e-6
-            if mirrored:
-                trans = db.DTrans(db.DTrans.M90, snap(x + unit.box.right), snap(base))
-            else:
-                trans = db.DTrans(snap(x - unit.box.left), snap(base))
+            lefts.append(x)
+            x += shape.width()
+        if "axis" in options:
+            centre = lefts[options["axis"]] + shapes[options["axis"]].width() / 2
+        else:
+            centre = x / 2
+        lefts = [left - centre for left in lefts]
+        real = [s for s, (u, *_) in zip(shapes, placed) if u.cell is not None]
+        span = max(s.height() for s in real)
+        runs, run = [], None
+        for (unit, nets, rail, device), shape, left in zip(placed, shapes, lefts):
+            if unit.cell is None:
+                continue
+            own = orientation(unit, device, rail, options, kinds)
+            if left + shape.width() / 2 > 1e-6:
+                own = db.DTrans(db.DTrans.M90) * own
+                shape = unit.box.transformed(own)
+            dy = y + span - shape.top if options.get("align") == "top" else y - shape.bottom
+            trans = db.DTrans(snap(left - shape.left), snap(dy)) * own
             top.insert(db.DCellInstArray(unit.cell.cell_index(), trans))
-            wells.append(unit.box.transformed(trans))
-            for role, points in unit.anchors.items():
+            placed_box = unit.box.transformed(trans)
+            if not unit.cell.name.startswith("cmim"):
+                half = max(half, abs(placed_box.left), abs(placed_box.right))
+            for role, straps in unit.straps.items():
                 if role not in nets:
                     continue
-                way = directions.get(device, directions.get("rail" if rail else role))
-                if way not in ("up", "down", "both"):
-                    raise Stop(f"row {name} gives no direction for {role}")
-                for px, y1, y2 in points:
-                    point = trans * db.DPoint(px, y1)
-                    here = order.index(name)
-                    for step in ([1, -1] if way == "both" else [1] if way == "up" else [-1]):
-                        at = here + step
-                        if not 0 <= at < len(ROWS) or ROWS[at][0] != "channel":
-                            raise Stop(f"row {name} has no channel {'above' if step > 0 else 'below'} it")
-                        anchors.append((point.x, point.y, point.y + y2 - y1, nets[role], ROWS[at][1], step, f"{name}/{role}"))
-            x += unit.box.width()
-        if any(unit.cell.name.startswith("pmos") or unit.cell.name == "ntap1" for unit, *_ in placed):
-            area = db.DBox()
-            for b in wells:
-                area += b
-            box(top, "nwell", area.left - NWELL_MARGIN, area.bottom - NWELL_MARGIN, area.right + NWELL_MARGIN, area.top + NWELL_MARGIN)
-        y = base + max(unit.box.top for unit, *_ in placed)
-    return top, anchors, channels, halves
+                if rail:
+                    where = directions["rail"] if isinstance(directions["rail"], list) else [directions["rail"]]
+                else:
+                    where = route(directions, device, role, nets[role], options)
+                prefer = None if rail else "near" if role in options.get("near", ()) else options.get("at", {}).get(role)
+                if isinstance(prefer, float) and left + shape.width() / 2 > 1e-6:
+                    prefer = 1.0 - prefer
+                for strap in straps:
+                    terminals.append((nets[role], transform(strap, trans), where, f"{name}/{device}/{role}", prefer))
+            if unit.cell.name.startswith("pmos") or unit.cell.name == "ntap1":
+                run = placed_box if run is None else run + placed_box
+            elif run is not None and not unit.cell.name.startswith(("nmos", "ptap")):
+                runs.append(run)
+                run = None
+        if run is not None:
+            runs.append(run)
+        # one nwell over each run of pmos units and their ties
+        for area in runs:
+            box(top, "nwell", area.left - NWELL_MARGIN, area.bottom - NWELL_MARGIN, area.right + NWELL_MARGIN,
+                area.top + NWELL_MARGIN)
+        y += span
+    # the capacitors laid over the rows; those hung from the top channel clear those that rise from
+    # lower channels, which sets where the top channel lies
+    rising = [(channels[channel][1] + 0.4 + max(u.box.height() for u, *_ in units if u.cell))
+              for channel, side, units in covers if side == "up"]
+    hanging = [max(u.box.height() for u, *_ in units if u.cell) for channel, side, units in covers
+               if side == "down" and channel == "top"]
+    start = max([y] + [r + 1.2 + h + 0.4 for r in rising for h in hanging])
+    channels["top"] = (start, start + channel_height("top"))
+    for channel, side, units in covers:
+        c1, c2 = channels[channel]
+        x = -row_width([u for u, *_ in units]) / 2
+        for n, (unit, nets, device) in enumerate(units):
+            if n:
+                x += max(unit.gap, units[n - 1][0].gap)
+            if unit.cell is None:
+                x += unit.box.width()
+                continue
+            own = db.DTrans(db.DTrans.M90) if x + unit.box.width() / 2 > 1e-6 else db.DTrans()
+            shape = unit.box.transformed(own)
+            dy = c2 + 0.4 - shape.bottom if side == "up" else c1 - 0.4 - shape.top
+            trans = db.DTrans(snap(x - shape.left), snap(dy)) * own
+            top.insert(db.DCellInstArray(unit.cell.cell_index(), trans))
+            for role, straps in unit.straps.items():
+                for strap in straps:
+                    terminals.append((nets[role], transform(strap, trans), [channel], f"cover/{device}/{role}", None))
+            x += shape.width()
+    return top, terminals, channels, half
 
 
-def wire(top, anchors, channels, halves, ports):
-    spans, stubs = {}, []  # (net, channel): [x1, x2]; the Metal3 stubs as (x1, x2, y1, y2)
-    for x, y1, y2, net, channel, step, where in anchors:
-        if net not in channels[channel]:
-            raise Stop(f"{where}: the net {net} needs a trunk in channel {channel}: add it to WIRES['{net}']")
-        t1, t2 = channels[channel][net]
-        x1, x2 = x - STUB / 2, x + STUB / 2
-        if step > 0:  # Metal3 from the unit's Via2 (or Via3) up to the trunk
-            box(top, "m3", x1, y1, x2, t2)
-            vias(top, "via3", x1, t1, x2, t2)
-            stubs.append((x1, x2, y1, t2))
-        else:  # Metal3 and Metal4 pads, then Metal5 down to the trunk
-            c = (y1 + y2) / 2
-            p1, p2 = min(y1, c - 0.25), max(y2, c + 0.25)
-            box(top, "m3", x1, p1, x2, p2)
-            box(top, "m4", x1, p1, x2, p2)
-            vias(top, "via3", x1, p1, x2, p2)
-            vias(top, "via4", x1, p1, x2, p2)
-            box(top, "m5", x1, t1, x2, p2)
-            vias(top, "via4", x1, t1, x2, t2)
-        span = spans.setdefault((net, channel), [x, x])
-        span[0], span[1] = min(span[0], x), max(span[1], x)
-    # spines: a net's trunks in several channels meet on a Metal3 line on its side, just beyond the
-    # rows between them and clear of other spines and stubs; twins lie mirrored
-    order = [entry[1] for entry in ROWS]
-    spine_x, lines = {}, []  # lines: (x, low, high)
+def channel_height(name):
+    if name not in CHANNELS:
+        raise Stop(f"CHANNELS has no entry for the channel {name}")
+    return layout_tracks(name, 0.0)[1]
 
-    def extent(net):
-        named = WIRES[net][1].split()
-        ys = [channels[c][net] for c in named]
-        at = sorted(order.index(c) for c in named)
-        between = [halves[name] for name in order[at[0] + 1:at[-1]] if name in halves]
-        return min(y for y, _ in ys), max(y for _, y in ys), max(between, default=0.0)
 
-    def free(x, low, high):
-        crowded = any(abs(lx - x) < SPINE + SPINE_SPACE and ll < high + 1.0 and lh > low - 1.0 for lx, ll, lh in lines)
-        crossed = any(x1 - 0.3 < x + SPINE / 2 and x2 + 0.3 > x - SPINE / 2 and y1 < high + 0.3 and y2 > low - 0.3
-                      for x1, x2, y1, y2 in stubs)
-        return not crowded and not crossed
-
-    for net, (side, where) in WIRES.items():
-        named = where.split()
-        lost = [c for c in named if (net, c) not in spans]
-        if lost:
-            raise Stop(f"WIRES['{net}'] lists channel {', '.join(lost)}, where no terminal of {net} comes")
-        if len(named) < 2 or net in spine_x:
+def layout_tracks(name, y0):
+    """The channel's tracks from y0 up: ({net: (y1, y2)}, height). A number between two tracks
+    is the space between them, in place of LANE_SPACE."""
+    spots, y, space = {}, y0 + CHANNEL_MARGIN, None
+    for entry in CHANNELS[name]:
+        if isinstance(entry, (int, float)):
+            space = entry
             continue
-        if side not in ("L", "R"):
-            raise Stop(f"WIRES['{net}'] joins several channels and needs a side, L or R")
-        pair = [net]
-        other = twin(net)
-        if other and WIRES[other][0] == {"L": "R", "R": "L"}[side] and WIRES[other][1] == where:
-            pair.append(other)
-        sizes = {one: extent(one) for one in pair}
-        offset = max(clearance for _, _, clearance in sizes.values()) + 1.0 + SPINE / 2
-        sign = {one: -1 if WIRES[one][0] == "L" else 1 for one in pair}
-        while not all(free(sign[one] * offset, *sizes[one][:2]) for one in pair):
-            offset += 0.1
-        for one in pair:
-            low, high, _ = sizes[one]
-            spine_x[one] = snap(sign[one] * offset)
-            lines.append((spine_x[one], low, high))
-            box(top, "m3", spine_x[one] - SPINE / 2, low, spine_x[one] + SPINE / 2, high)
-    for (net, channel), span in spans.items():
-        t1, t2 = channels[channel][net]
-        other = spans.get((twin(net), channel), span)  # twins span alike
-        x1, x2 = min(span[0], -other[1]) - STUB / 2, max(span[1], -other[0]) + STUB / 2
-        if net in spine_x:
-            x1, x2 = min(x1, spine_x[net] - SPINE / 2), max(x2, spine_x[net] + SPINE / 2)
-            vias(top, "via3", spine_x[net] - SPINE / 2, t1, spine_x[net] + SPINE / 2, t2)
+        if spots:
+            y += LANE_SPACE if space is None else space
+        space = None
+        width = max(SUPPLY_LANE if base(net) in RAILS.values() else LANE for net in entry.split())
+        for net in entry.split():
+            spots[net] = (y, y + width)
+        y += width
+    return spots, y + CHANNEL_MARGIN - y0
+
+
+def base(net):
+    """VSS2 is a second VSS track of a channel."""
+    return re.sub(r"\d+$", "", net) if net.rstrip("0123456789") in RAILS.values() else net
+
+
+def track_of(channels):
+    """{(net, channel): (y1, y2)}; a rail may hold several tracks of a channel, told apart by a digit."""
+    spots = {}
+    for name in CHANNELS:
+        if name not in channels:
+            raise Stop(f"CHANNELS names {name}, which ROWS lacks")
+        for net, place in layout_tracks(name, channels[name][0])[0].items():
+            spots[net, name] = place
+    return spots
+
+
+def twin(net):
+    if net[-1:] not in ("P", "N"):
+        return None
+    return net[:-1] + {"P": "N", "N": "P"}[net[-1]]
+
+
+# wiring
+
+def wire(top, terminals, channels, half, ports):
+    """Stubs, lanes, risers and labels. Returns every lane as {(net, channel): (x1, x2, y1, y2)}."""
+    spots = track_of(channels)
+    m3 = []  # (x1, x2, y1, y2, net) of every Metal3 line, to keep the stubs apart
+    lanes = {}  # (lane, channel): [x1, x2, track]
+    order = [entry[1] for entry in ROWS]
+
+    def free(x1, x2, y1, y2, net):
+        """No other Metal3 within the spacing; the net's own may lie exactly in line."""
+        return not any(a - STUB_SPACE < x2 and b + STUB_SPACE > x1 and c - STUB_SPACE < y2 and d + STUB_SPACE > y1
+                       and not (other == net and abs(a - x1) < 1e-6 and abs(b - x2) < 1e-6) for a, b, c, d, other in m3)
+
+    def track(net, channel, where):
+        for key in [net] + [f"{net}{n}" for n in range(2, 5)]:
+            if (key, channel) in spots:
+                return key, spots[key, channel]
+        raise Stop(f"{where}: {net} needs a track in channel {channel}: add it to CHANNELS['{channel}']")
+
+    pieces = []
+
+    def extend(net, key, channel, x1, x2):
+        pieces.append((net, key, channel, x1, x2))
+
+    # risers: where they run, reserved before the stubs
+    risers = []
+    edge = {"L": [n for n in EDGE_ORDER if "L" in RISERS.get(n, [])], "R": [n for n in EDGE_ORDER if "R" in RISERS.get(n, [])]}
+    for net, places in RISERS.items():
+        held = [c for c in CHANNELS if any(base(k) == net for t in CHANNELS[c] if isinstance(t, str) for k in t.split())]
+        if len(held) < 2:
+            raise Stop(f"RISERS['{net}'] joins fewer than two channels")
+        for where in places:
+            if where in ("L", "R"):
+                x = (-1 if where == "L" else 1) * (half + EDGE + edge[where].index(net) * EDGE_PITCH)
+            else:
+                x = where
+            ys = [spots[k, c] for c in held for k in [net, f"{net}2"] if (k, c) in spots]
+            risers.append((net, snap(x), min(y for y, _ in ys), max(y for _, y in ys), where))
+            m3.append((snap(x) - 0.25, snap(x) + 0.25, min(y for y, _ in ys), max(y for _, y in ys), net))
+
+    # stubs, those with the least room first, then the long ones
+    def reach(terminal):
+        net, strap, where, _, _ = terminal
+        return strap[0] == "m5", round(strap[2] - strap[1], 1), -max(abs(sum(channels[c]) / 2 - strap[3]) for c in where)
+
+    for net, strap, where, label, near in sorted(terminals, key=reach):
+        kind, x1, x2, y1, y2 = strap
+        for channel in where:
+            if channel not in channels:
+                raise Stop(f"{label}: no channel {channel}")
+            key, (t1, t2) = track(net, channel, label)
+            if kind == "m5":  # a capacitor's tab runs on to its lane, which may lie beside its island
+                plate = y1 - y2 * (1.4 if "/t" in label[-2:] else 0.0)
+                ya, yb = min(y1, t1 - 0.2), max(y1, t2 + 0.2)
+                if (y2 > 0 and ya < plate + (0.4 if "/t" in label[-2:] else 0.0)) or \
+                        (y2 < 0 and yb > plate - (0.4 if "/t" in label[-2:] else 0.0)):
+                    raise Stop(f"{label}: its lane in {channel} lies too near the plate, or beyond it")
+                box(top, "m5", x1, ya, x2, yb)
+                vias(top, "via4", x1, t1, x2, t2)
+                extend(net, key, channel, x1, x2)
+                continue
+            up = t1 > y2
+            ya, yb = (y1, t2) if up else (t1, y2)
+            lo, hi = x1 + STUB / 2, x2 - STUB / 2
+            if hi < lo:
+                lo = hi = (x1 + x2) / 2
+            if near == "near":
+                targets = [lo if abs(lo) < abs(hi) else hi]
+            elif near is not None:
+                targets = [lo + near * (hi - lo)]
+            elif hi - lo < 1.0:
+                targets = [lo]
+            else:
+                count = max(1, round((x2 - x1) / 10.0))
+                targets = [x1 + (i + 0.5) * (x2 - x1) / count for i in range(count)]
+            for target in targets:
+                found = None
+                for step in range(int((hi - lo) / GRID) + 2):
+                    for x in (target + step * GRID, target - step * GRID):
+                        x = snap(min(max(x, lo), hi))
+                        if free(x - STUB / 2, x + STUB / 2, ya, yb, net):
+                            found = x
+                            break
+                    if found is not None:
+                        break
+                if found is None:
+                    near_by = sorted({o for a, b, c, d, o in m3 if o != net and a < hi + 0.6 and b > lo - 0.6
+                                      and c < yb and d > ya})
+                    raise Stop(f"{label}: no free place on Metal3 for a stub to {net} in channel {channel} "
+                               f"at x {lo:.2f} to {hi:.2f}, beside {', '.join(near_by)}")
+                x = found
+                p1, p2 = (y1 + y2) / 2 - 0.25, (y1 + y2) / 2 + 0.25
+                if kind == "m1":  # a pad of the least Metal2 area
+                    vias(top, "via1", x - STUB / 2, max(y1, p1), x + STUB / 2, min(y2, p2))
+                    box(top, "m2", x - STUB / 2, p1, x + STUB / 2, p2)
+                vias(top, "via2", x - STUB / 2, max(y1, p1), x + STUB / 2, min(y2, p2))
+                box(top, "m3", x - STUB / 2, ya, x + STUB / 2, yb)
+                vias(top, "via3", x - STUB / 2, t1, x + STUB / 2, t2)
+                m3.append((x - STUB / 2, x + STUB / 2, ya, yb, net))
+                extend(net, key, channel, x - STUB / 2, x + STUB / 2)
+
+    # a net in SPLIT keeps a lane on each side, unless something near the axis joins them
+    central = {(key, channel) for net, key, channel, x1, x2 in pieces if net in SPLIT and min(abs(x1), abs(x2)) < 6.0}
+    for net, key, channel, x1, x2 in pieces:
+        if net in SPLIT and (key, channel) not in central:
+            name = f"{key}<" if (x1 + x2) / 2 <= 0 else f"{key}>"
+        else:
+            name = key
+        span = lanes.setdefault((name, channel), [x1, x2, key])
+        span[0], span[1] = min(span[0], x1), max(span[1], x2)
+
+    # twins span alike, so that their lanes load them alike
+    for (name, channel), span in lanes.items():
+        other = lanes.get((twin(name), channel)) if twin(name) else None
+        if other:
+            span[0], span[1] = min(span[0], -other[1]), max(span[1], -other[0])
+
+    # risers join their lanes
+    for net, x, y1, y2, where in risers:
+        joined = 0
+        for (name, channel), span in lanes.items():
+            if base(span[2]) != net or (name.endswith("<") and where == "R") or (name.endswith(">") and where == "L"):
+                continue
+            if net in SPLIT and where not in ("L", "R"):
+                raise Stop(f"RISERS['{net}']: a net in SPLIT rises at the edges")
+            t1, t2 = spots[span[2], channel]
+            span[0], span[1] = min(span[0], x - 0.25), max(span[1], x + 0.25)
+            vias(top, "via3", x - 0.25, t1, x + 0.25, t2)
+            joined += 1
+        if joined < 2:
+            raise Stop(f"the riser of {net} at {where} joins {joined} lane")
+        box(top, "m3", x - 0.25, y1, x + 0.25, y2)
+
+    # lanes, and no two nets on one track where they meet
+    drawn, shapes = [], {}
+    for (name, channel), (x1, x2, key) in lanes.items():
+        t1, t2 = spots[key, channel]
         if x2 - x1 < 0.6:
             x1, x2 = (x1 + x2) / 2 - 0.3, (x1 + x2) / 2 + 0.3
+        for a, b, c, other in drawn:
+            if other != base(key) and c == t1 and a - 0.5 < x2 and b + 0.5 > x1:
+                raise Stop(f"channel {channel}: the lanes of {other} and {base(key)} meet on one track")
+        drawn.append((x1, x2, t1, base(key)))
         box(top, "m4", x1, t1, x2, t2)
-    # every port labelled on a trunk, in the subcircuit's order
+        shapes[name, channel] = (x1, x2, t1, t2)
+
+    # every net that reaches several channels must be joined there
+    for net in {base(k) for k, _ in lanes}:
+        mine = [c for (k, c) in lanes if base(lanes[k, c][2]) == net]
+        if len(set(mine)) > 1 and net not in RISERS and not bridged(net, terminals, set(mine)):
+            raise Stop(f"{net} has lanes in channels {', '.join(sorted(set(mine)))} and nothing joins them: add a riser")
+
+    # labels, in the subcircuit's order
     for port in ports:
-        if port not in WIRES:
-            raise Stop(f"the port {port} has no trunk: add it to WIRES")
-        channel = WIRES[port][1].split()[0]
-        t1, t2 = channels[channel][port]
-        x1, x2 = spans[port, channel]
-        x = spine_x.get(port, (x1 + x2) / 2)
-        top.shapes(ly.layer(*LABEL["m4"])).insert(db.DText(port, db.DTrans(x, (t1 + t2) / 2)))
+        found = [(k, c) for (k, c) in shapes if base(lanes[k, c][2]) == port]
+        if not found:
+            raise Stop(f"the port {port} has no lane")
+        key, channel = min(found, key=lambda kc: (order.index(kc[1]) if kc[1] in order else len(order), kc[0]))
+        x1, x2, t1, t2 = shapes[key, channel]
+        top.shapes(ly.layer(*LABEL)).insert(db.DText(port, db.DTrans(snap((x1 + x2) / 2), snap((t1 + t2) / 2))))
+    return shapes
+
+
+def bridged(net, terminals, wanted):
+    """Whether the terminals of net that reach several channels join all of them."""
+    groups = [set(where) for n, _, where, _, _ in terminals if n == net]
+    joined = set(groups[0]) if groups else set()
+    grew = True
+    while grew:
+        grew = False
+        for group in groups:
+            if group & joined and not group <= joined:
+                joined |= group
+                grew = True
+    return wanted <= joined
 
 
 def main():
     if LIB is None:
         raise Stop("no library SG13_dev: set KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
     flat, ports = devices()
-    rows = build_units(flat)
-    top, anchors, channels, halves = place(rows)
-    wire(top, anchors, channels, halves, ports)
+    kinds = {name: kind for name, (kind, _, _) in flat.items()}
+    rows = build_rows(flat)
+    covers = cover_units(flat)
+    top, terminals, channels, half = place(rows, covers, kinds)
+    wire(top, terminals, channels, half, ports)
     OUT.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     ly.write(str(OUT), options)
     b = top.dbbox()
-    print(f"core: {len(flat)} devices, {b.width():.2f} x {b.height():.2f} um = {b.area():.0f} um2 -> {OUT.relative_to(ROOT)}", flush=True)
+    print(f"core: {len(flat)} devices, {b.width():.2f} x {b.height():.2f} um = {b.area():.0f} um2 -> {OUT.relative_to(ROOT)}",
+          flush=True)
 
 
 try:
