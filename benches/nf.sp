@@ -18,8 +18,7 @@ xdut vdd 0 lop lon rfp rfn ifp ifn wide jacmix
 
 * quad gates held at the lo buffer's bias plus and minus hold, by a current through each gate's
 * bias resistor (10.9 kohm typical), which keeps the lo buffer's loading
-iqp xdut.ibq xdut.loqp dc 0
-iqn xdut.loqn xdut.ibq dc 0
+ihold xdut.loqn xdut.loqp dc 0
 
 cifp ifp 0 300f
 cifn ifn 0 300f
@@ -31,14 +30,12 @@ rif ifp ifn 1k
 set num_threads=1
 set filetype=ascii
 * file names carry the quad hold in volts, 0.3 switched and 0 balanced
+* the quad's steering range: its common source against the gate difference as the hold grows
+dc ihold 0 40u 0.5u
+write nf_steering.raw v(xdut.loqp) v(xdut.loqn) v(xdut.xcore.gmp)
 foreach hold 0.3 0
   let hold_current = $hold/10.9e3
-  alter iqp dc=$&hold_current
-  alter iqn dc=$&hold_current
-  op
-  let quad_vgs=@n.xdut.xcore.xquad.xm1.nsg13_lv_nmos[vgs]
-  let quad_vth=@n.xdut.xcore.xquad.xm1.nsg13_lv_nmos[vth]
-  write nf_{$hold}_op.raw quad_vgs quad_vth
+  alter ihold dc=$&hold_current
   ac lin 3 0.5g 24.5g
   let gain=(v(ifp)-v(ifn))/(v(rfp)-v(rfn))
   let rfnode=(v(xdut.xcore.gmp)-v(xdut.xcore.gmn))/(v(rfp)-v(rfn))

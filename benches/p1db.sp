@@ -28,15 +28,6 @@ rif ifp ifn 1k
 vfif par_fif 0 {fif}
 vflo par_flo 0 {flo}
 
-* saturation voltage of each signal-path device
-.save all
-+ @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xgm.xm2.nsg13_lv_nmos[vdss]
-+ @n.xdut.xcore.xquad.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xquad.xm2.nsg13_lv_nmos[vdss]
-+ @n.xdut.xcore.xquad.xm3.nsg13_lv_nmos[vdss] @n.xdut.xcore.xquad.xm4.nsg13_lv_nmos[vdss]
-+ @n.xdut.xcore.xload.xmlp.nsg13_lv_pmos[vdss] @n.xdut.xcore.xload.xmln.nsg13_lv_pmos[vdss]
-+ @n.xdut.xif.xm1.nsg13_lv_pmos[vdss] @n.xdut.xif.xm2.nsg13_lv_pmos[vdss]
-+ @n.xdut.xif.xm3.nsg13_lv_pmos[vdss] @n.xdut.xif.xm4.nsg13_lv_pmos[vdss]
-
 * the couplings of the followers and the feedback pair (rb·cc near tau) settle for five time
 * constants with the signals on before the window; a looser step while settling moves the lo
 * path's operating point (doc/design_review.rst, C3), so the whole run keeps the 1 ps step and

@@ -380,6 +380,36 @@ def ring_down(t, v, start, fraction=0.01, steady=1 / 3):
     return peak, float(crossing - start)
 
 
+# switching
+
+def steering_range(gate, source, fraction=0.9):
+    """Gate difference at which a switching pair is fully steered, from its common source.
+
+    Once one switch takes all the current the common source follows that switch's gate, so its
+    slope against half the gate difference rises from 0 when balanced toward 1 (less the body
+    effect); the range is where that slope first reaches fraction of its largest value in the sweep.
+    """
+    gate = _vector(gate, "gate difference")
+    source = _vector(source, "common-source voltage")
+    if len(gate) != len(source):
+        raise MeasureError(f"{len(gate)} gate points against {len(source)} common-source points")
+    if not np.all(np.diff(gate) > 0):
+        raise MeasureError("the gate difference does not increase along the sweep")
+    slope = np.diff(source) / np.diff(gate / 2)
+    middle = (gate[1:] + gate[:-1]) / 2
+    peak = np.max(slope)
+    if peak <= 0:
+        raise MeasureError("the common source never follows the gates in the sweep")
+    if np.argmax(slope) == len(slope) - 1:
+        raise MeasureError("the common source's slope still rises at the end of the sweep; extend it")
+    target = fraction * peak
+    index = np.nonzero(slope >= target)[0][0]
+    if index == 0:
+        return float(middle[0])
+    share = (target - slope[index - 1]) / (slope[index] - slope[index - 1])
+    return float(middle[index - 1] + share * (middle[index] - middle[index - 1]))
+
+
 # corners
 
 def worst(values, sense):

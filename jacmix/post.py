@@ -4,7 +4,6 @@ Anything that cannot be measured raises, so a run gives no figure rather than a 
 """
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -100,38 +99,23 @@ def ifac(folder):
     report("wide_dip_db", float(levels.min() - reference))
 
 
-SATURATION = re.compile(r"^(v\()?@n\.(?P<path>.+)\.nsg13_(lv|hv)_(n|p)mos\[vdss\]\)?$")
-# the quad's switches are judged only where the lo crosses, since they run in triode when fully on
-SWITCHES = re.compile(r"\.xquad\.xm[1-4]$")
-
-
-def headroom(folder, t, vectors):
-    """Least drain-source voltage above saturation of the saved signal-path devices at every instant,
-    and of the quad's switches at the lo crossings."""
-    devices = {device.name: device for device in netlist.mos_devices(folder / "run.sp")}
-    drive = node_voltage(vectors, "xdut.loqp", len(t)) - node_voltage(vectors, "xdut.loqn", len(t))
+def headroom(t, vectors):
+    """Least voltage across the signal path at -12 dBm, from node voltages alone, so that it reads
+    the extracted core as well as the schematic: the transconductor's drain at every instant, each
+    quad switch at the lo crossings, and each pmos load from VDD."""
+    length = len(t)
+    quad_sources = {node: node_voltage(vectors, f"xdut.xcore.{node}", length) for node in ("gmp", "gmn")}
+    outputs = {node: node_voltage(vectors, f"xdut.{node}", length) for node in ("outp", "outn")}
+    supply = node_voltage(vectors, "vdd", length)
+    drive = node_voltage(vectors, "xdut.loqp", length) - node_voltage(vectors, "xdut.loqn", length)
     crossings = np.nonzero(np.sign(drive[1:]) != np.sign(drive[:-1]))[0]
     if crossings.size == 0:
         raise measure.MeasureError("the lo never crosses in the window")
-    margins = {}
-    switch_margins = {}
-    for name, saturation in vectors.items():
-        match = SATURATION.match(name)
-        if not match:
-            continue
-        device = devices.get(match["path"])
-        if device is None:
-            raise measure.MeasureError(f"saved saturation voltage of {match['path']}, which the netlist lacks")
-        drain = node_voltage(vectors, device.drain, len(t))
-        source = node_voltage(vectors, device.source, len(t))
-        margin = np.abs(drain - source) - np.abs(saturation)
-        if SWITCHES.search(device.name):
-            switch_margins[device.name] = float(np.min(margin[crossings]))
-        else:
-            margins[device.name] = float(np.min(margin))
-    if not margins or not switch_margins:
-        raise measure.MeasureError("the deck saved no saturation voltage of the quad or of the other signal-path devices")
-    return measure.worst(margins, "min"), measure.worst(switch_margins, "min")
+    transconductor = {node: float(np.min(voltage)) for node, voltage in quad_sources.items()}
+    switches = {f"{output}-{source}": float(np.min((outputs[output] - quad_sources[source])[crossings]))
+                for output in outputs for source in quad_sources}
+    loads = {output: float(np.min(supply - voltage)) for output, voltage in outputs.items()}
+    return measure.worst(transconductor, "min"), measure.worst(switches, "min"), measure.worst(loads, "min")
 
 
 def p1db(folder):
@@ -142,10 +126,11 @@ def p1db(folder):
     report("gain_small_db", small_gain)
     report("gain_large_db", large_gain)
     report("compression_db", measure.compression_db(small_gain, large_gain))
-    (device, margin), (switch, switch_margin) = headroom(folder, t, large)
-    report("vds_margin_v", margin)
-    report("quad_crossing_margin_v", switch_margin)
-    print(f"note: least vds margin at -12 dBm is in {device}, and of the quad at the lo crossings in {switch}")
+    (drain, drain_v), (switch, switch_v), (load, load_v) = headroom(t, large)
+    report("transconductor_vds_v", drain_v)
+    report("quad_crossing_vds_v", switch_v)
+    report("load_vsd_v", load_v)
+    print(f"note: least voltages at -12 dBm: transconductor drain {drain}, quad switch {switch} at the lo crossings, load on {load}")
 
 
 def psrr(folder):
@@ -245,6 +230,9 @@ LO_AT_QUAD = 0.35
 
 
 def nf(folder):
+    _, sweep = waveform.read_raw(folder / "nf_steering.raw")
+    gate = saved(sweep, "xdut.loqp") - saved(sweep, "xdut.loqn")
+    steering = measure.steering_range(gate, saved(sweep, "xdut.xcore.gmp"))
     outputs = {}
     for state, hold in (("switched", "0.3"), ("balanced", "0")):
         freq, ac = waveform.read_raw(folder / f"nf_{hold}_ac.raw")
@@ -253,11 +241,7 @@ def nf(folder):
         if state == "switched":
             held_gain = abs(saved(ac, "gain")[0])
             rf_loss = abs(saved(ac, "rfnode")[-1]) / abs(saved(ac, "rfnode")[0])
-        else:
-            _, op = waveform.read_raw_point(folder / f"nf_{hold}_op.raw")
-            overdrive = float(saved(op, "quad_vgs")[0]) - float(saved(op, "quad_vth")[0])
     # share of the lo period in which the differential lo lies inside the pair's steering range
-    steering = np.sqrt(2) * max(overdrive, 0.05)
     balanced_share = 2 / np.pi * np.arcsin(min(1.0, steering / (2 * LO_AT_QUAD)))
     circuit_noise = balanced_share * outputs["balanced"] + (1 - balanced_share) * outputs["switched"]
     conversion = 2 / np.pi * held_gain * rf_loss
@@ -265,6 +249,7 @@ def nf(folder):
     factor = 1 + circuit_noise / (2 * conversion**2 * source_noise)
     report("nf_dsb_db", 10 * np.log10(factor))
     report("nf_balanced_share", balanced_share)
+    report("steering_range_v", steering)
     report("eta_rf", rf_loss)
     print("note: nf_dsb_db is an estimate from .noise at frozen lo states, not a periodic noise analysis")
 

@@ -409,3 +409,34 @@ def test_ring_down_refuses_no_response():
     t = np.arange(4001) * 1e-12
     with pytest.raises(MeasureError, match="no departure"):
         measure.ring_down(t, np.full(len(t), 0.7), 2e-9)
+
+
+# switching pair steering range
+
+def steering_source(gate, scale=1.0):
+    # slope against half the gate difference: 0 up to 0.1 V, rising to 1 at 0.3 V, flat to 0.5 V,
+    # then sagging to 0.8 at 0.8 V, so 0.9 of the peak is first reached at 0.28 V
+    slope = np.interp(gate, [0, 0.1, 0.3, 0.5, 0.8], [0, 0, 1, 1, 0.8])
+    return scale * np.concatenate([[0], np.cumsum(slope[:-1] * np.diff(gate) / 2)])
+
+
+def test_steering_range_known_answer():
+    gate = np.linspace(0, 0.8, 8001)
+    assert measure.steering_range(gate, steering_source(gate)) == pytest.approx(0.28, abs=1e-3)
+    # a body effect that scales the slope leaves the range where it is
+    assert measure.steering_range(gate, steering_source(gate, 0.7)) == pytest.approx(0.28, abs=1e-3)
+
+
+def test_steering_range_refuses_bad_sweeps():
+    gate = np.linspace(0, 0.8, 81)
+    source = steering_source(gate)
+    with pytest.raises(measure.MeasureError, match="increase"):
+        measure.steering_range(gate[::-1], source)
+    with pytest.raises(measure.MeasureError):
+        measure.steering_range(gate, source[:-1])
+    with pytest.raises(measure.MeasureError, match="never follows"):
+        measure.steering_range(gate, -source)
+    with pytest.raises(measure.MeasureError, match="still rises"):
+        measure.steering_range(gate, gate**3)
+    with pytest.raises(measure.MeasureError, match="never follows"):
+        measure.steering_range(gate, np.zeros(81))

@@ -281,3 +281,49 @@ def test_kick_refuses_a_garbled_file(tmp_path):
     (tmp_path / "kick.raw").write_text((tmp_path / "kick.raw").read_text().replace("5e-11", "5e-1x", 1))
     with pytest.raises(WaveformError, match="non-numeric"):
         post.kick(tmp_path)
+
+
+# signal-path headroom at -12 dBm
+
+def headroom_vectors(t, **changes):
+    lo = np.sin(2 * np.pi * 24e9 * t)
+    vectors = {
+        "v(vdd)": np.full(len(t), 1.14),
+        "v(xdut.xcore.gmp)": 0.30 + 0.02 * lo,
+        "v(xdut.xcore.gmn)": 0.32 - 0.02 * lo,
+        "v(xdut.outp)": 0.70 + 0.20 * np.sin(2 * np.pi * 0.5e9 * t),
+        "v(xdut.outn)": 0.70 - 0.20 * np.sin(2 * np.pi * 0.5e9 * t),
+        "v(xdut.loqp)": 0.90 + 0.30 * lo,
+        "v(xdut.loqn)": 0.90 - 0.30 * lo,
+    }
+    vectors.update(changes)
+    return vectors
+
+
+def test_headroom_known_answer():
+    t = np.arange(0, 2e-9, 1e-12)
+    (drain, drain_v), (switch, switch_v), (load, load_v) = post.headroom(t, headroom_vectors(t))
+    assert (drain, drain_v) == ("gmp", pytest.approx(0.28, abs=1e-3))
+    # the gm nodes sit at 0.30 and 0.32 V at the crossings and an output dips to 0.50 V
+    assert switch_v == pytest.approx(0.50 - 0.32, abs=2e-3)
+    assert switch.endswith("gmn")
+    assert load_v == pytest.approx(1.14 - 0.90, abs=1e-3)
+
+
+def test_headroom_worst_in_either_order():
+    t = np.arange(0, 2e-9, 1e-12)
+    low = headroom_vectors(t, **{"v(xdut.xcore.gmn)": np.full(len(t), 0.25)})
+    assert post.headroom(t, low)[0] == ("gmn", pytest.approx(0.25))
+    low = headroom_vectors(t, **{"v(xdut.xcore.gmp)": np.full(len(t), 0.25), "v(xdut.xcore.gmn)": np.full(len(t), 0.40)})
+    assert post.headroom(t, low)[0] == ("gmp", pytest.approx(0.25))
+
+
+def test_headroom_needs_its_nodes_and_a_crossing():
+    t = np.arange(0, 2e-9, 1e-12)
+    vectors = headroom_vectors(t)
+    del vectors["v(xdut.xcore.gmn)"]
+    with pytest.raises(measure.MeasureError, match="gmn"):
+        post.headroom(t, vectors)
+    still = headroom_vectors(t, **{"v(xdut.loqp)": np.full(len(t), 1.0), "v(xdut.loqn)": np.full(len(t), 0.8)})
+    with pytest.raises(measure.MeasureError, match="never crosses"):
+        post.headroom(t, still)
