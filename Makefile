@@ -7,7 +7,7 @@ CORNER ?= tt
 BENCH ?= lobuf
 TYP_FIF ?= 0.5g,2g,4g
 
-.PHONY: typ test pytest signoff block modeswitch kick layout-gds layout pex model sweep-if p1db-full datasheet clean
+.PHONY: typ test pytest signoff block modeswitch kick layout-gds layout extract pex model sweep-if p1db-full datasheet clean
 
 # whole mixer as schematic at typical, both modes, conversion gain at each IF of TYP_FIF
 # the sim judges every run against the wide-mode 0.5 GHz rows, so its verdicts go to build/typ.log
@@ -27,8 +27,9 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# every configuration to its last line; SIGNOFF OPEN passes only with the pending list below
-signoff:
+# every configuration to its last line, on the drawn and extracted core; SIGNOFF OPEN passes only
+# with the pending list below
+signoff: extract
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -61,10 +62,16 @@ layout: layout-gds
 	rm -rf build/layout/drc
 	$(PYTHON) $(KIT_DRC) --path=build/layout/core.gds --topcell=core --run_dir=build/layout/drc --mp=1 --density_thr=1 --no_density
 
-# LVS and C-only extraction through signoff (build/signoff/core/netlists/core.spice), then conv and
-# ifac at tt with the extracted core; the sim exits 1 on a missed row, which the redesign may give, so
-# its status is left to the figures, which both runs must print
-pex: layout-gds
+# Magic's C-only extraction of the core through signoff (layout/extract.toml, which judges nothing),
+# with each transistor's fingers merged back into one device (build/layout/core.pex.spice): the
+# netlist that signoff/core.toml and signoff/mixer.toml simulate and match against the schematic
+extract: layout-gds
+	$(SIGNOFF) extract layout/extract.toml core
+	$(PYTHON) -m jacmix.pexmerge build/extracted/core.spice build/layout/core.pex.spice
+
+# LVS and extraction through signoff, then conv and ifac at tt with the extracted core; the sim exits
+# 1 on a missed row, so its status is left to the figures, which both runs must print
+pex: extract
 	$(SIGNOFF) run signoff/core.toml --only lvs,pex
 	rm -rf build/pex
 	-$(SIGNOFF) sim signoff/core.toml conv --corner tt --out build/pex/conv
