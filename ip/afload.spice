@@ -34,6 +34,9 @@ xrz CZ VSS VSS rppd w=1u l=1u
 * which the tail's capacitance passes above 100 MHz, then moves the loads too little to matter
 xmdv VCM VCM VDD VDD sg13_lv_pmos w=60u l=0.13u ng=30
 xmsk VCM CTL VSS VSS sg13_lv_nmos w=80u l=0.5u ng=40
+* 2.4 pF to VDD keeps the loads' gates with VDD above the loop's bandwidth, so supply ripple at
+* 200 MHz moves the load current less (least mismatch sample at tt 29.9 to 31.0 dB)
+xcvd VCM VDD cap_cmim w=40u l=40u
 
 * feedback return sink
 * a replica of the tail takes half the tail current out of vcm in wide mode, so a mode change
