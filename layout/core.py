@@ -97,6 +97,7 @@ ROWS = [
 COVERS = [
     ("f", "up", ["afload.xcfp", ("gap", 1.2), "afload.xcfb", ("gap", 1.2), "afload.xcfn"]),
     ("top", "down", ["afload.xcc", ("gap", 1.2), "gm.xcb"]),
+    ("top", "up", ["afload.xcvd"]),
 ]
 
 # a channel's tracks, bottom up; nets that share a track keep apart along it, and a rail may take
@@ -114,13 +115,13 @@ CHANNELS = {
     "i": ["VDD", "FSRC"],
     "k": ["DA", "DB", "DC", "CTL"],
     "j": ["VSS", "ETAIL", "VREF", "SENSE", "IBCM", "CZ"],
-    "top": ["VSS", "IBGM", "CTL", "CZ"],
+    "top": ["VSS", "IBGM", "CTL", "CZ", "VCM", "VDD"],
 }
 
 # vertical lines that join a net's lanes: at an x, or at the left (L) or right (R) edge beyond the
 # rows, in the order of EDGE_ORDER outwards; nets in SPLIT keep one lane on each side of the axis
 RISERS = {"VSS": ["L", "R"], "VDD": ["L", "R"], "SENSE": ["L", "R"], "IBGM": ["L"],
-          "VCM": [33.4], "TGATE": [35.0], "IBFB": [36.6], "CTL": [38.2], "CZ": [33.4], "FBIAS": [-33.4], "IBCM": [-35.0]}
+          "VCM": [-36.6], "TGATE": [35.0], "IBFB": [36.6], "CTL": [38.2], "CZ": [33.4], "FBIAS": [-33.4], "IBCM": [-35.0]}
 SPLIT = {"VSS", "VDD", "SENSE"}
 EDGE_ORDER = ["VSS", "VDD", "SENSE", "IBGM"]
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
@@ -660,9 +661,9 @@ def place(rows, covers, kinds):
                 area.top + NWELL_MARGIN)
         y += span
     # the capacitors laid over the rows; those hung from the top channel clear those that rise from
-    # lower channels, which sets where the top channel lies
+    # lower channels, which sets where the top channel lies, and those that rise from it lie above all
     rising = [(channels[channel][1] + 0.4 + max(u.box.height() for u, *_ in units if u.cell))
-              for channel, side, units in covers if side == "up"]
+              for channel, side, units in covers if side == "up" and channel != "top"]
     hanging = [max(u.box.height() for u, *_ in units if u.cell) for channel, side, units in covers
                if side == "down" and channel == "top"]
     start = max([y] + [r + 1.2 + h + 0.4 for r in rising for h in hanging])
