@@ -17,7 +17,7 @@ typ:
 	@mkdir -p build
 	@rm -rf build/signoff/mixer.sim.conv
 	@echo "make typ: conv at tt in both modes at $(TYP_FIF) IF, a few minutes; the log is build/typ.log"
-	@$(SIGNOFF) sim signoff/mixer.toml conv --corner tt --schematic --at wide=1,0 --at fif=$(TYP_FIF) \
+	@$(SIGNOFF) sim signoff/mixer.toml conv --corner tt --schematic --samples 0 --at wide=1,0 --at fif=$(TYP_FIF) \
 		> build/typ.log 2>&1; status=$$?; \
 	if [ $$status -gt 1 ]; then tail -n 20 build/typ.log >&2; exit $$status; fi
 	@$(PYTHON) -m jacmix.tables typ $(TYP_FIF)
@@ -40,7 +40,7 @@ signoff: extract
 # one bench of $(CROSSINGS) (a block bench, or any bench of signoff/mixer.toml) at one of its
 # corners: the locked ones or the crossings
 block:
-	$(SIGNOFF) sim $(CROSSINGS) $(BENCH) --corner $(CORNER) --schematic
+	$(SIGNOFF) sim $(CROSSINGS) $(BENCH) --corner $(CORNER) --schematic --samples 0
 
 # WIDE toggled both ways with the LO running, at ss_cold and ff
 modeswitch:

@@ -1,11 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second reading of the plan and the
-specification added cases S1 and S2. The review of the first circuit added C3, the settling of the
-transient benches. Each finding is kept below with the test or run that now covers it. Figures
-are from ``signoff run signoff/mixer.toml`` on the schematic unless a row says otherwise, and the
-runs outside CI are named where they are used.
+The plan was reviewed before any circuit existed (R1 to R10), and a second reading of the plan and
+the specification added S1 and S2. The review of the first circuit gave C1 to C7. The new
+active-feedback load, its common-mode loop and the IF buffer were then read, before the core was
+drawn, by a reviewer that had no part in them and was given only the specification, the plan and
+the netlists; its cases are N1 to N8. Each finding is kept below with the test or run that now
+covers it. Figures are from the final ``signoff run signoff/mixer.toml`` (FINALRUN), with the core
+extracted, unless a row names another run; the runs outside CI are named where they are used, and
+their figures are on the schematic.
 
 Findings
 --------
@@ -127,6 +130,28 @@ Findings
      - Row peak_return_ratio_dm, at most 0.8 over frozen LO states and both modes at every corner.
      - ``loops`` bench. A variant with weaker damping and more neutralization reads a peak of 0.95
        with phase_margin_dm at 180°, which the new row fails.
+   * - C1
+     - At tt in wide mode the first circuit's feedback tail had 0.28 V across it and delivered 2.21
+       to 2.24 mA, while the switched sink on VCM took the full 2.48 mA, so the modes stepped the
+       output common mode by about 40 mV, and at ss_cold the tail was in triode.
+     - moderate
+     - A saturated tail, 160 µm by 0.26 µm at 20 times its replica, with 0.34 V across it at
+       1.14 V, and a return sink that copies half of the tail current through a replica of the tail
+       itself, so it never takes more than the pair returns and the common-mode loop sees half the
+       step.
+     - ``make modeswitch`` (C7 row) for the step in the settled common mode between modes; the
+       independent review (N1) read the tail in saturation at every corner and the return sink at
+       no more than 0.88 of the tail in 80 mismatch samples.
+   * - C2
+     - The first error amplifier could raise the load current only by cutting its own mirror's
+       current, 2 to 4% of the VCM sink at ss_cold, against about 14% of mismatch at one sigma. In
+       the fixed-seed run at ss_cold two of ten samples left the outputs at 0.26 V and 0.35 V.
+     - serious
+     - A symmetrical error amplifier (NMOS pair on VREF and SENSE with a tail, PMOS mirrors) drives
+       an NMOS sink on VCM that carries the VCM diode's current, so it has range both ways; the
+       diode is half a load. Its range is -1.75 to +3 mA of load current (N8).
+     - Project row conversion_gain_mismatch, conv at ss_cold with ten fixed-seed samples:
+       GAINMM. return_ratio_cm_seen and phase_margin_cm at every corner.
    * - C3
      - conv, p1db and psrr started the LO and RF at t = 0 and took their window after 5 ns, while
        the follower and feedback-pair couplings settle with about 20 ns, so the output common mode
@@ -150,12 +175,99 @@ Findings
        mV, quad_crossing_margin_v -81 and -65 mV. The settled circuit compresses less, so the short
        window judged compression at a less favourable point than the circuit keeps; the row stays
        pending.
+   * - C4
+     - ss transistors with best-case passives at 85 C and 1.14 V converted with 1.65 dB, because
+       Ro followed the loads and gm followed the bias current.
+     - serious
+     - The gain budget (doc/design.rst) named the follower's loss and Ro's transistor part as the
+       spreading terms. The flipped-voltage-follower IF buffer loses 1.12 to 1.31 dB over the
+       corners against 1.73 to 3.39 dB, and the sense resistors set more of Ro. The gain is not yet
+       a resistor ratio (N6).
+     - Row conversion_gain at the five corners, ss_bcs the least: CONVRANGE. Budget bench at the
+       five corners (doc/design.rst).
+   * - C5
+     - At -12 dBm the transconductor was 34 to 64 mV and the quad 47 to 94 mV below saturation at
+       every corner, and the gain at ss_cold swung the outputs about 0.3 V per side.
+     - serious
+     - Not fixed. The p1db bench prints the transconductor's, the quad's and the loads' least
+       headroom from node voltages, so it also runs on the extracted core. Three attempts are in
+       doc/failures.rst.
+     - Row compression (pending): COMPRANGE.
+   * - C6
+     - The wide response followed the resistors: 0.7 dB with best-case and 3.7 dB with worst-case
+       passives at ss and 85 C, and ff with worst-case passives at -20 C drooped 4.3 dB.
+     - serious
+     - Not fixed. The output holds 182 to 193 fF now, against about 290 fF, and the feedback's
+       share of it is 0.43 to 0.61 (N3). Two attempts on the new load are in doc/failures.rst.
+     - Row if_flatness (pending): FLATRANGE. The crossings (doc/design.rst) add
+       x_ff_wcs_cold_low and x_ff_wcs_cold_high.
+   * - C7
+     - With the LO running, a mode change dropped the output common mode to 0.05 V at ss_cold and
+       0.04 V at ss_bcs, overshot to 0.86 V and took 40 to 70 ns to settle.
+     - moderate
+     - The return sink moves with the tail (C1), and the run keeps the LO on.
+     - ``make modeswitch`` at ss_cold and ff, LO running (doc/design.rst): recovery 14.9 ns to
+       narrow and 31.8 ns to wide at ss_cold, 6.5 and 11.0 ns at ff; least output common mode
+       0.608 V at ss_cold and 0.653 V at ff, greatest 0.865 V and 1.000 V just after the change to
+       narrow; the settled modes within 1 mV of each other.
+   * - N1
+     - The new load's feedback tail, as first built, sat in triode at the slow corners, so the pair
+       had a common-mode transconductance and the return sink no longer copied what the pair
+       returned.
+     - serious
+     - A saturated 160 µm by 0.26 µm tail at 20 times its replica, without a cascode.
+     - The review's operating points: the tail saturated at every corner, the return sink at no
+       more than 0.88 of the tail in 80 mismatch samples. Row phase_margin_cm.
+   * - N2
+     - With the tail in triode, four of eight mismatch seeds in wide mode gave less than 30 dB of
+       supply rejection.
+     - serious
+     - The saturated tail (N1) and 2.4 pF from VCM to VDD (doc/failures.rst, four attempts).
+     - Row supply_rejection_mismatch: PSRRMM.
+   * - N3
+     - The output holds 182 to 193 fF, Ro·Co is 42 to 67 ps and the feedback's share k runs from
+       0.43 to 0.61, so the wide response cannot be flat at every corner.
+     - serious
+     - Not fixed; doc/failures.rst keeps the attempts and what a third needs.
+     - Row if_flatness (pending).
+   * - N4
+     - The held-switched AC and the conversion transient disagree at 4 GHz IF.
+     - moderate
+     - Explained in doc/design.rst: the held state adds the transconductor's drain node to the
+       output through the on-switch, a pole that conversion does not see.
+     - ``make typ`` and ifac at tt (doc/design.rst).
+   * - N5
+     - Compression over 1 dB: the transconductor's drain keeps about 0.19 V at the -12 dBm peak and
+       the feedback pair is overdriven.
+     - serious
+     - Not fixed; three attempts in doc/failures.rst.
+     - Row compression (pending); the p1db bench's headroom figures.
+   * - N6
+     - The gain is not a resistor ratio: the loads' output conductance (1.42 to 2.2 mS) exceeds
+       the sense resistors' (0.85 to 1.04 mS).
+     - moderate
+     - Not fixed; conversion_gain is met at every corner, and the spread is in doc/design.rst.
+     - Budget bench (doc/design.rst).
+   * - N7
+     - A mode change at ff lifts the output common mode by up to 329 mV for a moment. An RC on the
+       tail gate would slow the switch.
+     - moderate
+     - Not done: the spike recovers and no operating point is lost.
+     - ``make modeswitch`` (C7 row).
+   * - N8
+     - The output common mode sits at 7/12 of VDD, 0.653 to 0.764 V, with -6 to -12 mV of
+       systematic error in the error amplifier and -26 mV in the worst mismatch sample.
+     - minor
+     - Within the 20 mV of the plan at every corner; the mismatch error is within the amplifier's
+       range (-1.75 to +3 mA of load current).
+     - Row conversion_gain_mismatch; the review's operating points.
 
 Changes to the plan
 -------------------
 
-The first circuit departs from the plan where simulation showed the plan's circuit could not work.
-These changes have not yet been through an independent review, and the next review must cover them.
+The circuit departs from the plan where simulation showed the plan's circuit could not work. The
+departures of the first circuit are listed first; the new load's are below them, and the review
+N1 to N8 read both.
 
 - The feedback pair is PMOS and takes its inputs from the buffered outputs IFP and IFN. An NMOS
   pair fed from OUTP and OUTN latched the outputs near 0.1 V: its tail fell into triode as the
@@ -172,3 +284,10 @@ These changes have not yet been through an independent review, and the next revi
 - The mode switch moves a sink on VCM together with the feedback tail, in place of a switched
   share of the VCM diode.
 - The bias line IBFB is sunk by the bias block, and afload has the extra ports LGP, LGN, IFP and IFN.
+- The second load bleeds no current into the quad's sources: the bleeds that were tried switched
+  less of the RF current at 24.5 GHz than they recovered (doc/failures.rst). Its common-mode loop
+  is a symmetrical error amplifier on VREF and SENSE with a tail, driving an NMOS sink on VCM, a
+  VCM diode of half a load, a return sink that copies half of the feedback tail's current, and
+  2.4 pF from VCM to VDD.
+- The IF buffer is a flipped voltage follower on each side, with a pull-down fed forward from the
+  other input, in place of plain PMOS source followers.

@@ -8,37 +8,125 @@ Open
 ----
 
 IF response not flat in wide mode
-   The held-switched response departs from its 0.5 GHz value by 2.0 dB at tt and 5.3 dB at
-   ss_cold (row if_flatness, limit 1.5 dB). The output node holds about 290 fF against the plan's
-   150 fF, from the loads' drain and gate-drain charge, the quad drains and the follower inputs, so
-   the narrow-mode pole sits near 2.6 GHz and the feedback must cancel more than half of the
-   capacitance. Its strength then spreads with gmp·gmf over the corners: ff peaks by 3.1 dB and
-   ss_cold droops by 5.3 dB. Attempts, 3:
+   The held-switched wide response departs from its 0.5 GHz value by more than the 1.5 dB of
+   if_flatness at the slow corners. The output pole is Ro·Co with Ro from the rppd sense resistors
+   and the loads, while the feedback's negative capacitance follows gmp·gmf·L, which neither the
+   resistors nor the temperature move in step, so the feedback peaks where it is strong (ff) and
+   droops where it is weak (ss_cold, ss_bcs).
+
+   First load, 3 attempts:
 
    1. NMOS feedback pair fed from OUTP and OUTN, feedback inductor from 0.65 to 1.3 nH: 4.7 to
       8.3 dB at tt, and a larger inductor made it worse, because the loads' Miller capacitance put
       the inductor's resonance with the gate node inside the band.
    2. PMOS pair fed from the buffered outputs, Miller neutralization from the opposite output and
-      2.5 mA of feedback current: 2.0 dB at tt, the present circuit.
+      2.5 mA of feedback current: 2.0 dB at tt and 5.3 dB at ss_cold.
    3. A sweep of the inductor (0.7 to 0.9 nH), the damping resistor (5 to 24 µm of rppd) and the
       neutralization (8 to 12 µm square): 1.22 dB at tt at best, but with a peak return ratio of
       1.28, so every setting below 1.5 dB broke the 0.8 ceiling of peak_return_ratio_dm and none
       was kept.
 
+   The new load (a saturated feedback tail, a flipped-voltage-follower IF buffer and a 1.1 nH
+   feedback inductor) holds its output near 182 to 193 fF, with Ro·Co from 42 to 67 ps and the
+   feedback's share k from 0.43 to 0.61 over the corners (the independent review's reading of the
+   netlists, doc/design_review.rst N3). Attempts on the new load, 2:
+
+   1. The present circuit: 1.03 dB at ss, 1.78 dB at tt, 2.21 dB at ff, 3.36 dB at ss_cold and
+      3.56 dB at ss_bcs (ifac at the five corners on the schematic, ``signoff sim
+      signoff/mixer.toml ifac``). The narrow bandwidth stays at 2.6 GHz or more.
+   2. A grid in scratch copies of the feedback tail (140, 170 and 200 µm), the neutralization (6, 8
+      and 10 µm square), the damping resistor (4, 6 and 9 µm wide) and the inductor (0.8, 1.1 and
+      1.4 nH), ifac and loops at the five corners: the best worst case was 3.56 dB, the present
+      circuit, because every setting that lifted ss_cold and ss_bcs peaked ff beyond 1.5 dB or the
+      peak return ratio beyond 0.8.
+
+   A third attempt on this load needs a higher bare pole: more transconductance and a lower Ro for
+   the same gain, which the gain margin at ss_bcs (3.55 dB against 3 dB) does not leave without more
+   current. No attempt made yet.
+
 Compression at -12 dBm
-   1.21 dB at tt and up to 2.12 dB at ss_cold (row compression, limit 1 dB). The core gain of
-   8.4 dB at tt swings the outputs by about ±0.3 V per side, more than the stack of transconductor,
-   quad and loads holds at 1.14 V, and the p1db bench finds the loads and the quad below
-   saturation at the peak. No attempt made yet.
+   Over the 1 dB of the row at ss_cold, where the gain is highest at 1.14 V (7.6 dB): the outputs
+   swing about ±0.28 V per side, and the loads reach triode at the top of the swing. The stack of
+   transconductor, quad and loads holds the swing at tt and ff. Attempts on the new load, 3 (p1db
+   at the corners named, on the schematic, in scratch copies):
+
+   1. The new load as first built, with a 240 µm feedback tail: 1.05 dB at tt, 1.09 dB at ff and
+      1.29 to 1.40 dB at ss_cold.
+   2. The quad's gate bias 50 mV higher (a longer replica resistor in the LO buffer), to give the
+      transconductor's drain more room: 1.30 dB at ss_cold. Reverted.
+   3. VREF at 6/11 of VDD in place of 7/12, the outputs lower and further from the loads' triode
+      edge: 1.31 dB at ss_cold, with the transconductor then the first to leave saturation.
+      Reverted.
+
+   The compression is set by the gain at ss_cold; the gain spread of 5.3 dB over the corners
+   (3.55 dB at ss_bcs to 8.87 dB at ff) leaves no room to lower it there without losing
+   conversion_gain at ss_bcs.
 
 IBQ above the bias block's output range at ss_cold
    The quad-gate replica in the LO buffer needs IBQ within 30 mV of VDD at ss_cold, where the bias
    block's cascoded PMOS output needs 0.19 V. The replica current then falls and the quad sources
-   sit some tens of millivolts low. Conversion gain at ss_cold is 6.5 dB, so no row fails on it.
-   No attempt made yet.
+   sit some tens of millivolts low. No row fails on it. No attempt made yet.
+
+Supply rejection in mismatch, small margin
+   The nominal circuit is balanced, and in the fixed-seed run at tt the least sample is the one
+   whose mismatch turns the most output common-mode ripple into a differential tone. 20 mV of
+   ripple at VDD leaves 22 mV of common-mode ripple at OUTP and OUTN and 26 mV at IFP and IFN,
+   because the common-mode loop has no gain at 200 MHz, and the samples turn 0.2 to 2% of it into a
+   differential tone. With the new load the least sample gave 29.9 dB against 30 dB. Attempts, 4
+   (psrr at tt, ten samples or nominal with 40 ns of settling, in scratch copies):
+
+   1. 1.3 pF from VCM to VDD (36 µm square): least sample 30.6 dB, common-mode margin 60° to 65°.
+   2. 2.4 pF (40 µm square), kept: least sample 31.0 dB (sample 6), common-mode margin 58.6° to
+      74.3° over the five corners.
+   3. 0.6 pF and 2.4 pF from the sense midpoint to VSS, a common-mode shunt at the outputs: the
+      ripple at IFP rose to 29.6 mV and 25.7 mV, and the common-mode margin fell to 48.4° at ff.
+      Rejected.
+   4. The feedback pair's gate-bias capacitor to VDD in place of VSS: 24.3 mV of ripple at IFP
+      against 26.4 mV, too little to keep. Rejected.
+
+   The ripple passes mostly through the loads' drain junctions and output conductance, which no
+   gate bootstrap removes; a larger margin needs a common-mode path at 200 MHz that the
+   differential output does not see. No further attempt made.
 
 Fixed
 -----
+
+Gain spread over the corners
+   The first circuit converted with 1.48 dB at ss_bcs and 8.61 dB at ff (at the five corners with
+   100 ns of settling, on the first circuit's commit), because Ro followed the loads' output
+   resistance and the follower lost 1.7 to 3.4 dB. The gain budget (doc/design.rst) named the
+   follower and Ro's transistor part as the spreading terms. Fixed by the flipped-voltage-follower
+   IF buffer (1.12 to 1.31 dB of loss) and the new load: 3.55 dB at ss_bcs to 8.87 dB at ff. The
+   ±1.5 dB aim about the median (6.97 dB) is not reached at ss_bcs and ff; conversion_gain is met.
+   Attempts: 1.
+
+Bleeding the transconductor's current into the quad's sources
+   Explored in a scratch harness before the new load was built, to take DC off the loads and
+   switches: a PMOS-mirror bleed switched only 0.31 to 0.36 of the RF current at 24.5 GHz
+   (conversion gain 2.8 dB at tt); a resistor bleed with a servo on the load current switched
+   0.41 to 0.45 but the servo ran out of range; a resistor bleed with a pull-up resistor gave a
+   worst flatness of 2.7 dB but 0.2 dB of conversion gain at ss_bcs and 2.3 dB at ss. The bleed
+   sources' capacitance at the quad's common sources cost more gain at 24.5 GHz than the lower Ro
+   recovered. The new load keeps the transconductor's current through the quad. Attempts: 3.
+
+Common-mode loop of the new load unstable
+   With the first circuit's currents and the symmetrical error amplifier, the common-mode loop was
+   unstable until the VCM diode was made half a load (so VCM stays near 100 Ω) and the feedback
+   tail's common-mode path was cut: a tail in triode gave the pair a common-mode transconductance,
+   and with an ideal tail the parasitic common-mode return fell from 0.28 to 0.02. A cascode on the
+   tail had no headroom at 1.14 V; a saturated 160 µm tail with 0.34 V across it at 1.14 V is the
+   fix. Longer mirrors in the amplifier, for more gain, cost phase margin and were reverted.
+   Attempts: 4.
+
+Extracted core slower and lower than its own drawing
+   Magic writes each finger of a multi-finger PCell as its own device, 475 devices for the core's
+   37 transistors. The whole mixer's conv at tt with that netlist took 17.9 minutes on one thread
+   and gave 6.14 dB, against 2.6 minutes and 7.07 dB with each transistor's fingers merged back
+   into one device of ng fingers (schematic: 6.97 dB). Sign-off's notes say that transistors
+   simulated finger by finger carry up to 20% more gate capacitance; that was not measured here.
+   Fixed by ``make extract``: jacmix.pexmerge merges the fingers,
+   and both configurations simulate that netlist, which signoff matches against the schematic.
+   Attempts: 1.
 
 Common-mode amplifier without headroom
    The first error amplifier, an NMOS pair with a tail, left its tail in triode with VREF at
@@ -80,7 +168,7 @@ LO tank off tune in the whole mixer
    gain to 4.1 dB at tt. Fixed by re-centring the tank on the whole mixer (0.405 nH) and raising
    the tail to 30 times IBLO, which gives 0.39 V and 6.6 dB. Attempts: 1.
 
-Supply rejection short in one mismatch sample
+Supply rejection short in one mismatch sample, first load
    With the common-mode sense current mirrored three times, sample 1 of the fixed-seed run gave
    29.4 dB against 30 dB, the other nine 31 to 48 dB. After the ratio moved to 3.5 for the
    common-mode loop gain (above), the least sample gives 31.2 dB. No change was aimed at the

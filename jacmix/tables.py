@@ -89,7 +89,8 @@ def readme():
     lines = [
         BEGIN,
         f"From `signoff run signoff/mixer.toml` (signoff {report['version']}, {stamp}), verdict {report['verdict']}"
-        " before the pending list. Every figure is from the schematic; nothing is extracted or from the model yet.",
+        f" before the pending list. The figures are from the {' and the '.join(sorted({row['netlist'] for row in values}))}"
+        " netlists, as each row's status says; none is from the model yet.",
         "",
         "| row | limit | worst | corner | least | greatest | status |",
         "|---|---|---|---|---|---|---|",

@@ -1,0 +1,291 @@
+Design notes
+============
+
+What each figure below comes from is named beside it: a block bench or a bench of the sign-off run
+through ``signoff sim``, on the schematic unless it says extracted. The runs outside CI go through
+``benches/crossings.toml``, which includes ``signoff/mixer.toml`` and adds the crossings and the
+block benches.
+
+Gain budget
+-----------
+
+``signoff sim benches/crossings.toml budget --corner tt,ss,ss_cold,ss_bcs,ff --schematic``, the
+budget block bench (``benches/blocks/budget.sp``). gm is the transconductor device's small-signal
+transconductance at the operating point, and gm_rf the differential RF current at 24.5 GHz over the
+RF pin voltage. Ro is the differential output resistance with the quad held switched, at 0.5 GHz.
+The switched share is the RF current that reaches the quad over the transconductor's own, the
+switching the IF current that leaves the quad over 2/π of the RF current that enters it, and the
+follower the IF buffer's gain from OUTP−OUTN to IFP−IFN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gm (mS)
+     - gm_rf (mS)
+     - Ro (Ω)
+     - switched share
+     - switching
+     - follower (dB)
+     - conversion (dB)
+   * - tt
+     - 22.6
+     - 21.7
+     - 337
+     - 0.705
+     - 0.664
+     - -1.17
+     - 6.93
+   * - ss
+     - 20.9
+     - 20.1
+     - 310
+     - 0.683
+     - 0.589
+     - -1.24
+     - 4.77
+   * - ss_cold
+     - 19.8
+     - 19.4
+     - 384
+     - 0.701
+     - 0.725
+     - -1.20
+     - 7.60
+   * - ss_bcs
+     - 22.5
+     - 21.4
+     - 226
+     - 0.708
+     - 0.597
+     - -1.31
+     - 3.61
+   * - ff
+     - 22.8
+     - 22.3
+     - 356
+     - 0.746
+     - 0.762
+     - -1.12
+     - 8.77
+
+The terms that spread are Ro, 226 Ω at ss_bcs against 384 Ω at ss_cold (4.6 dB), and the
+switching, 0.589 at ss against 0.762 at ff (2.2 dB). Both are worst hot: the loads' and the quad's
+output conductance rise with temperature and with the current that best-case resistors give the
+bias, so Ro falls from the sense resistors' value, and the quad's switching at 24 GHz is slower.
+gm spreads by 1.2 dB, the switched share by 0.8 dB and the follower by 0.2 dB.
+
+The same bench on the first circuit (its netlists before the new load, the follower and the fifth
+corner's limits were changed) gave Ro of 342, 315, 393, 225 and 355 Ω, switched shares of 0.72,
+0.68, 0.69, 0.71 and 0.77, switching of 0.69, 0.56, 0.69, 0.59 and 0.79, a follower of -1.93,
+-2.58, -2.03, -3.39 and -1.73 dB, and conversion of 6.59, 3.33, 6.71, 1.48 and 8.61 dB (tt, ss,
+ss_cold, ss_bcs, ff). The first circuit's source followers were the other spreading term; the
+flipped-voltage-follower IF buffer removed it, and its loss no longer follows the corner.
+
+The gain is not yet a resistor ratio (doc/design_review.rst, N6): the loads' output conductance,
+1.42 to 2.2 mS per side, exceeds the sense resistors', 0.85 to 1.04 mS.
+
+Held-switched AC against conversion at 4 GHz IF
+------------------------------------------------
+
+The ifac bench holds the quad in one switched state, two of its switches on and two off, and drives
+the RF pins with an AC source. The conversion bench runs the LO and reads the IF tone. At tt on the schematic,
+relative to each one's 0.5 GHz value:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - 1 GHz
+     - 2 GHz
+     - 3 GHz
+     - 4 GHz
+   * - ifac, wide mode, held switched
+     - +0.24 dB
+     - +1.13 dB
+     - +1.77 dB
+     - -0.34 dB
+   * - conv, wide mode, LO running
+     -
+     - +0.87 dB
+     -
+     - +2.28 dB
+   * - ifac, narrow mode, held switched
+     - -0.31 dB
+     - -1.41 dB
+     - -2.86 dB
+     - -4.44 dB
+   * - conv, narrow mode, LO running
+     -
+     - -0.82 dB
+     -
+     - -2.76 dB
+
+The ifac rows are from ``signoff sim signoff/mixer.toml ifac --corner tt --schematic``, read from
+its responses, and the conv rows from ``make typ`` (6.93 and 6.33 dB at 0.5 GHz in wide and narrow
+mode). Held switched, the wide response peaks near 3 GHz and falls by 4 GHz; converting, it is
+still rising at 4 GHz, and the narrow response falls 1.7 dB less.
+
+In the held state each output is tied through the on-switch, a triode channel of a few tens of ohms,
+to its transconductor's drain node, whose capacitance (about 100 fF with the transconductor's
+drain and the quad's sources) and the transconductor's output conductance then hang on the output
+at IF. That node is an extra pole of the output at IF, and the AC response falls with it. In
+conversion the same node carries the output's voltage commutated to 24 GHz ± the IF, where its
+admittance is nearly the same across the IF band, so it lowers the gain at every IF alike and
+leaves the IF shape to the output node alone. Without that extra pole the feedback's peak is not
+cut off above 3 GHz, which is why conversion in wide mode keeps rising: by conversion the wide
+response departs from its 0.5 GHz value by 2.3 dB at 4 GHz at tt, more than the 1.5 dB of
+if_flatness, which is judged on the held-switched bench. Holding the quad with 0.3 V or 0.5 V across the
+gate bias resistors gives the same response, and loading the quad gates as the LO buffer does (the
+gates held by a current through their own 10.9 kΩ bias resistors) changes nothing measurable, so
+the difference is the held state itself, not the hold. if_flatness is judged by the held-switched
+bench, as the specification's row says.
+
+Crossings
+---------
+
+``signoff sim benches/crossings.toml conv ifac p1db loops --corner
+x_ss_cold_typ,x_ff_hot_low,x_ss_bcs_hot_high,x_ss_bcs_cold_low,x_ff_wcs_cold_low,x_ff_wcs_cold_high
+--schematic``, the crossings that the specification names, with the circuit of the final run. The
+conversion_gain_mismatch row's samples at x_ss_cold_typ were started by the same command and stopped
+unfinished, so no mismatch figure at a crossing is recorded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - gain (dB)
+     - power (mW)
+     - vmax (V)
+     - flatness (dB)
+     - narrow BW (GHz)
+     - compression (dB)
+     - PM cm (°)
+     - peak RR dm
+   * - x_ss_cold_typ: ss, typical passives, -20 C, 1.14 V
+     - 7.35
+     - 14.4
+     - 1.349
+     - 1.75
+     - 2.90
+     - 1.29
+     - 57.8
+     - 0.636
+   * - x_ff_hot_low: ff, typical passives, 85 C, 1.14 V
+     - 3.93
+     - 20.7
+     - 1.398
+     - 1.82
+     - 3.69
+     - 0.73
+     - 74.9
+     - 0.677
+   * - x_ss_bcs_hot_high: ss, best-case passives, 85 C, 1.32 V
+     - 5.13
+     - 28.7
+     - 1.668
+     - 4.88
+     - 4.46
+     - 0.67
+     - 68.6
+     - 0.855
+   * - x_ss_bcs_cold_low: ss, best-case passives, -20 C, 1.14 V
+     - 6.97
+     - 16.5
+     - 1.397
+     - 2.59
+     - 3.24
+     - 1.19
+     - 57.2
+     - 0.692
+   * - x_ff_wcs_cold_low: ff, worst-case passives, -20 C, 1.14 V
+     - 7.77
+     - 12.7
+     - 1.180
+     - 3.21
+     - 2.63
+     - 1.28
+     - 62.7
+     - 0.588
+   * - x_ff_wcs_cold_high: ff, worst-case passives, -20 C, 1.32 V
+     - 8.98
+     - 15.3
+     - 1.320
+     - 3.18
+     - 2.59
+     - 1.08
+     - 66.4
+     - 0.570
+
+Every crossing converts with more than 3 dB, keeps the narrow bandwidth above 1.2 GHz, the power
+under 30 mW and both loops stable (phase_margin_dm reads 180° everywhere, the active-feedback loop
+having no unity crossing). What misses a row:
+
+- if_flatness at all six (1.75 to 4.88 dB), as at the locked corners; x_ss_bcs_hot_high peaks by
+  4.9 dB, where the best-case resistors' low Ro and the high supply's strong feedback meet.
+- compression at four (1.08 to 1.29 dB), those cold or at ff with worst-case passives, where the
+  gain is highest.
+- peak_return_ratio_dm at x_ss_bcs_hot_high, 0.855 against 0.8.
+- device_stress at x_ss_bcs_hot_high, 1.668 V against 1.65 V, with the LO at the quad 0.50 V
+  against 0.33 V at tt: the best-case resistors raise the LO buffer's tail current at 1.32 V.
+
+These are listed in ``signoff/pending`` under the key crossings.
+
+Mode change with the LO running
+-------------------------------
+
+``make modeswitch`` (``signoff sim benches/crossings.toml modeswitch --corner ss_cold,ff
+--schematic``): WIDE switched to narrow and back to wide with the LO running, the output common mode
+averaged over whole LO periods. Recovery is the time until it stays within 1% of its final value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settled, wide (V)
+     - to narrow: recovery (ns)
+     - to narrow: least, greatest (V)
+     - settled, narrow (V)
+     - to wide: recovery (ns)
+     - to wide: least, greatest (V)
+   * - ss_cold
+     - 0.657
+     - 14.9
+     - 0.656, 0.865
+     - 0.658
+     - 31.8
+     - 0.608, 0.659
+   * - ff
+     - 0.764
+     - 6.5
+     - 0.762, 1.000
+     - 0.765
+     - 11.0
+     - 0.653, 0.772
+
+The two modes settle within 1 mV of each other, since the return sink moves with the feedback tail.
+The change to narrow lifts the common mode by 0.21 V at ss_cold and 0.24 V at ff for a moment, as
+the tail's current leaves VCM faster than the return sink's; the least common mode at any change is
+0.61 V, against 0.044 V for the first circuit with the LO off.
+
+The drawn core
+--------------
+
+``layout/core.py`` draws the core from IHP's PCells: the transconductor, the quad as a
+common-centroid cross of split units with dummies, the loads, both feedback amplifiers and the
+capacitors over the rows, LAYOUT_SIZE. ``make layout`` runs the kit's DRC; ``signoff run
+signoff/core.toml`` runs DRC, LVS and C-only extraction, and the spec rows on the extracted core.
+
+Magic writes every finger of a multi-finger PCell as a device of its own, 475 devices for the core's
+37 transistors. ``make extract`` merges each transistor's fingers back into one device of ng fingers
+(``python3 -m jacmix.pexmerge``), keeps all of Magic's wiring capacitance, and both configurations
+simulate that netlist, which signoff matches against the schematic. conv at tt on the whole mixer
+(``signoff sim signoff/core.toml conv --corner tt``) gave 6.14 dB in 17.9 minutes of one thread with
+Magic's per-finger netlist, and 7.07 dB in 2.6 minutes with the merged one; the schematic gives
+6.97 dB. Sign-off's notes say that transistors simulated finger by finger carry up to 20% more gate
+capacitance; the gate capacitance of the two netlists was not compared here.
+
+EXTRACTED_TEXT
+
+.. image:: core_layout.png
+   :width: 300

@@ -7,8 +7,9 @@ into voltage. A feedback amplifier drives the loads' gates through inductors, wh
 capacitance at the output node and widens the IF response in wide mode. In narrow mode the
 feedback tail is off and the plain output pole sets the bandwidth. PMOS source followers drive the
 IF load, and a beta-multiplier bias feeds every block. It feeds the receive path of a multi-gigabit
-short-range link, and it is the first circuit of that path: the corners, the drawn core, the model
-and the long sweeps are still open (see Status).
+short-range link. The core (transconductor, quad and active-feedback load) is drawn, and every row
+of the sign-off simulates it extracted; the model, the long sweeps and the datasheet are still open
+(see Status).
 
 ```
  LOP/LON ─► lobuf ──(Ltank x2 to VDD)──► LOQP/LOQN ─┐
@@ -55,22 +56,25 @@ rows are the project's own, from the design review.
 
 ## Setting up
 
-The kit must be installed as `ihp-sg13g2` under `PDK_ROOT`, and ngspice 45 with the kit's OSDI
-models must be on the path. Then:
+The kit must be installed as `ihp-sg13g2` under `PDK_ROOT`, with ngspice 45 and the kit's OSDI
+models, KLayout (with its Python module, for `layout/core.py` and the kit's DRC) and Magic and
+Netgen (which signoff uses for extraction and LVS) on the path. Then:
 
 ```
 export PDK_ROOT=/opt/pdk
 python3 -m pip install numpy pytest
 ```
 
-`make test` runs the Python tests and then `signoff run` on each configuration in `signoff/`, and
-`.ci/run` does the same from a clean clone.
+`make test` runs the Python tests, draws and extracts the core (`make extract`), and then runs
+`signoff run` on each configuration in `signoff/`; `.ci/run` does the same from a clean clone.
 
 ## Sign-off
 
 `signoff` is a tool the project needs: it is the project's sign-off command, installed on the
 machine, and it runs the benches at every corner of `signoff/mixer.limits.toml` (a copy of the
 locked limits), holds each figure to its row and plants the faults listed in `signoff/mixer.toml`.
+`signoff/core.toml` judges the drawn core alone: the kit's DRC, LVS, extraction and conversion
+gain at the corners of `signoff/core.limits.toml`, with the extracted core in the whole mixer.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list in `signoff/pending`, which `make test` prints.
 
@@ -98,7 +102,7 @@ logic bench, the reset test, the OpenROAD flow and the logic fault do not apply.
 | block | file | ports |
 |---|---|---|
 | top | `ip/jacmix.spice` | VDD VSS LOP LON RFP RFN IFP IFN WIDE |
-| core | `ip/core.spice` | VDD VSS RFP RFN LOQP LOQN OUTP OUTN GP GN VCM WIDE IBGM IBCM IBFB VREF IFP IFN |
+| core | `ip/core.spice` | VDD VSS RFP RFN LOQP LOQN OUTP OUTN GP GN LGP LGN VCM WIDE IBGM IBCM IBFB VREF IFP IFN |
 | LO buffer | `ip/lobuf.spice` | VDD VSS LOP LON TANKP TANKN LOQP LOQN IBLO IBQ |
 | transconductor | `ip/gm.spice` | VSS RFP RFN GMP GMN IBGM |
 | quad | `ip/quad.spice` | VSS GMP GMN LOQP LOQN OUTP OUTN |
@@ -108,10 +112,15 @@ logic bench, the reset test, the OpenROAD flow and the logic fault do not apply.
 | inductor | `ip/inductor.spice` | A B, parameters l, q and f0 |
 
 The inductors are lumped models outside the core: the LO tank (0.405 nH, Q of 12 at 24 GHz) and
-the feedback inductors (0.8 nH, Q of 10 at 4 GHz). The bias block sources IBGM, IBLO, IBQ and IBCM
+the feedback inductors (1.1 nH, Q of 10 at 4 GHz). The bias block sources IBGM, IBLO, IBQ and IBCM
 and sinks IBFB and IBIF, 50 µA each at tt, and gives VREF at 7/12 of VDD. The loads' gates (LGP,
-LGN) are joined to GP and GN in the core, and the loops bench opens that joint for its probes.
-`doc/design_review.rst` lists where the circuit departs from the plan.
+LGN) are core ports of their own, joined to GP and GN at the top level, and the loops bench opens
+that joint for its probes. The IF buffer is a flipped voltage follower on each side with a
+pull-down fed forward from the other input. The active-feedback load holds its output common mode
+with a symmetrical error amplifier that drives a sink on VCM, a VCM diode of half a load, and a
+return sink that copies half of the feedback tail's current in wide mode.
+`doc/design_review.rst` lists where the circuit departs from the plan, and `doc/design.rst` holds
+the gain budget, the crossings, the mode change and the drawn core.
 
 ## Benches
 
@@ -119,7 +128,7 @@ LGN) are joined to GP and GN in the core, and the loops bench opens that joint f
 |---|---|---|
 | `benches/conv.sp` | gain_db, power_mw, lo_feedthrough_dbc, vmax_v, vjunction_v | 100 ns of settling with the signals on, then FFT over 2 ns |
 | `benches/p1db.sp` | compression_db, vds_margin_v, quad_crossing_margin_v | transients at -30 and -12 dBm, each settled as conv's |
-| `benches/ifac.sp` | flat_db, narrow_bw_ghz | AC from the RF pins, quad gates held at LO DC ± 0.3 V through 50 Ω |
+| `benches/ifac.sp` | flat_db, narrow_bw_ghz | AC from the RF pins, the quad held switched by a current through its gates' own bias resistors, 0.3 V across each, as the LO buffer loads them |
 | `benches/psrr.sp` | rejection_db | ripple on and off in one sample, each settled 100 ns, FFT of the difference over 5 ns |
 | `benches/loops.sp` | pm_dm_deg, pm_cm_deg, peak_rr_dm | double-injection return ratios at the load gates, frozen LO states, both modes |
 | `benches/startup.sp` | settle_ns | 1 µs supply ramp from every node at 0 V |
@@ -144,12 +153,12 @@ noise estimate.
 | `make block BENCH=lobuf CORNER=ss_cold` | one bench of `benches/crossings.toml` (a block bench, or any bench of the sign-off) at one of its corners |
 | `make modeswitch` | WIDE toggled both ways with the LO running, at ss_cold and ff: recovery time and extremes of the output common mode |
 | `make kick` | a differential current kick into the outputs in wide mode at ff |
-| `make layout`, `make pex`, `make model`, `make sweep-if`, `make p1db-full`, `make datasheet` | not built yet: each stops with a message |
+| `make layout-gds` | draws `build/layout/core.gds` with `layout/core.py` from IHP's PCells, with the sizes of `ip/*.spice` |
+| `make layout` | and runs the kit's KLayout DRC on one thread (report in `build/layout/drc`) |
+| `make extract` | Magic's extraction through signoff, with each transistor's fingers merged: `build/layout/core.pex.spice`, which both configurations simulate |
+| `make pex` | LVS and extraction through `signoff/core.toml`, then conv and ifac at tt on the whole mixer with the extracted core (`build/pex`) |
+| `make model`, `make sweep-if`, `make p1db-full`, `make datasheet` | not built yet: each stops with a message |
 
 ## Status
 
-Built: the six blocks as transistors, the whole mixer, every bench of the specification but the
-model's, the measurement code and its tests, and the planted crossed-feedback fault. Not built: the
-model, the drawn and extracted core, its layout fault, the long sweeps and the datasheet. The rows
-that miss their limits are if_flatness, compression and supply_rejection_mismatch, and the planted
-fault waits for if_flatness to be met.
+STATUS_TEXT
