@@ -70,23 +70,39 @@ IBQ above the bias block's output range at ss_cold
 Supply rejection in mismatch, small margin
    The nominal circuit is balanced, and in the fixed-seed run at tt the least sample is the one
    whose mismatch turns the most output common-mode ripple into a differential tone. 20 mV of
-   ripple at VDD leaves 22 mV of common-mode ripple at OUTP and OUTN and 26 mV at IFP and IFN,
-   because the common-mode loop has no gain at 200 MHz, and the samples turn 0.2 to 2% of it into a
-   differential tone. With the new load the least sample gave 29.9 dB against 30 dB. Attempts, 4
-   (psrr at tt, ten samples or nominal with 40 ns of settling, in scratch copies):
+   ripple at VDD leaves 22 mV of common-mode ripple at OUTP and OUTN and 26 mV at IFP and IFN, and
+   the samples turn 0.2 to 2% of it into a differential tone. With the new load the least sample gave 29.9 dB against 30 dB on the schematic,
+   and with the core extracted the least of ten is 29.9 dB again, in another sample. Attempts, 6
+   (psrr at tt, ten samples or nominal with 40 ns of settling, in scratch copies, unless named):
 
    1. 1.3 pF from VCM to VDD (36 µm square): least sample 30.6 dB, common-mode margin 60° to 65°.
-   2. 2.4 pF (40 µm square), kept: least sample 31.0 dB (sample 6), common-mode margin 58.6° to
-      74.3° over the five corners.
+   2. 2.4 pF (40 µm square), kept: least sample 31.0 dB on the schematic (sample 6), common-mode
+      margin 58.6° to 74.3° over the five corners.
    3. 0.6 pF and 2.4 pF from the sense midpoint to VSS, a common-mode shunt at the outputs: the
       ripple at IFP rose to 29.6 mV and 25.7 mV, and the common-mode margin fell to 48.4° at ff.
       Rejected.
    4. The feedback pair's gate-bias capacitor to VDD in place of VSS: 24.3 mV of ripple at IFP
       against 26.4 mV, too little to keep. Rejected.
 
-   The ripple passes mostly through the loads' drain junctions and output conductance, which no
-   gate bootstrap removes; a larger margin needs a common-mode path at 200 MHz that the
-   differential output does not see. No further attempt made.
+   5. A PMOS gate capacitor of 5000 µm² from VCM to VDD in place of the MIM: the common-mode ripple
+      at the outputs fell from 1.30 to 0.26 of the supply's in an AC bench (below), but VCM's pole
+      fell under the loop's crossover and the common-mode margin dropped to 29° at tt and 24° at ff.
+      Rejected.
+   6. A slower common-mode loop, the compensation capacitor 57 and 80 µm square in place of 40: the
+      output ripple fell to 1.06 and 0.96 of the supply's, but the worst mismatch sample's
+      differential ripple did not move (0.051 and 0.053 against 0.050 of the supply's). Rejected.
+
+   The analysis for attempts 5 and 6 used an AC bench in a scratch copy, run through ``signoff
+   sim`` on a configuration outside signoff/: the quad held switched as in ifac, each block's
+   supply rippled alone at 200 MHz, ten fixed-seed samples at tt. The core's supply and the LO
+   tank's each give about half of the worst samples' differential ripple, and the IF buffer's own
+   supply gives the most in three samples. The core's part comes through the common-mode loop,
+   whose crossover lies near 200 MHz, so the output common mode moves 1.3 times the supply (the
+   loop's sensitivity peaks there). The tank's part comes through the quad gates: their coupling
+   from the tank (22 µm square into 10.9 kΩ) has its corner at 21 MHz, so at 200 MHz the gates
+   follow the tank's supply and move the quad's common sources. A larger margin needs the quad
+   gates held quiet at 200 MHz without loading the tank at 24 GHz, and a common-mode loop whose
+   sensitivity does not peak at the ripple frequency. No further attempt made.
 
 Fixed
 -----
