@@ -273,7 +273,7 @@ The drawn core
 
 ``layout/core.py`` draws the core from IHP's PCells: the transconductor, the quad as a
 common-centroid cross of split units with dummies, the loads, both feedback amplifiers and the
-capacitors over the rows, LAYOUT_SIZE. ``make layout`` runs the kit's DRC; ``signoff run
+capacitors over the rows and channels; 88.8 µm by 223.7 µm (19 867 µm²), 55 devices. ``make layout`` runs the kit's DRC; ``signoff run
 signoff/core.toml`` runs DRC, LVS and C-only extraction, and the spec rows on the extracted core.
 
 Magic writes every finger of a multi-finger PCell as a device of its own, 475 devices for the core's
@@ -285,7 +285,51 @@ Magic's per-finger netlist, and 7.07 dB in 2.6 minutes with the merged one; the 
 6.97 dB. Sign-off's notes say that transistors simulated finger by finger carry up to 20% more gate
 capacitance; the gate capacitance of the two netlists was not compared here.
 
-EXTRACTED_TEXT
+The whole mixer with the core extracted, from the final ``signoff run signoff/mixer.toml``, against
+the schematic (conversion from the budget bench above, flatness from ifac at tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - conversion, extracted (dB)
+     - conversion, schematic (dB)
+     - flatness, extracted (dB)
+     - compression, extracted (dB)
+   * - tt
+     - 7.07
+     - 6.93
+     - 1.88
+     - 1.24
+   * - ss
+     - 4.47
+     - 4.77
+     - 0.94
+     - 1.00
+   * - ss_cold
+     - 7.10
+     - 7.60
+     - 2.52
+     - 1.35
+   * - ss_bcs
+     - 3.23
+     - 3.61
+     - 3.51
+     - 0.81
+   * - ff
+     - 8.70
+     - 8.77
+     - 2.42
+     - 1.15
+
+The wiring adds 720 fF in all (signoff's pex figure); the outputs hold about 14 fF each, GMP and
+GMN about 10 fF and the quad gates about 8 fF. The extracted core loses up to 0.5 dB at the slow
+corners and gains 0.1 dB at tt, where the schematic carried no wiring. Its layout is not perfectly
+symmetric, so the nominal supply rejection reads 65.7 to 75.5 dB, where the schematic's balance
+left only numerical residue.
+
+The picture below is generated from ``build/layout/core.gds`` by ``KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
+klayout -zz -rd width=420 -r layout/png.py``, with the kit's layer colours.
 
 .. image:: core_layout.png
    :width: 300

@@ -6,7 +6,7 @@ the specification added S1 and S2. The review of the first circuit gave C1 to C7
 active-feedback load, its common-mode loop and the IF buffer were then read, before the core was
 drawn, by a reviewer that had no part in them and was given only the specification, the plan and
 the netlists; its cases are N1 to N8. Each finding is kept below with the test or run that now
-covers it. Figures are from the final ``signoff run signoff/mixer.toml`` (FINALRUN), with the core
+covers it. Figures are from the final ``signoff run signoff/mixer.toml`` (signoff 1.6c, 2026-12-23, verdict OPEN), with the core
 extracted, unless a row names another run; the runs outside CI are named where they are used, and
 their figures are on the schematic.
 
@@ -30,18 +30,20 @@ Findings
      - A rppd damping resistor across each feedback inductor. The loops bench decides stability by
        the Nyquist winding of 1 + T and prints a negative margin for an unstable loop, with the peak
        return ratio beside it.
-     - ``loops`` bench, rows phase_margin_dm and peak_return_ratio_dm (0.58 to 0.72, worst at ff).
+     - ``loops`` bench, rows phase_margin_dm and peak_return_ratio_dm (0.64 to 0.799, worst at
+       ss_bcs, with the core extracted; 0.855 at the crossing x_ss_bcs_hot_high, doc/design.rst).
        Measurement tests of an unstable loop at -168° and of a loop that never reaches unity.
        ``make kick``: a 20 fC differential kick at ff rings down below 1% of its 200 mV peak within
-       0.5 ns.
+       0.5 ns (first circuit; not run again on the new load).
    * - R2
      - gmp·gmf follows 1/R² through the bias, so k spreads from about 0.55 at ss to 0.9 at ff. At ss
        the core pole falls to 5.7 GHz and if_flatness fails, while raising k puts ff past k = 1.
      - serious
-     - Not fixed yet. The first circuit holds its output capacitance near 290 fF, twice the plan's
-       estimate, and the feedback peaks at ff (+3.1 dB) while it droops at ss_cold (-5.3 dB). The
-       crossing of ss transistors with best-case passives at 1.32 V has not been run.
-     - ``ifac`` bench at every corner, row if_flatness (pending, 2.0 dB at tt to 5.3 dB at ss_cold).
+     - Not fixed. The first circuit held about 290 fF at the output; the new load holds 182 to
+       193 fF, and the response now peaks at ss_bcs, tt and ff and falls past 3 GHz at ss_cold
+       (N3, doc/failures.rst).
+     - ``ifac`` bench at every corner, row if_flatness (pending, 0.94 dB at ss to 3.51 dB at
+       ss_bcs with the core extracted); the crossings in doc/design.rst, 1.75 to 4.88 dB.
    * - R3
      - The LO buffer's drain swings above VDD. At ff the drain-gate voltage reaches 1.66 V, over the
        1.65 V gate-voltage limit, and an untailed pair overdriven by 0 dBm has no bound on its swing.
@@ -49,8 +51,10 @@ Findings
      - A cascoded NMOS pair with a tail, so the swing is set by the tail current. The conv bench
        prints the largest voltage across any gate oxide or channel (vmax_v) and, apart, the largest
        junction voltage (vjunction_v).
-     - Row device_stress, a project row of at most 1.65 V: 1.31 V to 1.43 V. The junction figure
-       reaches 1.63 V at tt and 1.75 V at ff on the cascode drains (LO buffer block bench).
+     - Row device_stress, a project row of at most 1.65 V: 1.24 V to 1.43 V with the core
+       extracted, and 1.668 V at the crossing x_ss_bcs_hot_high (pending under crossings). The
+       junction figure reached 1.63 V at tt and 1.75 V at ff on the cascode drains (LO buffer block
+       bench, first circuit).
    * - R4
      - At 24.5 GHz the RF current divides between the on-switch and the GMP/GMN capacitance, so only
        about 0.7 of it is switched and the gain falls 2.6 dB below the budget.
@@ -58,7 +62,8 @@ Findings
      - Quad switches at 125 µA/µm when on and the transconductor at 50 µA/µm. The loss was taken
        from a core simulation with a 4 GHz LO against a 24 GHz LO (2.9 dB) before the loads were sized.
      - ``nf`` bench prints eta_rf, the held-state ratio of the GMP/GMN signal at 24.5 GHz to that at
-       0.5 GHz. Row conversion_gain: 3.27 dB at ss to 8.63 dB at ff.
+       0.5 GHz. The budget bench prints the switched share: 0.68 to 0.75 (doc/design.rst). Row
+       conversion_gain: 3.23 dB at ss_bcs to 8.70 dB at ff with the core extracted.
    * - R5
      - At ss_cold and -12 dBm the output swing of about ±0.28 V leaves the PMOS loads 0.16 V at the
        top, and an NMOS follower would leave its sink 0.06 V at the trough and lose 2.5 dB.
@@ -66,7 +71,8 @@ Findings
      - PMOS followers with bulk on source and gates at VSS. The p1db bench prints the least Vds
        margin of the transconductor, loads and followers at the -12 dBm peak, and that of the quad
        at the LO crossings. Compression is still over the limit.
-     - ``p1db`` bench, row compression (pending, 1.09 dB at ss to 2.12 dB at ss_cold).
+     - ``p1db`` bench, row compression (pending, 0.81 dB at ss_bcs to 1.35 dB at ss_cold with the
+       core extracted).
    * - R6
      - With mismatch, the LO turning on steers a differential step that decays through the follower
        coupling, and its 200 MHz content alone exceeds what 30 dB allows.
@@ -74,7 +80,8 @@ Findings
      - Each psrr run simulates the same sample twice, ripple on and off, and takes the FFT of the
        difference.
      - ``psrr`` bench. Measurement test of a decaying offset under a 200 MHz tone. Row
-       supply_rejection_mismatch: 31.2 dB to 45.4 dB over the ten samples.
+       supply_rejection_mismatch: 29.9 dB to 49.8 dB over the ten samples with the core extracted
+       (pending, N2).
    * - R7
      - The ifac bench drives the RF pins, so the RF input high-pass (53 to 80 MHz with the first
        values tried) costs up to 2.1 dB at 0.1 GHz, and a -3 dB search from 0.1 GHz can land on the
@@ -89,10 +96,10 @@ Findings
      - moderate
      - Transients that settle for 100 ns before a 2 to 5 ns window (C3), start-up on a 1 ns step,
        and the planted fault aimed at the ifac AC bench.
-     - One conv run takes 129 s and one psrr run, two transients, 272 s at tt on one thread. A
-       whole ``signoff run`` took 21 minutes on 8 cores shared with other work (110 CPU minutes,
-       psrr's 15 runs the most), against 98 s with the 5 ns settling; the extracted core will add
-       to it.
+     - One conv run takes 129 s and one psrr run, two transients, 272 s at tt on one thread on
+       the schematic. With the core extracted and its fingers merged (doc/design.rst), the final
+       ``signoff run signoff/mixer.toml`` took 23.7 minutes on 8 cores (180 CPU minutes) and
+       ``signoff run signoff/core.toml`` 3.5 minutes.
    * - R9
      - A fault that changes both the block simulations and the transistor run cannot move
        model_agreement, and a signed error of -5 dB would pass a limit of 1 dB.
@@ -104,14 +111,12 @@ Findings
      - A mode change moves the whole feedback tail current into or out of VCM, and the outputs move
        toward a rail until the common-mode loop recovers.
      - moderate
-     - A sink switched with the feedback tail and mirrored at the same ratio takes the feedback
-       current out of VCM, so the error amplifier sees no step between modes.
-     - ``make modeswitch``: WIDE toggled both ways with the LO running (review C7; with the LO off
-       the first circuit recovered in 4.5 and 33 ns at ss_cold). The output common mode, averaged
-       over whole LO periods, is back within 1% of its final value 4.7 ns after the change to
-       narrow and 46 ns after the change to wide at ss_cold, and 1.6 and 24 ns at ff. It falls to
-       0.044 V and 0.12 V at ss_cold and to 0.46 V and 0.59 V at ff, and overshoots to 0.84 V and
-       1.02 V on the return to wide. No operating point is lost; C7 stays open.
+     - A return sink switched with the feedback tail copies half of the tail's current through a
+       replica of the tail and takes it out of VCM, so the error amplifier sees half the step and
+       the sink never takes more than the pair returns (C1).
+     - ``make modeswitch``: WIDE toggled both ways with the LO running, C7's row below. With the
+       first load the common mode fell to 0.044 V at ss_cold; with the return sink of the new load
+       it stays above 0.608 V at ss_cold and 0.653 V at ff.
    * - S1
      - No block port cuts the feedback loops. A Tian probe in series with the inductor at GP has a
        passive one-port on one side, reads a return ratio of zero and prints 180°.
@@ -151,7 +156,7 @@ Findings
        an NMOS sink on VCM that carries the VCM diode's current, so it has range both ways; the
        diode is half a load. Its range is -1.75 to +3 mA of load current (N8).
      - Project row conversion_gain_mismatch, conv at ss_cold with ten fixed-seed samples:
-       GAINMM. return_ratio_cm_seen and phase_margin_cm at every corner.
+       6.50 dB to 7.47 dB over the ten samples with the core extracted, every sample converting. return_ratio_cm_seen and phase_margin_cm at every corner.
    * - C3
      - conv, p1db and psrr started the LO and RF at t = 0 and took their window after 5 ns, while
        the follower and feedback-pair couplings settle with about 20 ns, so the output common mode
@@ -183,7 +188,7 @@ Findings
        spreading terms. The flipped-voltage-follower IF buffer loses 1.12 to 1.31 dB over the
        corners against 1.73 to 3.39 dB, and the sense resistors set more of Ro. The gain is not yet
        a resistor ratio (N6).
-     - Row conversion_gain at the five corners, ss_bcs the least: CONVRANGE. Budget bench at the
+     - Row conversion_gain at the five corners, ss_bcs the least: 3.23 dB at ss_bcs to 8.70 dB at ff with the core extracted (3.61 to 8.77 dB on the schematic in the budget bench), against 1.48 to 8.61 dB for the first circuit. Budget bench at the
        five corners (doc/design.rst).
    * - C5
      - At -12 dBm the transconductor was 34 to 64 mV and the quad 47 to 94 mV below saturation at
@@ -192,14 +197,14 @@ Findings
      - Not fixed. The p1db bench prints the transconductor's, the quad's and the loads' least
        headroom from node voltages, so it also runs on the extracted core. Three attempts are in
        doc/failures.rst.
-     - Row compression (pending): COMPRANGE.
+     - Row compression (pending): 0.81 dB at ss_bcs to 1.35 dB at ss_cold with the core extracted; over 1 dB at tt (1.24), ss_cold and ff (1.15).
    * - C6
      - The wide response followed the resistors: 0.7 dB with best-case and 3.7 dB with worst-case
        passives at ss and 85 C, and ff with worst-case passives at -20 C drooped 4.3 dB.
      - serious
      - Not fixed. The output holds 182 to 193 fF now, against about 290 fF, and the feedback's
-       share of it is 0.43 to 0.61 (N3). Two attempts on the new load are in doc/failures.rst.
-     - Row if_flatness (pending): FLATRANGE. The crossings (doc/design.rst) add
+       share of it is 0.43 to 0.61 (N3). Three attempts on the new load are in doc/failures.rst.
+     - Row if_flatness (pending): 0.94 dB at ss to 3.51 dB at ss_bcs with the core extracted. The crossings (doc/design.rst) add
        x_ff_wcs_cold_low and x_ff_wcs_cold_high.
    * - C7
      - With the LO running, a mode change dropped the output common mode to 0.05 V at ss_cold and
@@ -223,12 +228,12 @@ Findings
        supply rejection.
      - serious
      - The saturated tail (N1) and 2.4 pF from VCM to VDD (doc/failures.rst, four attempts).
-     - Row supply_rejection_mismatch: PSRRMM.
+     - Row supply_rejection_mismatch: 29.9 dB in sample 9 and 31.3 to 49.8 dB in the other nine with the core extracted (pending); 31.0 dB at the least on the schematic.
    * - N3
      - The output holds 182 to 193 fF, Ro·Co is 42 to 67 ps and the feedback's share k runs from
        0.43 to 0.61, so the wide response cannot be flat at every corner.
      - serious
-     - Not fixed; doc/failures.rst keeps the attempts and what a third needs.
+     - Not fixed; doc/failures.rst keeps three attempts on this load and what the next needs.
      - Row if_flatness (pending).
    * - N4
      - The held-switched AC and the conversion transient disagree at 4 GHz IF.

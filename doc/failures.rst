@@ -29,26 +29,35 @@ IF response not flat in wide mode
    The new load (a saturated feedback tail, a flipped-voltage-follower IF buffer and a 1.1 nH
    feedback inductor) holds its output near 182 to 193 fF, with Ro·Co from 42 to 67 ps and the
    feedback's share k from 0.43 to 0.61 over the corners (the independent review's reading of the
-   netlists, doc/design_review.rst N3). Attempts on the new load, 2:
+   netlists, doc/design_review.rst N3). Attempts on the new load, 3:
 
    1. The present circuit: 1.03 dB at ss, 1.78 dB at tt, 2.21 dB at ff, 3.36 dB at ss_cold and
       3.56 dB at ss_bcs (ifac at the five corners on the schematic, ``signoff sim
-      signoff/mixer.toml ifac``). The narrow bandwidth stays at 2.6 GHz or more.
+      signoff/mixer.toml ifac``); with the core extracted, 0.94 to 3.51 dB. The narrow bandwidth
+      stays at 2.6 GHz or more.
    2. A grid in scratch copies of the feedback tail (140, 170 and 200 µm), the neutralization (6, 8
       and 10 µm square), the damping resistor (4, 6 and 9 µm wide) and the inductor (0.8, 1.1 and
       1.4 nH), ifac and loops at the five corners: the best worst case was 3.56 dB, the present
       circuit, because every setting that lifted ss_cold and ss_bcs peaked ff beyond 1.5 dB or the
       peak return ratio beyond 0.8.
+   3. The feedback tail from 112 to 208 µm (70% to 130% of its current), ifac at the five corners on
+      the schematic in scratch copies: worst cases of 3.74, 3.53, 3.56, 4.34 and 5.13 dB. ss_cold
+      falls by 3.1 to 3.7 dB at 4 GHz whatever the feedback strength, after a peak near 2 GHz (its
+      natural frequency sits near 3 GHz), while ss_bcs rises by 2.0 to 5.1 dB at 4 GHz. No
+      setting serves both.
 
-   A third attempt on this load needs a higher bare pole: more transconductance and a lower Ro for
-   the same gain, which the gain margin at ss_bcs (3.55 dB against 3 dB) does not leave without more
-   current. No attempt made yet.
+   The wide response is second order, and its natural frequency and peaking follow Ro, 226 Ω at
+   ss_bcs against 384 Ω at ss_cold, more than the feedback. A flat response at every corner needs
+   Ro set by the sense resistors with the loads' own output resistance well above it (N6), so that
+   the pole and the feedback's share spread only with the passives; with the present gain margin
+   at ss_bcs that needs more transconductance as well.
 
 Compression at -12 dBm
-   Over the 1 dB of the row at ss_cold, where the gain is highest at 1.14 V (7.6 dB): the outputs
-   swing about ±0.28 V per side, and the loads reach triode at the top of the swing. The stack of
-   transconductor, quad and loads holds the swing at tt and ff. Attempts on the new load, 3 (p1db
-   at the corners named, on the schematic, in scratch copies):
+   With the core extracted, 1.24 dB at tt, 1.35 dB at ss_cold and 1.15 dB at ff, against 1 dB
+   (0.81 dB at ss_bcs and 1.00 dB at ss; final sign-off run). At ss_cold, where the gain is highest
+   at 1.14 V, the outputs swing about ±0.28 V per side and the loads reach triode at the top of the
+   swing; the crossings add 1.08 to 1.29 dB at four of six (doc/design.rst). Attempts on the new
+   load, 3 (p1db at the corners named, on the schematic, in scratch copies):
 
    1. The new load as first built, with a 240 µm feedback tail: 1.05 dB at tt, 1.09 dB at ff and
       1.29 to 1.40 dB at ss_cold.
@@ -58,8 +67,8 @@ Compression at -12 dBm
       edge: 1.31 dB at ss_cold, with the transconductor then the first to leave saturation.
       Reverted.
 
-   The compression is set by the gain at ss_cold; the gain spread of 5.3 dB over the corners
-   (3.55 dB at ss_bcs to 8.87 dB at ff) leaves no room to lower it there without losing
+   The compression is set by the gain at ss_cold; the gain spread of 5.5 dB over the corners
+   (3.23 dB at ss_bcs to 8.70 dB at ff, core extracted) leaves no room to lower it there without losing
    conversion_gain at ss_bcs.
 
 IBQ above the bias block's output range at ss_cold
@@ -104,17 +113,19 @@ Supply rejection in mismatch, small margin
    gates held quiet at 200 MHz without loading the tank at 24 GHz, and a common-mode loop whose
    sensitivity does not peak at the ripple frequency. No further attempt made.
 
-Fixed
------
-
-Gain spread over the corners
+Gain spread wider than the plan's aim
    The first circuit converted with 1.48 dB at ss_bcs and 8.61 dB at ff (at the five corners with
    100 ns of settling, on the first circuit's commit), because Ro followed the loads' output
    resistance and the follower lost 1.7 to 3.4 dB. The gain budget (doc/design.rst) named the
-   follower and Ro's transistor part as the spreading terms. Fixed by the flipped-voltage-follower
-   IF buffer (1.12 to 1.31 dB of loss) and the new load: 3.55 dB at ss_bcs to 8.87 dB at ff. The
-   ±1.5 dB aim about the median (6.97 dB) is not reached at ss_bcs and ff; conversion_gain is met.
-   Attempts: 1.
+   follower and Ro's transistor part as the spreading terms. Attempt 1, kept: the
+   flipped-voltage-follower IF buffer (1.12 to 1.31 dB of loss) and the new load: 3.61 dB at ss_bcs to 8.77 dB at ff in the
+   budget bench on the schematic, and 3.23 to 8.70 dB with the core extracted (final sign-off run).
+   The ±1.5 dB aim about the median (7.07 dB, extracted) is not reached at ss, ss_bcs and ff; the
+   rest of the spread is Ro's transistor part (doc/design.rst), and conversion_gain is met with
+   0.23 dB to spare at ss_bcs. Attempts: 1.
+
+Fixed
+-----
 
 Bleeding the transconductor's current into the quad's sources
    Explored in a scratch harness before the new load was built, to take DC off the loads and

@@ -81,6 +81,19 @@ def limit_text(spec):
     return " ".join(parts) + (f" {spec['unit']}" if spec.get("unit") else "")
 
 
+def source(spec, where, netlist):
+    """What the run simulated for one figure: the core extracted, read from the cells that the run
+    gave its bench, or else the netlist that signoff names. signoff names a run that mixes an
+    extracted core with schematic blocks "schematic", so the cells decide."""
+    bench = spec["figure"].split(".")[0]
+    cells = RUN / "spec" / bench / where.replace(" ", "_") / "cells.spice"
+    if not cells.is_file():
+        raise SystemExit(f"{cells} does not exist: the run's folder is not complete")
+    if "* core, extracted" in cells.read_text():
+        return "core extracted"
+    return netlist
+
+
 def readme():
     report = json.loads((RUN / "report.json").read_text())
     values = read_values(RUN / "spec" / "values.csv")
@@ -89,8 +102,8 @@ def readme():
     lines = [
         BEGIN,
         f"From `signoff run signoff/mixer.toml` (signoff {report['version']}, {stamp}), verdict {report['verdict']}"
-        f" before the pending list. The figures are from the {' and the '.join(sorted({row['netlist'] for row in values}))}"
-        " netlists, as each row's status says; none is from the model yet.",
+        " before the pending list. Each row's status says what its worst figure simulated: the core"
+        " extracted (the blocks around it from their schematics) or the schematic; none is from the model yet.",
         "",
         "| row | limit | worst | corner | least | greatest | status |",
         "|---|---|---|---|---|---|---|",
@@ -111,7 +124,7 @@ def readme():
         worst = max(figures, key=lambda row: float(row["value"])) if "max" in spec else min(figures, key=lambda row: float(row["value"]))
         lines.append(
             f"| {name}{kind} | {limit_text(spec)} | {float(worst['value']):.3g}{unit} | {worst['where']} | "
-            f"{min(numbers):.3g} | {max(numbers):.3g} | {status}, {worst['netlist']} |"
+            f"{min(numbers):.3g} | {max(numbers):.3g} | {status}, {source(spec, worst['where'], worst['netlist'])} |"
         )
     lines.append(END)
 

@@ -52,3 +52,20 @@ def test_typ_fails_a_run_without_a_figure(values, tmp_path):
 def test_typ_fails_without_values(values, tmp_path):
     with pytest.raises(SystemExit, match="wrote no figures"):
         tables.typ(FIFS, log=tmp_path / "typ.log")
+
+
+def test_source_reads_the_cells_of_the_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "RUN", tmp_path)
+    spec = {"figure": "psrr.rejection_db"}
+    folder = tmp_path / "spec" / "psrr" / "tt_sample_9"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* The cells of bench psrr\n* core, extracted by the project\n")
+    assert tables.source(spec, "tt sample 9", "schematic") == "core extracted"
+    (folder / "cells.spice").write_text("* The cells of bench psrr\n.subckt core VDD VSS\n")
+    assert tables.source(spec, "tt sample 9", "schematic") == "schematic"
+
+
+def test_source_fails_without_the_run_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "RUN", tmp_path)
+    with pytest.raises(SystemExit, match="does not exist"):
+        tables.source({"figure": "conv.gain_db"}, "ss_cold", "schematic")

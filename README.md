@@ -24,28 +24,29 @@ of the sign-off simulates it extracted; the model, the long sweeps and the datas
 ## Results
 
 <!-- results: written by python3 -m jacmix.tables readme from the run below -->
-From `signoff run signoff/mixer.toml` (signoff 1.6c, 2026-12-22), verdict OPEN before the pending list. Every figure is from the schematic; nothing is extracted or from the model yet.
+From `signoff run signoff/mixer.toml` (signoff 1.6c, 2026-12-23), verdict OPEN before the pending list. Each row's status says what its worst figure simulated: the core extracted (the blocks around it from their schematics) or the schematic; none is from the model yet.
 
 | row | limit | worst | corner | least | greatest | status |
 |---|---|---|---|---|---|---|
-| conversion_gain | ≥ 3 dB | 3.27 dB | ss | 3.27 | 8.63 | pass, schematic |
-| conversion_gain_typ | ≥ 3 dB | 6.56 dB | tt | 6.56 | 6.56 | pass, schematic |
-| if_flatness | ≤ 1.5 dB | 5.32 dB | ss_cold | 2.02 | 5.32 | open, in signoff/pending, schematic |
-| narrow_bandwidth | ≥ 1.2 GHz | 2.21 GHz | ss_cold | 2.21 | 2.76 | pass, schematic |
-| compression | ≤ 1 dB | 2.12 dB | ss_cold | 1.09 | 2.12 | open, in signoff/pending, schematic |
-| supply_rejection | ≥ 30 dB | 146 dB | tt | 146 | 146 | pass, schematic |
-| supply_rejection_mismatch | ≥ 30 dB | 31.2 dB | tt sample 1 | 31.2 | 45.4 | pass, schematic |
-| phase_margin_dm | ≥ 50 deg | 180 deg | tt | 180 | 180 | pass, schematic |
-| phase_margin_cm | ≥ 50 deg | 57.3 deg | ff | 57.3 | 119 | pass, schematic |
-| startup | ≤ 200 ns | 38.1 ns | ss | 23 | 38.1 | pass, schematic |
-| power | ≤ 30 mW | 25.3 mW | tt | 25.3 | 25.3 | pass, schematic |
+| conversion_gain | ≥ 3 dB | 3.23 dB | ss_bcs | 3.23 | 8.7 | pass, core extracted |
+| conversion_gain_typ | ≥ 3 dB | 7.07 dB | tt | 7.07 | 7.07 | pass, core extracted |
+| if_flatness | ≤ 1.5 dB | 3.51 dB | ss_bcs | 0.939 | 3.51 | open, in signoff/pending, core extracted |
+| narrow_bandwidth | ≥ 1.2 GHz | 2.69 GHz | ss_cold | 2.69 | 4.42 | pass, core extracted |
+| compression | ≤ 1 dB | 1.35 dB | ss_cold | 0.808 | 1.35 | open, in signoff/pending, core extracted |
+| supply_rejection | ≥ 30 dB | 65.7 dB | ss_bcs | 65.7 | 75.5 | pass, core extracted |
+| supply_rejection_mismatch | ≥ 30 dB | 29.9 dB | tt sample 9 | 29.9 | 49.8 | open, in signoff/pending, core extracted |
+| phase_margin_dm | ≥ 50 deg | 180 deg | tt | 180 | 180 | pass, core extracted |
+| phase_margin_cm | ≥ 50 deg | 56.8 deg | ff | 56.8 | 74.2 | pass, core extracted |
+| startup | ≤ 200 ns | 38 ns | ss_cold | 23 | 38 | pass, core extracted |
+| power | ≤ 30 mW | 17.9 mW | tt | 17.9 | 17.9 | pass, core extracted |
 | model_agreement | ≤ 1 dB | not measured | | | | open, in signoff/pending |
-| noise_figure (stretch) | ≤ 14 dB | 14.8 dB | ss | 8.89 | 14.8 | stretch, schematic |
-| lo_feedthrough (stretch) | ≤ -30 dBc | -76.3 dBc | ss_cold | -90.6 | -76.3 | stretch, schematic |
-| peak_return_ratio_dm | ≤ 0.8 | 0.723 | ff | 0.58 | 0.723 | pass, schematic |
-| return_ratio_dm_seen | ≥ 0.1 | 0.58 | ss | 0.58 | 0.723 | pass, schematic |
-| return_ratio_cm_seen | ≥ 1 | 1.12 | ss_cold | 1.12 | 6.24 | pass, schematic |
-| device_stress | ≤ 1.65 V | 1.43 V | ss | 1.31 | 1.43 | pass, schematic |
+| noise_figure (stretch) | ≤ 14 dB | 14.4 dB | ss | 9.23 | 14.4 | stretch, core extracted |
+| lo_feedthrough (stretch) | ≤ -30 dBc | -61.3 dBc | ss_bcs | -70.8 | -61.3 | stretch, core extracted |
+| peak_return_ratio_dm | ≤ 0.8 | 0.799 | ss_bcs | 0.64 | 0.799 | pass, core extracted |
+| return_ratio_dm_seen | ≥ 0.1 | 0.64 | ss_cold | 0.64 | 0.799 | pass, core extracted |
+| return_ratio_cm_seen | ≥ 1 | 41.7 | ss | 41.7 | 136 | pass, core extracted |
+| conversion_gain_mismatch | ≥ 3 dB | 6.5 dB | ss_cold sample 9 | 6.5 | 7.47 | pass, core extracted |
+| device_stress | ≤ 1.65 V | 1.43 V | ss_bcs | 1.24 | 1.43 | pass, core extracted |
 <!-- end of results -->
 
 The whole mixer converts 24.5 GHz to 0.5 GHz at every corner. Open rows are listed in
@@ -138,9 +139,10 @@ The figures are computed by `python3 -m jacmix.post BENCH` from the files that e
 The transient benches settle for five coupling time constants (the deck parameter tau, 20 ns)
 before their window, on the window's 1 ps step throughout, because a coarser step while settling
 moves the LO path's operating point (`doc/design_review.rst`, C3). At tt with one ngspice thread
-one conv run takes 129 s, one p1db run 238 s and one psrr run 272 s, against 10 s, 18 s and 28 s
-with the 5 ns of settling before. A whole `signoff run` took 21 minutes on 8 cores (98 s before),
-and each bench's `minutes` is set from the longest run in it.
+one conv run takes 129 s, one p1db run 238 s and one psrr run 272 s on the schematic, against 10 s,
+18 s and 28 s with the 5 ns of settling before. With the core extracted, the final `signoff run
+signoff/mixer.toml` took 23.7 minutes on 8 cores and `signoff run signoff/core.toml` 3.5 minutes;
+each bench's `minutes` is set from the longest run seen with the extracted core on shared cores.
 The rppd resistors make noise in .noise (a 9.8 kΩ rppd gave 1.27e-8 V/√Hz), so they count in the
 noise estimate.
 
@@ -161,4 +163,18 @@ noise estimate.
 
 ## Status
 
-STATUS_TEXT
+Built: the six blocks as transistors, the whole mixer, the drawn core (`layout/core.py`: DRC, LVS
+and C-only extraction pass in `signoff/core.toml`, whose last line is SIGNOFF PASS), every bench of
+the specification but the model's, the crossings and block benches outside CI, the measurement code
+and its tests, and the planted faults: the crossed feedback drains, caught by peak_return_ratio_dm
+on the extracted core, and a quad drain on the wrong output in the layout, caught by LVS. Not built:
+the model, the long sweeps and the datasheet.
+
+The final run of `signoff/mixer.toml` above ends SIGNOFF OPEN: if_flatness (3.51 dB at ss_bcs),
+compression (1.35 dB at ss_cold) and supply_rejection_mismatch (29.9 dB in one of ten samples)
+miss their limits, and model_agreement is not measured. Each stands in `signoff/pending` with its
+best figure and reason, and `doc/failures.rst` keeps the analysis and the attempts. The crossings
+outside CI miss further rows, listed in `signoff/pending` under crossings and in `doc/design.rst`.
+signoff's table and values name every figure of this run "schematic", because the blocks around the
+core are schematics; the cells that each run simulated hold the extracted core, and the table above
+reads them.
