@@ -44,7 +44,7 @@ def _logical_lines(path, seen, deck=False):
         raise NetlistError(f"{path}: included twice")
     seen.add(path)
     try:
-        raw = path.read_text().splitlines()
+        raw = path.read_text(encoding="utf-8").splitlines()
     except OSError as error:
         raise NetlistError(f"{path}: cannot read ({error.strerror})") from error
 

@@ -19,7 +19,7 @@ END = "<!-- end of results -->"
 def read_values(path):
     if not path.is_file():
         raise SystemExit(f"{path} does not exist: run signoff first")
-    with open(path, newline="") as handle:
+    with open(path, newline="", encoding="utf-8") as handle:
         return list(csv.DictReader(handle))
 
 
@@ -43,7 +43,7 @@ def typ(fifs, log=TYP_LOG):
     missing = [f"{mode} mode at {fif}" for mode in ("wide", "narrow") for fif in fifs if (mode, fif) not in gains]
     if missing:
         # the sim's line for a run that failed names the run and says why, with no figures
-        lines = log.read_text().splitlines() if log.is_file() else []
+        lines = log.read_text(encoding="utf-8").splitlines() if log.is_file() else []
         failures = [line for line in lines if line.startswith("conv ") and "gain_db=" not in line]
         raise SystemExit("\n".join([f"make typ: no conversion gain from {', '.join(missing)}; see {log}"] + failures))
     print("conversion gain at tt, schematic, LO 24 GHz 0 dBm, RF -30 dBm")
@@ -89,13 +89,13 @@ def source(spec, where, netlist):
     cells = RUN / "spec" / bench / where.replace(" ", "_") / "cells.spice"
     if not cells.is_file():
         raise SystemExit(f"{cells} does not exist: the run's folder is not complete")
-    if "* core, extracted" in cells.read_text():
+    if "* core, extracted" in cells.read_text(encoding="utf-8"):
         return "core extracted"
     return netlist
 
 
 def readme():
-    report = json.loads((RUN / "report.json").read_text())
+    report = json.loads((RUN / "report.json").read_text(encoding="utf-8"))
     values = read_values(RUN / "spec" / "values.csv")
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     stamp = datetime.fromtimestamp((RUN / "report.json").stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
@@ -128,12 +128,12 @@ def readme():
         )
     lines.append(END)
 
-    text = README.read_text()
+    text = README.read_text(encoding="utf-8")
     if BEGIN not in text or END not in text:
         raise SystemExit(f"{README} has no results section to rewrite")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    README.write_text(head + "\n".join(lines) + tail)
+    README.write_text(head + "\n".join(lines) + tail, encoding="utf-8")
 
 
 def main(argv=None):

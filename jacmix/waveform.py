@@ -20,7 +20,7 @@ def read(path, names):
     if isinstance(names, str):
         names = [names]
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except OSError as error:
         raise WaveformError(f"{path}: cannot read waveform file ({error.strerror})") from error
 
@@ -105,7 +105,7 @@ def read_raw_point(path):
 
 def _parse_raw(path):
     try:
-        lines = path.read_text().splitlines()
+        lines = path.read_text(encoding="utf-8").splitlines()
     except OSError as error:
         raise WaveformError(f"{path}: cannot read raw file ({error.strerror})") from error
     if not lines:

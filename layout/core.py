@@ -158,7 +158,7 @@ def subcircuits():
     found = {}
     for path in sorted((ROOT / "ip").glob("*.spice")):
         lines = []
-        for raw in path.read_text().splitlines():
+        for raw in path.read_text(encoding="utf-8").splitlines():
             text = raw.split(";")[0].rstrip()
             if text.strip().startswith("+") and lines:
                 lines[-1] += " " + text.strip()[1:]
