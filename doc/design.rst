@@ -322,6 +322,18 @@ the schematic (conversion from the budget bench above, flatness from ifac at tt)
      - 2.42
      - 1.15
 
+The same rows on the schematic, from ``signoff sim signoff/mixer.toml conv p1db ifac psrr loops
+startup nf --corner tt,ss,ss_cold,ss_bcs,ff --schematic`` with the circuit of the final run (the
+mismatch samples of conversion_gain_mismatch at ss_cold and of supply_rejection_mismatch at tt from
+the same command's runs): conversion 3.61 dB (ss_bcs) to 8.77 dB (ff); flatness 1.03 dB (ss) to
+3.56 dB (ss_bcs); narrow bandwidth 2.65 GHz or more; compression 0.71 dB (ss_bcs) to 1.34 dB
+(ss_cold), over 1 dB at tt (1.07), ss_cold and ff (1.08); supply rejection 146 dB nominal (the
+measurement's floor) and 30.98 dB at the least of ten samples; conversion in the ss_cold mismatch
+run 7.38 to 7.88 dB; common-mode margin 58.6° or more; peak return ratio 0.767 at the most;
+start-up 39.1 ns at the most; 18.2 mW at tt; device stress 1.51 V at the most. On the schematic,
+if_flatness and compression miss, the rest is met; the extracted core adds the miss of
+supply_rejection_mismatch.
+
 The wiring adds 720 fF in all (signoff's pex figure); the outputs hold about 14 fF each, GMP and
 GMN about 10 fF and the quad gates about 8 fF. The extracted core loses up to 0.5 dB at the slow
 corners and gains 0.1 dB at tt, where the schematic carried no wiring. Its layout is not perfectly

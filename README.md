@@ -111,6 +111,7 @@ logic bench, the reset test, the OpenROAD flow and the logic fault do not apply.
 | IF buffer | `ip/ifbuf.spice` | VDD VSS OUTP OUTN IFP IFN IBIF |
 | bias | `ip/bias.spice` | VDD VSS IBGM IBLO IBQ IBCM IBFB IBIF VREF |
 | inductor | `ip/inductor.spice` | A B, parameters l, q and f0 |
+| drawn core | `layout/core.py` | the core's layout from IHP's PCells, with the ports of `ip/core.spice` labelled on metal (`doc/design.rst`) |
 
 The inductors are lumped models outside the core: the LO tank (0.405 nH, Q of 12 at 24 GHz) and
 the feedback inductors (1.1 nH, Q of 10 at 4 GHz). The bias block sources IBGM, IBLO, IBQ and IBCM
