@@ -322,10 +322,11 @@ the schematic (conversion from the budget bench above, flatness from ifac at tt)
      - 2.42
      - 1.15
 
-The same rows on the schematic, from ``signoff sim signoff/mixer.toml conv p1db ifac psrr loops
-startup nf --corner tt,ss,ss_cold,ss_bcs,ff --schematic`` with the circuit of the final run (the
-mismatch samples of conversion_gain_mismatch at ss_cold and of supply_rejection_mismatch at tt from
-the same command's runs): conversion 3.61 dB (ss_bcs) to 8.77 dB (ff); flatness 1.03 dB (ss) to
+The same rows on the schematic, with the circuit of the final run: ``signoff sim
+signoff/mixer.toml conv p1db ifac psrr --corner tt,ss,ss_cold,ss_bcs,ff --schematic`` (stopped
+once it had the five corners and the ten psrr samples at tt, while it ran psrr's samples at the
+other corners too), then ``loops startup nf`` at the five corners with ``--samples 0`` and ``conv
+--corner ss_cold --samples 10``, both ``--schematic``: conversion 3.61 dB (ss_bcs) to 8.77 dB (ff); flatness 1.03 dB (ss) to
 3.56 dB (ss_bcs); narrow bandwidth 2.65 GHz or more; compression 0.71 dB (ss_bcs) to 1.34 dB
 (ss_cold), over 1 dB at tt (1.07), ss_cold and ff (1.08); supply rejection 146 dB nominal (the
 measurement's floor) and 30.98 dB at the least of ten samples; conversion in the ss_cold mismatch
