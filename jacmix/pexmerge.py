@@ -1,9 +1,9 @@
 """The extracted core for simulation: Magic's netlist with each transistor's fingers merged.
 
-    python3 -m jacmix.pexmerge build/extracted/core.spice build/pex/core.spice
+    python3 -m jacmix.pexmerge build/extracted/core.spice build/layout/core.pex.spice
 
-Magic writes every finger of a multi-finger PCell as a device of its own, so the core's 54
-transistors come out as about 480, and a transient of the whole mixer runs about seven times longer
+Magic writes every finger of a multi-finger PCell as a device of its own, so the core's 37
+transistors come out as 475, and a transient of the whole mixer runs about seven times longer
 than on the schematic. Fingers in parallel (the same model, gate, bulk and length, with the same two
 diffusion nets either way round) are one device of the schematic, and are written back as one
 device with ng fingers, the summed width and the summed junction areas and perimeters. Every other
@@ -43,7 +43,7 @@ def lines_of(text):
 
 def merge(text):
     """The netlist text with parallel fingers merged; returns (text, devices in, devices out)."""
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     count_in = 0
     for line in lines_of(text):
         fields = line.split()
@@ -62,7 +62,6 @@ def merge(text):
             key = (model, g, b, params["l"], frozenset((d, s)))
             if key not in groups:
                 groups[key] = {"name": name, "d": d, "s": s, "ng": 0, "params": params, "sums": dict.fromkeys(SUMMED, 0.0)}
-                order.append(key)
                 out.append(key)
             group = groups[key]
             group["ng"] += int(number(params.get("ng", "1")))
@@ -77,17 +76,16 @@ def merge(text):
             text_out.append(item)
             continue
         group = groups[item]
-        model, g, b = item[0], item[1], item[2]
+        model, g, b = item[:3]
         params = dict(group["params"])
         for key in SUMMED:
             if key in params:
                 unit = "p" if key in ("ad", "as") else "u"
-                scale = SCALE[unit]
-                params[key] = f"{group['sums'][key] / scale:.6g}{unit}"
+                params[key] = f"{group['sums'][key] / SCALE[unit]:.6g}{unit}"
         params["ng"] = str(group["ng"])
         fields = [group["name"], group["d"], g, group["s"], b, model] + [f"{k}={v}" for k, v in params.items()]
         text_out.append(" ".join(fields))
-    return "\n".join(text_out) + "\n", count_in, len(order)
+    return "\n".join(text_out) + "\n", count_in, len(groups)
 
 
 def main(argv):
