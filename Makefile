@@ -6,8 +6,14 @@ CROSSINGS := benches/crossings.toml
 CORNER ?= tt
 BENCH ?= lobuf
 TYP_FIF ?= 0.5g,2g,4g
+MODE ?= wide
+JOBS ?= 4
+SWEEP_CORNERS := tt,ss,ff
+SWEEP_FIF := 0.1g,0.25g,0.5g,1g,2g,3g,4g
+P1DB_CORNERS := tt,ss,ss_cold,ss_bcs,ff
+P1DB_POWERS := -30,-24,-20,-17,-14,-12,-10,-7,-4,0
 
-.PHONY: typ test pytest signoff block modeswitch kick layout-gds layout extract pex model sweep-if p1db-full datasheet clean
+.PHONY: typ test pytest signoff block modeswitch kick layout-gds layout extract pex model sweep-if p1db-full record datasheet clean
 
 # whole mixer as schematic at typical, both modes, conversion gain at each IF of TYP_FIF
 # the sim judges every run against the wide-mode 0.5 GHz rows, so its verdicts go to build/typ.log
@@ -79,13 +85,48 @@ pex: extract
 	@grep -qs "^gain_db = " build/pex/conv/spec/conv/tt/post.log && grep -qs "^flat_db = " build/pex/ifac/spec/ifac/tt/post.log \
 		|| { echo "make pex: conv or ifac printed no figures; see build/pex" >&2; exit 1; }
 
+# the model bench of signoff/mixer.toml at one corner and mode, with the core extracted: the model's
+# IF response, compression, supply coupling and noise from block simulations at that corner, and its
+# gain against the whole mixer's transient at 2 GHz IF (build/model.log, the plot in build/model)
 model:
-	@echo "make model: the Python model (jacmix.model) is not built yet; see signoff/pending" >&2
-	@exit 1
+	@wide=$$($(PYTHON) -m jacmix.modelbench check "$(MODE)" "$(CORNER)") || exit 2; \
+	$(MAKE) --no-print-directory extract || exit 2; \
+	rm -rf build/model; \
+	echo "make model: the model bench at $(CORNER) in $(MODE) mode, about 6 minutes; the log is build/model.log"; \
+	$(SIGNOFF) sim $(CROSSINGS) model --corner $(CORNER) --samples 0 --at wide=$$wide --out build/model > build/model.log 2>&1; \
+	status=$$?; if [ $$status -gt 1 ]; then tail -n 20 build/model.log >&2; exit $$status; fi
+	@$(PYTHON) -m jacmix.modelbench show build/model "$(MODE)" "$(CORNER)"
 
-sweep-if p1db-full datasheet:
-	@echo "make $@: the long sweeps and the datasheet are not built yet; see signoff/pending" >&2
-	@exit 1
+# conversion gain by transient against IF in both modes at tt, ss and ff, with the core extracted;
+# an hour or more on 4 workers. The table and plot are written even when a point fails, and then
+# the target fails
+SWEEP_IF_SIM := $(SIGNOFF) sim $(CROSSINGS) conv --corner $(SWEEP_CORNERS) --samples 0 --at wide=1,0 --at fif=$(SWEEP_FIF)
+sweep-if: extract
+	rm -rf build/sweep-if
+	@mkdir -p results
+	$(SWEEP_IF_SIM) --out build/sweep-if -j $(JOBS) > build/sweep-if.log 2>&1; \
+	status=$$?; if [ $$status -gt 1 ]; then tail -n 20 build/sweep-if.log >&2; exit $$status; fi
+	$(PYTHON) -m jacmix.sweeps if-response build/sweep-if $(SWEEP_CORNERS) $(SWEEP_FIF) results/sweep_if.csv doc/sweep_if.png \
+		"$(SWEEP_IF_SIM)"
+
+# conversion gain against RF input power at 0.5 GHz IF, wide mode, at the five corners, with the
+# core extracted, and each corner's input 1 dB compression point
+P1DB_SIM := $(SIGNOFF) sim $(CROSSINGS) conv --corner $(P1DB_CORNERS) --samples 0 --at fif=0.5g --at prf=$(P1DB_POWERS)
+p1db-full: extract
+	rm -rf build/p1db-full
+	@mkdir -p results
+	$(P1DB_SIM) --out build/p1db-full -j $(JOBS) > build/p1db-full.log 2>&1; \
+	status=$$?; if [ $$status -gt 1 ]; then tail -n 20 build/p1db-full.log >&2; exit $$status; fi
+	$(PYTHON) -m jacmix.sweeps compression build/p1db-full $(P1DB_CORNERS) $(P1DB_POWERS) results/p1db_full.csv doc/p1db_full.png \
+		"$(P1DB_SIM)"
+
+# the figures of the last signoff run of each configuration, into results/ for the datasheet
+record:
+	$(PYTHON) -m jacmix.datasheet record
+
+# doc/datasheet.rst from the recorded run and sweeps in results/ and the plots in doc/
+datasheet:
+	$(PYTHON) -m jacmix.datasheet build
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@ jacmix conversion gain, supply power, lo feedthrough and device stress
 
 .param wide=1 fif=0.5g prf=-30 plo=0
 .param flo=24g frf={flo+fif}
-.param alo={sqrt(0.8*pow(10, plo/10))/2} arf={sqrt(0.8*pow(10, prf/10))/2}
+.param alo={sqrt(0.8*pow(10,plo/10))/2} arf={sqrt(0.8*pow(10,prf/10))/2}
 .param tau=20n tsettle={5*tau} twin={max(2n, 1/fif)}
 
 * supply and mode

@@ -346,3 +346,117 @@ klayout -zz -rd width=420 -r layout/png.py``, with the kit's layer colours.
 
 .. image:: core_layout.png
    :width: 300
+
+Model
+-----
+
+``jacmix/model.py`` models the mixer per side of the differential circuit. The output node holds Ro
+and Co and the follower's gate-source capacitance Cf, which the follower bootstraps, so Cf turns
+into a negative conductance as the follower lags. The feedback pair (gmf) and the Miller
+neutralization (Cn), both fed from the follower's outputs, drive the gate node, whose impedance Zg
+is the feedback inductor with its loss RL, the damping resistance Rd and the node's capacitance Cg.
+The loads close the loop through gmp and their gate-drain capacitance Cgd. With the LO running
+the quad adds its own output admittance Gq + s·Cq, and the conversion gain is the switched share of
+the RF current times 2/π times gm, into both admittances, times the follower's gain::
+
+   Zg(s) = 1 / (1/(RL + s·L) + 1/Rd + s·Cg)
+   Af(s) = Af0 · exp(-s·τf) / (1 + s/ωf)
+   Y(s)  = 1/Ro + s·Co + s·Cf·(1 - Af(s)) - (gmp - s·Cgd)·((gmf + s·Cn)·Af(s) - s·Cgd)·Zg(s)
+   H(s)  = share · 2/π · gm · Af(s) / (Y(s) + Gq + s·Cq)
+
+With Zg = s·L, Af = 1 and no Cf, Cn or Cgd, L = Co/(gmp·gmf) cancels the output pole, which
+``tests/test_model.py`` checks with twice that L as well.
+
+The model bench (``python3 -m jacmix.modelbench``, a command bench of ``signoff/mixer.toml``)
+measures every term at the corner, with the core extracted, from the decks in ``benches/model/``.
+Each deck takes the corner's header and the bench's cells from signoff. L, RL come from the
+feedback inductors of ``ip/jacmix.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - terms
+     - deck
+     - measurement
+   * - Ro, Co, Cf, Af0, ωf, τf
+     - ``load.sp``
+     - A differential test current into the outputs, quad held switched, the load gates held for
+       AC by a low-pass from their own node. Ro from the conductance at 0.1 GHz. The follower's
+       pole from its loss at 4 GHz and its delay from the phase left at 2 GHz. Cf and Co from the
+       admittance at 2 GHz.
+   * - gmp, Cgd
+     - ``load.sp``
+     - The load gates driven alone, output current over gate voltage at 0.1 GHz and 2 GHz.
+   * - gmf, Cn
+     - ``load.sp``
+     - The gate node's voltage over the follower's output, over the open gate node's impedance,
+       at 1 GHz.
+   * - Rd, Cg
+     - ``gate.sp``
+     - The gate node's impedance with the outputs shorted by 100 pF, less the inductor, at 2 GHz.
+   * - gm
+     - ``load.sp``
+     - The held quad's output current per RF pin voltage at 0.5 GHz.
+   * - share
+     - ``share.sp``
+     - The IF current into outputs shorted by 100 pF with the LO running and RF at -30 dBm, after
+       40 ns of settling (five of the LO path's coupling time constants), over 2/π·gm.
+   * - Gq, Cq
+     - ``quadout.sp``
+     - A 20 µA test current at 1 GHz into the outputs with the LO running, less the model's load
+       admittance.
+   * - compression
+     - ``gmcurve.sp``, ``stackcurve.sp``
+     - Quad held, 0.5 GHz tones. The transconductor's current into shorted outputs at the pin
+       voltages of -30 and -12 dBm at 24.5 GHz, then the stack's output voltage for the IF
+       currents that those give.
+   * - supply coupling
+     - ``supply.sp``
+     - AC from VDD at 200 MHz with the quad held at +0.3, 0 and -0.3 V, averaged with the share
+       of the LO period in which the quad is balanced.
+   * - noise
+     - ``noise.sp``
+     - Output noise at 0.5 GHz with the quad held switched and balanced and the source resistors
+       noiseless, weighted by the balanced share. The DSB factor adds the source's converted noise
+       through the model's conversion gain. It is an estimate, since ngspice has no periodic
+       noise analysis.
+
+The bench then runs ``benches/conv.sp`` at 2 GHz IF and prints gain_error_db, the absolute
+difference. ``make model MODE=wide CORNER=tt`` gave Ro 311 Ω, Co 170 fF, Cf 79 fF, gmp 21.6 mS,
+Cgd 41 fF, gmf 4.9 mS, Cn 80 fF, Rd 285 Ω, Cg 243 fF, gm 21.2 mS, a share of 0.73, Gq 0.95 mS,
+and a follower of 0.873 with its pole at 9.6 GHz and 6.2 ps of delay, so gmp·gmf·L/Co is 0.69.
+Its figures against the transistors, the sweep from ``make sweep-if`` (``results/sweep_if.csv``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - wide mode, tt
+     - 0.1 GHz
+     - 0.5 GHz
+     - 2 GHz
+     - 4 GHz
+   * - model (dB)
+     - 6.87
+     - 6.93
+     - 7.85
+     - 10.47
+   * - transistors, core extracted (dB)
+     - 7.02
+     - 7.07
+     - 7.87
+     - 9.36
+
+The same run gave 1.21 dB of compression at -12 dBm (0.21 dB from the transconductor, 1.01 dB
+from the stack) against 1.24 dB from the p1db bench in the sign-off, a differential supply
+coupling of -73.0 dB against a nominal supply rejection of 71.8 dB, and a noise estimate of
+9.8 dB against 12.0 dB from the nf bench, which takes a fixed LO amplitude and a held-state
+conversion gain. The model holds the quad's admittance and its share at the one IF where each was
+measured; whether that accounts for the 1.1 dB by which it exceeds the transistors at 4 GHz was
+not checked. model_agreement is judged at 2 GHz at every corner in the sign-off; the datasheet
+lists the model against the transistors there.
+
+The model's fault (``tests/faults/half_width_damping.patch``) draws the damping resistors at half
+width. Applied to a copy, ``make model MODE=wide CORNER=tt`` read Rd 474 Ω against 285 Ω and a
+model gain of 10.58 dB at 4 GHz against 10.47 dB, and the loops bench with the core extracted read
+a peak return ratio of 0.99 at ss_bcs and 0.91 at tt, past the 0.8 of peak_return_ratio_dm, which
+its entry names.

@@ -104,9 +104,13 @@ Findings
      - A fault that changes both the block simulations and the transistor run cannot move
        model_agreement, and a signed error of -5 dB would pass a limit of 1 dB.
      - moderate
-     - Not built. The model bench must print gain_error_db as an absolute difference, and its fault
-       must name the row that it really fails, found by applying it.
-     - Pending: the model, its bench and the fault that moves it.
+     - The model bench prints gain_error_db as the absolute difference between the model's
+       conversion gain at 2 GHz IF and a transient of the whole mixer with the core extracted. The
+       model's fault draws the damping resistors at half width, which moves the model's damping
+       term. Applied to a copy, it gave a peak return ratio of 0.99 at ss_bcs and 0.91 at tt with
+       the core extracted, so its entry names peak_return_ratio_dm.
+     - The model bench in ``signoff/mixer.toml`` (model_agreement at every corner), the fault
+       half_width_damping, and ``tests/test_model.py``.
    * - R10
      - A mode change moves the whole feedback tail current into or out of VCM, and the outputs move
        toward a rail until the common-mode loop recovers.

@@ -127,6 +127,17 @@ Gain spread wider than the plan's aim
 Fixed
 -----
 
+Model above the transistors at 2 GHz IF
+   The first model took the output node as Ro and Co alone and the quad's IF current as if it
+   flowed only into the load. At tt it read 9.36 dB at 2 GHz IF against 7.87 dB for the whole
+   mixer's transient with the core extracted, an error of 1.50 dB against the 1 dB of
+   model_agreement, and 9.30 dB at 0.5 GHz against 7.07 dB. Two terms were missing. The running
+   quad loads its own outputs (0.95 mS per side at tt, from a test current with the LO running),
+   which the share run with shorted outputs cannot see. The follower's gate-source capacitance,
+   bootstrapped by its lagging gain, takes 0.24 mS of conductance off the output node at 2 GHz.
+   With both terms and the follower's delay the error is 0.014 dB at tt and at most 0.10 dB at
+   the other corners (model bench, ``signoff sim`` at each corner). Attempts: 2.
+
 Bleeding the transconductor's current into the quad's sources
    Explored in a scratch harness before the new load was built, to take DC off the loads and
    switches: a PMOS-mirror bleed switched only 0.31 to 0.36 of the RF current at 24.5 GHz

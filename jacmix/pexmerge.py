@@ -16,7 +16,7 @@ from pathlib import Path
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class MergeError(Exception):
@@ -24,7 +24,7 @@ class MergeError(Exception):
 
 
 def number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)", text.strip().lower())
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg]?)", text.strip().lower())
     if not match:
         raise MergeError(f"cannot read the value {text!r}")
     return float(match.group(1)) * SCALE[match.group(2)]

@@ -103,7 +103,8 @@ def readme():
         BEGIN,
         f"From `signoff run signoff/mixer.toml` (signoff {report['version']}, {stamp}), verdict {report['verdict']}"
         " before the pending list. Each row's status says what its worst figure simulated: the core"
-        " extracted (the blocks around it from their schematics) or the schematic; none is from the model yet.",
+        " extracted (the blocks around it from their schematics) or the schematic. model_agreement holds the"
+        " model against the whole mixer with the core extracted; no other row comes from the model.",
         "",
         "| row | limit | worst | corner | least | greatest | status |",
         "|---|---|---|---|---|---|---|",

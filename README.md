@@ -8,8 +8,9 @@ capacitance at the output node and widens the IF response in wide mode. In narro
 feedback tail is off and the plain output pole sets the bandwidth. PMOS source followers drive the
 IF load, and a beta-multiplier bias feeds every block. It feeds the receive path of a multi-gigabit
 short-range link. The core (transconductor, quad and active-feedback load) is drawn, and every row
-of the sign-off simulates it extracted; the model, the long sweeps and the datasheet are still open
-(see Status).
+of the sign-off simulates it extracted. A Python model (`jacmix/model.py`) takes its parameters from
+block simulations at each corner, and `doc/datasheet.rst` is generated from the recorded sign-off
+run and sweeps.
 
 ```
  LOP/LON ─► lobuf ──(Ltank x2 to VDD)──► LOQP/LOQN ─┐
@@ -63,8 +64,11 @@ Netgen (which signoff uses for extraction and LVS) on the path. Then:
 
 ```
 export PDK_ROOT=/opt/pdk
-python3 -m pip install numpy pytest
+python3 -m pip install numpy pytest matplotlib
 ```
+
+matplotlib draws the plots of `make model`, `make sweep-if` and `make p1db-full`; the tests and the
+sign-off do not need it.
 
 `make test` runs the Python tests, draws and extracts the core (`make extract`), and then runs
 `signoff run` on each configuration in `signoff/`; `.ci/run` does the same from a clean clone.
@@ -135,6 +139,7 @@ the gain budget, the crossings, the mode change and the drawn core.
 | `benches/loops.sp` | pm_dm_deg, pm_cm_deg, peak_rr_dm | double-injection return ratios at the load gates, frozen LO states, both modes |
 | `benches/startup.sp` | settle_ns | 1 µs supply ramp from every node at 0 V |
 | `benches/nf.sp` | nf_dsb_db | an estimate from .noise at frozen LO states, not a periodic noise analysis |
+| model (`jacmix/modelbench.py`, decks in `benches/model/`) | gain_error_db and the model's figures | block simulations at the corner, the model from them, and conv's transient at 2 GHz IF |
 
 The figures are computed by `python3 -m jacmix.post BENCH` from the files that each deck writes.
 The transient benches settle for five coupling time constants (the deck parameter tau, 20 ns)
@@ -160,7 +165,11 @@ noise estimate.
 | `make layout` | and runs the kit's KLayout DRC on one thread (report in `build/layout/drc`) |
 | `make extract` | Magic's extraction through signoff, with each transistor's fingers merged: `build/layout/core.pex.spice`, which both configurations simulate |
 | `make pex` | LVS and extraction through `signoff/core.toml`, then conv and ifac at tt on the whole mixer with the extracted core (`build/pex`) |
-| `make model`, `make sweep-if`, `make p1db-full`, `make datasheet` | not built yet: each stops with a message |
+| `make model MODE=wide CORNER=ss` | the model bench at one corner (sign-off or crossing) and mode: the model's IF response at 0.1, 0.5, 2 and 4 GHz, compression at -12 dBm, supply coupling, a noise estimate and its gain against the transistors at 2 GHz, with a plot in `build/model`; a wrong mode or corner stops with a message |
+| `make sweep-if` | conversion gain by transient at IF 0.1 to 4 GHz (seven points), both modes, tt, ss and ff, core extracted: `results/sweep_if.csv` and `doc/sweep_if.png` (`JOBS=4` workers, about an hour) |
+| `make p1db-full` | conversion gain against RF input from -30 to 0 dBm at 0.5 GHz IF at the five corners, core extracted, and each corner's input 1 dB compression point: `results/p1db_full.csv` and `doc/p1db_full.png` |
+| `make record` | the last `signoff run signoff/mixer.toml` into `results/signoff_mixer.csv` and `results/model_agreement.csv` |
+| `make datasheet` | `doc/datasheet.rst` from `results/` and the plots in `doc/` (`python3 -m jacmix.datasheet build`) |
 
 ## Status
 
