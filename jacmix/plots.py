@@ -27,34 +27,35 @@ def finish(figure, axes, picture, title):
     plt.close(figure)
 
 
-def model_response(table, picture, title):
-    points = rows(table)
+def draw(picture, title, xlabel, series, logarithmic):
+    """One plot of conversion gain, series being (label, colour, style, points) with points (x, gain)."""
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.semilogx([float(row["if_hz"]) / 1e9 for row in points], [float(row["model_gain_db"]) for row in points], label="model")
-    axes.set_xlabel("IF (GHz)")
+    plot = axes.semilogx if logarithmic else axes.plot
+    for label, colour, style, points in series:
+        plot(*zip(*sorted(points)), style, color=colour, marker="o" if len(points) < 30 else None, markersize=3, label=label)
+    axes.set_xlabel(xlabel)
     axes.set_ylabel("conversion gain (dB)")
     finish(figure, axes, picture, title)
+
+
+def model_response(table, picture, title):
+    points = [(float(row["if_hz"]) / 1e9, float(row["model_gain_db"])) for row in rows(table)]
+    draw(picture, title, "IF (GHz)", [("model", "C0", "-", points)], True)
 
 
 def if_sweep(table, picture, title):
     points = [row for row in rows(table) if row["gain_db"]]
-    figure, axes = plt.subplots(figsize=SIZE)
+    series = []
     for number, corner in enumerate(dict.fromkeys(row["corner"] for row in points)):
         for mode, style in (("wide", "-"), ("narrow", "--")):
-            curve = sorted((float(row["if_ghz"]), float(row["gain_db"])) for row in points if row["corner"] == corner and row["mode"] == mode)
+            curve = [(float(row["if_ghz"]), float(row["gain_db"])) for row in points if row["corner"] == corner and row["mode"] == mode]
             if curve:
-                axes.semilogx(*zip(*curve), style, color=f"C{number}", marker="o", markersize=3, label=f"{corner} {mode}")
-    axes.set_xlabel("IF (GHz)")
-    axes.set_ylabel("conversion gain (dB)")
-    finish(figure, axes, picture, title)
+                series.append((f"{corner} {mode}", f"C{number}", style, curve))
+    draw(picture, title, "IF (GHz)", series, True)
 
 
 def compression_sweep(table, picture, title):
     points = [row for row in rows(table) if row["gain_db"]]
-    figure, axes = plt.subplots(figsize=SIZE)
-    for corner in dict.fromkeys(row["corner"] for row in points):
-        curve = sorted((float(row["input_dbm"]), float(row["gain_db"])) for row in points if row["corner"] == corner)
-        axes.plot(*zip(*curve), marker="o", markersize=3, label=corner)
-    axes.set_xlabel("RF input (dBm)")
-    axes.set_ylabel("conversion gain (dB)")
-    finish(figure, axes, picture, title)
+    series = [(corner, f"C{number}", "-", [(float(row["input_dbm"]), float(row["gain_db"])) for row in points if row["corner"] == corner])
+              for number, corner in enumerate(dict.fromkeys(row["corner"] for row in points))]
+    draw(picture, title, "RF input (dBm)", series, False)

@@ -1,5 +1,7 @@
 from pathlib import Path
 
+import pytest
+
 from jacmix import netlist
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,8 +15,11 @@ NETS = {"lgp": "xdut.gp", "lgn": "xdut.gn"}
 
 def devices(bench, tmp_path):
     # the cells come from signoff in a run, so the test includes them ahead of the deck
-    deck = tmp_path / f"{bench}.sp"
-    includes = "".join(f".include {ROOT / 'ip' / cell}.spice\n" for cell in CELLS)
+    deck = tmp_path / f"{Path(bench).name}.sp"
+    # the model's decks take the core from signoff too, where the others include it
+    own = (ROOT / "benches" / f"{bench}.sp").read_text(encoding="utf-8")
+    cells = CELLS + ([] if "core.spice" in own else ["core"])
+    includes = "".join(f".include {ROOT / 'ip' / cell}.spice\n" for cell in cells)
     deck.write_text(f"{bench} with its cells\n{includes}.include {ROOT / 'benches' / bench}.sp\n")
     return netlist.mos_devices(deck)
 
@@ -33,9 +38,10 @@ def top_net(net):
     return NETS.get(net, f"xdut.{net}")
 
 
-def test_loops_deck_wires_the_same_devices_as_the_top_level(tmp_path):
+@pytest.mark.parametrize("bench", ["loops", "model/load"])
+def test_deck_with_open_load_gates_wires_the_same_devices_as_the_top_level(bench, tmp_path):
     top = {device.name: device for device in devices("conv", tmp_path)}
-    loops = devices("loops", tmp_path)
+    loops = devices(bench, tmp_path)
     assert len(loops) == len(top)
     for device in loops:
         twin = top[top_name(device.name)]
