@@ -59,8 +59,12 @@ kick:
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KIT_DRC := $(KIT_KLAYOUT)/tech/drc/run_drc.py
 
+# IHP's PCell library writes its preprocessed modules under fixed names in the temporary folder, so
+# two layout runs at once (the builds of two faults) remove each other's files; each run takes a
+# temporary folder of its own
 layout-gds:
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/core.py
+	tmp=$$(mktemp -d) && KLAYOUT_PATH=$(KIT_KLAYOUT) TMPDIR=$$tmp klayout -zz -r layout/core.py; \
+	status=$$?; rm -rf "$$tmp"; exit $$status
 
 # and the kit's KLayout DRC, main and extra rules, on one thread, without the density rules of a whole
 # die; the deck exits 1 on any violation (report in build/layout/drc)

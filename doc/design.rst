@@ -347,6 +347,24 @@ klayout -zz -rd width=420 -r layout/png.py``, with the kit's layer colours.
 .. image:: core_layout.png
    :width: 300
 
+Long sweeps
+-----------
+
+``make sweep-if`` runs conv, the whole mixer's transient with the core extracted and RF = LO + IF,
+at seven IFs from 0.1 to 4 GHz in both modes at tt, ss and ff (``results/sweep_if.csv``, plot
+``doc/sweep_if.png``). The 0.1 GHz point takes a 10 ns window, one whole IF period. By conversion,
+the wide response departs from its 0.5 GHz value by 2.29 dB at tt, 1.34 dB at ss and 2.40 dB at ff,
+each the rise at 4 GHz, and the narrow response falls by 3.02, 2.93 and 3.23 dB there. Below
+0.5 GHz every curve stays within 0.1 dB, so the input and coupling high-passes cost nothing
+measurable at 0.1 GHz. if_flatness itself is judged by the held-switched ifac bench, whose
+difference from conversion is explained above.
+
+``make p1db-full`` runs conv at 0.5 GHz IF from -30 to 0 dBm at the five corners
+(``results/p1db_full.csv``, plot ``doc/p1db_full.png``). The input 1 dB compression point,
+interpolated between the points, is -13.1 dBm at tt, -12.0 dBm at ss, -13.6 dBm at ss_cold,
+-11.0 dBm at ss_bcs and -12.8 dBm at ff. tt, ss_cold and ff, whose points lie below -12 dBm, are
+the corners where the compression row misses its 1 dB at -12 dBm, and ss sits on the limit.
+
 Model
 -----
 
