@@ -127,6 +127,14 @@ Gain spread wider than the plan's aim
 Fixed
 -----
 
+Two fault builds at once broke the layout script
+   With the model's fault added, ``signoff run signoff/mixer.toml`` built both faults' copies at
+   once, and the crossed-feedback fault's ``make extract`` stopped in KLayout: IHP's PCell library
+   writes its preprocessed modules to the temporary folder under fixed names and removes them
+   after loading, so one run removed the other's file. The fault was reported as not caught
+   because its build failed. Fixed in the Makefile: each layout run takes a temporary folder of
+   its own (``TMPDIR``). Three layout runs started together then all finished. Attempts: 1.
+
 Model above the transistors at 2 GHz IF
    The first model took the output node as Ro and Co alone and the quad's IF current as if it
    flowed only into the load. At tt it read 9.36 dB at 2 GHz IF against 7.87 dB for the whole
