@@ -97,9 +97,10 @@ Findings
      - Transients that settle for 100 ns before a 2 to 5 ns window (C3), start-up on a 1 ns step,
        and the planted fault aimed at the ifac AC bench.
      - One conv run takes 129 s and one psrr run, two transients, 272 s at tt on one thread on
-       the schematic. With the core extracted and its fingers merged (doc/design.rst), the final
-       ``signoff run signoff/mixer.toml`` took 23.7 minutes on 8 cores (180 CPU minutes) and
-       ``signoff run signoff/core.toml`` 3.5 minutes.
+       the schematic. With the core extracted and its fingers merged (doc/design.rst), the model bench
+       added, and both faults built, the final ``make signoff`` took 26.1 minutes on 8 cores (188
+       CPU minutes), of which the spec check of ``signoff/mixer.toml`` took 1373 s and that of
+       ``signoff/core.toml`` 164 s.
    * - R9
      - A fault that changes both the block simulations and the transistor run cannot move
        model_agreement, and a signed error of -5 dB would pass a limit of 1 dB.

@@ -122,6 +122,17 @@ def pending_rows():
     return keyed
 
 
+def spread(row):
+    if not row["worst"]:
+        return ""
+    least, greatest = float(row["least"]), float(row["greatest"])
+    return f"{least:.3g}" if f"{least:.3g}" == f"{greatest:.3g}" else f"{least:.3g} to {greatest:.3g}"
+
+
+def decibels(value):
+    return f"{float(value):.2f}"
+
+
 def section(title, mark="-"):
     return [title, mark * len(title), ""]
 
@@ -160,7 +171,7 @@ def build():
     ])
 
     text += section("Operating conditions")
-    text += ["Every figure below holds at the five corners of the sign-off, which span the supply and temperature",
+    text += ["Every row is simulated at the five corners of the sign-off, which span the supply and temperature",
              "ranges with the kit's process and passive corners:", ""]
     text += table(["corner", "MOS", "supply (V)", "temperature (°C)", "passives"],
                   [[c["name"], c["process"], f"{c['vdd']:g}", f"{c['temp']:g}", c.get("res", "typical")] for c in corners()])
@@ -171,7 +182,7 @@ def build():
              "transistors of the whole mixer with the core extracted.", ""]
     text += table(["row", "limit", "worst", "corner", "range", "source", "status"], [
         [row["row"], row["limit"], f"{float(row['worst']):.3g} {row['unit']}".strip() if row["worst"] else "not measured",
-         row["where"], f"{float(row['least']):.3g} to {float(row['greatest']):.3g}" if row["worst"] else "", row["source"], row["status"]]
+         row["where"], spread(row), row["source"], row["status"]]
         for row in rows])
     open_rows = pending_rows()
     if open_rows:
@@ -193,7 +204,10 @@ def build():
     text += section("Compression")
     text += [f"Conversion gain against RF input power at 0.5 GHz IF in wide mode, the core extracted, from {p1db_run}.", "",
              ".. image:: p1db_full.png", ""]
-    text += [line.removeprefix(" ") for line in p1db_comments[2:]] + [""]
+    points = [line.split(": input 1 dB compression point ") for line in p1db_comments[2:]]
+    if not points or any(len(point) != 2 for point in points):
+        raise DatasheetError(f"{P1DB} does not list an input 1 dB compression point for each corner")
+    text += table(["corner", "input 1 dB compression point"], points)
 
     text += section("Stretch rows")
     stretch = {row["row"]: row for row in rows if row["status"] == "stretch"}
@@ -209,14 +223,17 @@ def build():
              "transient of the whole mixer with the core extracted; gain_error_db is the absolute difference.", ""]
     text += table(["corner", "model (dB)", "transistors (dB)", "difference (dB)", "model at 0.5 / 4 GHz (dB)",
                    "compression at -12 dBm (dB)", "NF estimate (dB)"],
-                  [[row["corner"], row["model_gain_2ghz_db"], row["transistor_gain_2ghz_db"], row["gain_error_db"],
-                    f"{row['model_gain_0p5ghz_db']} / {row['model_gain_4ghz_db']}", row["model_compression_db"], row["model_nf_dsb_db"]]
+                  [[row["corner"], decibels(row["model_gain_2ghz_db"]), decibels(row["transistor_gain_2ghz_db"]),
+                    f"{float(row['gain_error_db']):.3f}",
+                    f"{decibels(row['model_gain_0p5ghz_db'])} / {decibels(row['model_gain_4ghz_db'])}",
+                    decibels(row["model_compression_db"]), f"{float(row['model_nf_dsb_db']):.1f}"]
                    for row in agreement])
 
     text += section("Layout")
-    text += ["The core (transconductor, quad and active-feedback load) is drawn from IHP's PCells with",
-             "``layout/core.py``: 88.8 µm by 223.7 µm. The LO buffer, the IF buffer, the bias and the inductors stay",
-             "outside it.", "", ".. image:: core_layout.png", "   :width: 300px", ""]
+    text += ["The core (transconductor, quad and active-feedback load) is drawn from IHP's PCells by",
+             "``layout/core.py``. As drawn by ``make layout`` it measures 88.8 µm by 223.7 µm, with zero DRC errors",
+             "and an LVS match in ``signoff run signoff/core.toml``. The LO buffer, the IF buffer, the bias and the",
+             "inductors stay outside it.", "", ".. image:: core_layout.png", "   :width: 300px", ""]
     DATASHEET.write_text("\n".join(text), encoding="utf-8")
     print(f"wrote {DATASHEET}")
 

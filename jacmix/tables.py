@@ -89,9 +89,8 @@ def source(spec, where, netlist):
     cells = RUN / "spec" / bench / where.replace(" ", "_") / "cells.spice"
     if not cells.is_file():
         raise SystemExit(f"{cells} does not exist: the run's folder is not complete")
-    if "* core, extracted" in cells.read_text(encoding="utf-8"):
-        return "core extracted"
-    return netlist
+    simulated = "core extracted" if "* core, extracted" in cells.read_text(encoding="utf-8") else netlist
+    return f"model against {simulated}" if bench == "model" else simulated
 
 
 def readme():

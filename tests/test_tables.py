@@ -65,6 +65,16 @@ def test_source_reads_the_cells_of_the_run(tmp_path, monkeypatch):
     assert tables.source(spec, "tt sample 9", "schematic") == "schematic"
 
 
+def test_source_names_the_model_against_what_it_was_compared_with(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "RUN", tmp_path)
+    folder = tmp_path / "spec" / "model" / "ss"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* core, extracted by the project\n")
+    assert tables.source({"figure": "model.gain_error_db"}, "ss", "schematic") == "model against core extracted"
+    (folder / "cells.spice").write_text(".subckt core VDD VSS\n")
+    assert tables.source({"figure": "model.gain_error_db"}, "ss", "schematic") == "model against schematic"
+
+
 def test_source_fails_without_the_run_folder(tmp_path, monkeypatch):
     monkeypatch.setattr(tables, "RUN", tmp_path)
     with pytest.raises(SystemExit, match="does not exist"):

@@ -25,7 +25,7 @@ run and sweeps.
 ## Results
 
 <!-- results: written by python3 -m jacmix.tables readme from the run below -->
-From `signoff run signoff/mixer.toml` (signoff 1.6c, 2026-12-23), verdict OPEN before the pending list. Each row's status says what its worst figure simulated: the core extracted (the blocks around it from their schematics) or the schematic; none is from the model yet.
+From `signoff run signoff/mixer.toml` (signoff 1.6c, 2026-12-23), verdict OPEN before the pending list. Each row's status says what its worst figure simulated: the core extracted (the blocks around it from their schematics) or the schematic. model_agreement holds the model against the whole mixer with the core extracted; no other row comes from the model.
 
 | row | limit | worst | corner | least | greatest | status |
 |---|---|---|---|---|---|---|
@@ -40,7 +40,7 @@ From `signoff run signoff/mixer.toml` (signoff 1.6c, 2026-12-23), verdict OPEN b
 | phase_margin_cm | ≥ 50 deg | 56.8 deg | ff | 56.8 | 74.2 | pass, core extracted |
 | startup | ≤ 200 ns | 38 ns | ss_cold | 23 | 38 | pass, core extracted |
 | power | ≤ 30 mW | 17.9 mW | tt | 17.9 | 17.9 | pass, core extracted |
-| model_agreement | ≤ 1 dB | not measured | | | | open, in signoff/pending |
+| model_agreement | ≤ 1 dB | 0.0957 dB | ss_cold | 0.0136 | 0.0957 | pass, model against core extracted |
 | noise_figure (stretch) | ≤ 14 dB | 14.4 dB | ss | 9.23 | 14.4 | stretch, core extracted |
 | lo_feedthrough (stretch) | ≤ -30 dBc | -61.3 dBc | ss_bcs | -70.8 | -61.3 | stretch, core extracted |
 | peak_return_ratio_dm | ≤ 0.8 | 0.799 | ss_bcs | 0.64 | 0.799 | pass, core extracted |
@@ -146,9 +146,9 @@ The transient benches settle for five coupling time constants (the deck paramete
 before their window, on the window's 1 ps step throughout, because a coarser step while settling
 moves the LO path's operating point (`doc/design_review.rst`, C3). At tt with one ngspice thread
 one conv run takes 129 s, one p1db run 238 s and one psrr run 272 s on the schematic, against 10 s,
-18 s and 28 s with the 5 ns of settling before. With the core extracted, the final `signoff run
-signoff/mixer.toml` took 23.7 minutes on 8 cores and `signoff run signoff/core.toml` 3.5 minutes;
-each bench's `minutes` is set from the longest run seen with the extracted core on shared cores.
+18 s and 28 s with the 5 ns of settling before. With the core extracted, the final `make signoff` took 26.1
+minutes on 8 cores (188 CPU minutes), of which the spec check of `signoff/mixer.toml` took 1373 s
+and that of `signoff/core.toml` 164 s; each bench's `minutes` is set from the longest run seen with the extracted core on shared cores.
 The rppd resistors make noise in .noise (a 9.8 kΩ rppd gave 1.27e-8 V/√Hz), so they count in the
 noise estimate.
 
@@ -175,16 +175,18 @@ noise estimate.
 
 Built: the six blocks as transistors, the whole mixer, the drawn core (`layout/core.py`: DRC, LVS
 and C-only extraction pass in `signoff/core.toml`, whose last line is SIGNOFF PASS), every bench of
-the specification but the model's, the crossings and block benches outside CI, the measurement code
-and its tests, and the planted faults: the crossed feedback drains, caught by peak_return_ratio_dm
-on the extracted core, and a quad drain on the wrong output in the layout, caught by LVS. Not built:
-the model, the long sweeps and the datasheet.
+the specification, the model and its bench, the crossings and block benches outside CI, the long
+sweeps (`results/sweep_if.csv`, `results/p1db_full.csv`), the datasheet (`doc/datasheet.rst`), the
+measurement code and its tests, and the planted faults. The crossed feedback drains and the damping
+resistors drawn at half width are both caught by peak_return_ratio_dm on the extracted core (0.86
+and 0.99 at ss_bcs against 0.8), and a quad drain on the wrong output in the layout is caught by
+LVS.
 
 The final run of `signoff/mixer.toml` above ends SIGNOFF OPEN: if_flatness (3.51 dB at ss_bcs),
 compression (1.35 dB at ss_cold) and supply_rejection_mismatch (29.9 dB in one of ten samples)
-miss their limits, and model_agreement is not measured. Each stands in `signoff/pending` with its
-best figure and reason, and `doc/failures.rst` keeps the analysis and the attempts. The crossings
-outside CI miss further rows, listed in `signoff/pending` under crossings and in `doc/design.rst`.
-signoff's table and values name every figure of this run "schematic", because the blocks around the
-core are schematics; the cells that each run simulated hold the extracted core, and the table above
-reads them.
+miss their limits. Each stands in `signoff/pending` with its best figure and reason, and
+`doc/failures.rst` keeps the analysis and the attempts. The model agrees with the transistors
+within 0.10 dB at 2 GHz IF at every corner. The crossings outside CI miss further rows, listed in
+`signoff/pending` under crossings and in `doc/design.rst`. signoff's table and values name every
+figure of this run "schematic", because the blocks around the core are schematics; the cells that
+each run simulated hold the extracted core, and the table above reads them.
