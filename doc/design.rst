@@ -470,8 +470,8 @@ coupling of -73.0 dB against a nominal supply rejection of 71.8 dB, and a noise 
 9.8 dB against 12.0 dB from the nf bench, which takes a fixed LO amplitude and a held-state
 conversion gain. The model holds the quad's admittance and its share at the one IF where each was
 measured; whether that accounts for the 1.1 dB by which it exceeds the transistors at 4 GHz was
-not checked. model_agreement is judged at 2 GHz at every corner in the sign-off. In the final
-``signoff run signoff/mixer.toml`` (``results/model_agreement.csv``) gain_error_db read 0.014 dB at
+not checked. model_agreement is judged at 2 GHz at every corner in the sign-off. In the release
+run, ``signoff run --release signoff/mixer.toml`` (``results/model_agreement.csv``), gain_error_db read 0.014 dB at
 tt and at most 0.096 dB, at ss_cold, and the datasheet lists the model against the transistors at
 each corner.
 

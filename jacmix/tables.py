@@ -93,15 +93,28 @@ def source(spec, where, netlist):
     return f"model against {simulated}" if bench == "model" else simulated
 
 
+def last_run():
+    """The report of the last run of signoff/mixer.toml, its name as a command with version and
+    date, and its last line."""
+    path = RUN / "report.json"
+    if not path.is_file():
+        raise SystemExit(f"{path} does not exist: run signoff on signoff/mixer.toml first")
+    report = json.loads(path.read_text(encoding="utf-8"))
+    stamp = datetime.fromtimestamp(path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
+    command = "signoff run --release signoff/mixer.toml" if report.get("release") else "signoff run signoff/mixer.toml"
+    verdict = f"last line SIGNOFF {report['verdict']}"
+    if report.get("release"):
+        verdict += ", as a release admits no row on the pending list"
+    return report, f"`{command}` (signoff {report['version']}, {stamp})", verdict
+
+
 def readme():
-    report = json.loads((RUN / "report.json").read_text(encoding="utf-8"))
+    report, name, verdict = last_run()
     values = read_values(RUN / "spec" / "values.csv")
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
-    stamp = datetime.fromtimestamp((RUN / "report.json").stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
     lines = [
         BEGIN,
-        f"From `signoff run signoff/mixer.toml` (signoff {report['version']}, {stamp}), verdict {report['verdict']}"
-        " before the pending list. Each row's status says what its worst figure simulated: the core"
+        f"From {name}, {verdict}. Each row's status says what its worst figure simulated: the core"
         " extracted (the blocks around it from their schematics) or the schematic. model_agreement holds the"
         " model against the whole mixer with the core extracted; no other row comes from the model.",
         "",

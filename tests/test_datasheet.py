@@ -8,7 +8,7 @@ SWEEP = "`signoff sim benches/crossings.toml conv --corner tt` (signoff 1.6c, 20
 
 def results(folder, p1db_points=("tt: input 1 dB compression point -13.1 dBm",)):
     files = {
-        "rows": [f"# figures of {RUN}, verdict OPEN before the pending list",
+        "rows": [f"# figures of {RUN}, last line SIGNOFF OPEN",
                  "row,limit,unit,worst,where,least,greatest,status,source",
                  "conversion_gain,≥ 3 dB,dB,3.22609,ss_bcs,3.22609,8.6988,pass,core extracted",
                  "power,≤ 30 mW,mW,17.9369,tt,17.9369,17.9369,pass,core extracted",

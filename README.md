@@ -25,7 +25,7 @@ run and sweeps.
 ## Results
 
 <!-- results: written by python3 -m jacmix.tables readme from the run below -->
-From `signoff run signoff/mixer.toml` (signoff 1.6c, 2026-12-23), verdict OPEN before the pending list. Each row's status says what its worst figure simulated: the core extracted (the blocks around it from their schematics) or the schematic. model_agreement holds the model against the whole mixer with the core extracted; no other row comes from the model.
+From `signoff run --release signoff/mixer.toml` (signoff 1.6c, 2026-12-23), last line SIGNOFF FAIL, as a release admits no row on the pending list. Each row's status says what its worst figure simulated: the core extracted (the blocks around it from their schematics) or the schematic. model_agreement holds the model against the whole mixer with the core extracted; no other row comes from the model.
 
 | row | limit | worst | corner | least | greatest | status |
 |---|---|---|---|---|---|---|
@@ -168,7 +168,7 @@ noise estimate.
 | `make model MODE=wide CORNER=ss` | the model bench at one corner (sign-off or crossing) and mode: the model's IF response at 0.1, 0.5, 2 and 4 GHz, compression at -12 dBm, supply coupling, a noise estimate and its gain against the transistors at 2 GHz, with a plot in `build/model`; a wrong mode or corner stops with a message |
 | `make sweep-if` | conversion gain by transient at IF 0.1 to 4 GHz (seven points), both modes, tt, ss and ff, core extracted: `results/sweep_if.csv` and `doc/sweep_if.png` (`JOBS=4` workers, about an hour) |
 | `make p1db-full` | conversion gain against RF input from -30 to 0 dBm at 0.5 GHz IF at the five corners, core extracted, and each corner's input 1 dB compression point: `results/p1db_full.csv` and `doc/p1db_full.png` |
-| `make record` | the last `signoff run signoff/mixer.toml` into `results/signoff_mixer.csv` and `results/model_agreement.csv` |
+| `make record` | the last run of `signoff/mixer.toml` (with or without `--release`) into `results/signoff_mixer.csv` and `results/model_agreement.csv` |
 | `make datasheet` | `doc/datasheet.rst` from `results/` and the plots in `doc/` (`python3 -m jacmix.datasheet build`) |
 
 ## Status
@@ -182,11 +182,13 @@ resistors drawn at half width are both caught by peak_return_ratio_dm on the ext
 and 0.99 at ss_bcs against 0.8), and a quad drain on the wrong output in the layout is caught by
 LVS.
 
-The final run of `signoff/mixer.toml` above ends SIGNOFF OPEN: if_flatness (3.51 dB at ss_bcs),
-compression (1.35 dB at ss_cold) and supply_rejection_mismatch (29.9 dB in one of ten samples)
-miss their limits. Each stands in `signoff/pending` with its best figure and reason, and
-`doc/failures.rst` keeps the analysis and the attempts. The model agrees with the transistors
-within 0.10 dB at 2 GHz IF at every corner. The crossings outside CI miss further rows, listed in
+The release run above, `signoff run --release signoff/mixer.toml`, ends SIGNOFF FAIL, and the
+same run without `--release` (as `make test` and CI run it) ends SIGNOFF OPEN: if_flatness (3.51 dB
+at ss_bcs), compression (1.35 dB at ss_cold) and supply_rejection_mismatch (29.9 dB in one of ten
+samples) miss their limits. Each stands in `signoff/pending` with its best figure and reason, and
+`doc/failures.rst` keeps the analysis and at least three attempts for each. `signoff run --release
+signoff/core.toml` ends SIGNOFF PASS. The model agrees with the transistors within 0.10 dB at 2
+GHz IF at every corner. The crossings outside CI miss further rows, listed in
 `signoff/pending` under crossings and in `doc/design.rst`. signoff's table and values name every
 figure of this run "schematic", because the blocks around the core are schematics; the cells that
 each run simulated hold the extracted core, and the table above reads them.
