@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, model, post, waveform
+from . import measure, model, post, tables, waveform
 from .pexmerge import number
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -377,8 +377,7 @@ def show(out, mode, corner):
     missing = [name for name in needed if name not in values]
     if missing:
         raise SystemExit(f"make model: the bench printed no {', '.join(missing)}; see {runs[0]}")
-    extracted = "* core, extracted" in (folder / "cells.spice").read_text(encoding="utf-8")
-    netlist = "core extracted" if extracted else "schematic"
+    netlist = tables.simulated(folder / "cells.spice")
     print(f"model of the mixer in {mode} mode at {corner}, from block simulations at {corner} ({netlist})")
     print("IF GHz        " + "".join(f"{where / 1e9:>8g}" for where in REPORTED_IF))
     print("gain dB       " + "".join(f"{values[f'model_gain_{where / 1e9:g}ghz_db'.replace('.', 'p')]:>8.2f}" for where in REPORTED_IF))

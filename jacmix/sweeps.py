@@ -14,7 +14,7 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import measure
+from . import measure, tables
 
 GAIN_ROW = "conversion_gain"
 SMALL_SIGNAL_DBM = -30.0
@@ -63,7 +63,7 @@ def source(run, where):
     cells = Path(run) / "spec" / "conv" / where.replace(" ", "_").replace("=", "_") / "cells.spice"
     if not cells.is_file():
         raise SweepError(f"{cells} does not exist, so the netlist of the run at {where} is unknown")
-    return "core extracted" if "* core, extracted" in cells.read_text(encoding="utf-8") else "schematic"
+    return tables.simulated(cells)
 
 
 def reason(log, corner, values):

@@ -81,16 +81,47 @@ def limit_text(spec):
     return " ".join(parts) + (f" {spec['unit']}" if spec.get("unit") else "")
 
 
+EXTRACTED = "* core, extracted"
+
+
+def simulated(cells, otherwise="schematic"):
+    """What a run simulated, read from the cells that signoff gave its bench: the core extracted, or
+    otherwise. signoff names a run that mixes an extracted core with schematic blocks "schematic",
+    so the cells decide."""
+    return "core extracted" if EXTRACTED in Path(cells).read_text(encoding="utf-8") else otherwise
+
+
 def source(spec, where, netlist):
-    """What the run simulated for one figure: the core extracted, read from the cells that the run
-    gave its bench, or else the netlist that signoff names. signoff names a run that mixes an
-    extracted core with schematic blocks "schematic", so the cells decide."""
+    """What the run simulated for one figure: the core extracted, or else the netlist that signoff
+    names."""
     bench = spec["figure"].split(".")[0]
     cells = RUN / "spec" / bench / where.replace(" ", "_") / "cells.spice"
     if not cells.is_file():
         raise SystemExit(f"{cells} does not exist: the run's folder is not complete")
-    simulated = "core extracted" if "* core, extracted" in cells.read_text(encoding="utf-8") else netlist
-    return f"model against {simulated}" if bench == "model" else simulated
+    core = simulated(cells, netlist)
+    return f"model against {core}" if bench == "model" else core
+
+
+def summaries(report, values):
+    """Each row of the limits with its status in the run and, where it has figures, the worst
+    figure's row of values, the least and greatest figures and the worst figure's source."""
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    rows = []
+    for spec in rows_of_limits():
+        item = items.get(spec["name"], {})
+        status = "stretch" if spec.get("stretch") else item.get("status", "not run")
+        if item.get("pending"):
+            status = "open, in signoff/pending"
+        summary = {"spec": spec, "status": status, "worst": None}
+        figures = [row for row in values if row["row"] == spec["name"]]
+        if figures:
+            numbers = [float(row["value"]) for row in figures]
+            pick = max if "max" in spec else min
+            worst = pick(figures, key=lambda row: float(row["value"]))
+            summary |= {"worst": worst, "least": min(numbers), "greatest": max(numbers),
+                        "source": source(spec, worst["where"], worst["netlist"])}
+        rows.append(summary)
+    return rows
 
 
 def last_run():
@@ -111,7 +142,6 @@ def last_run():
 def readme():
     report, name, verdict = last_run()
     values = read_values(RUN / "spec" / "values.csv")
-    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     lines = [
         BEGIN,
         f"From {name}, {verdict}. Each row's status says what its worst figure simulated: the core"
@@ -121,23 +151,16 @@ def readme():
         "| row | limit | worst | corner | least | greatest | status |",
         "|---|---|---|---|---|---|---|",
     ]
-    for spec in rows_of_limits():
-        name = spec["name"]
-        figures = [row for row in values if row["row"] == name]
-        unit = f" {spec['unit']}" if spec.get("unit") else ""
-        kind = " (stretch)" if spec.get("stretch") else ""
-        item = items.get(name, {})
-        status = item.get("status", "stretch" if spec.get("stretch") else "not run")
-        if item.get("pending"):
-            status = "open, in signoff/pending"
-        if not figures:
-            lines.append(f"| {name}{kind} | {limit_text(spec)} | not measured | | | | {status} |")
+    for row in summaries(report, values):
+        spec, worst = row["spec"], row["worst"]
+        name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
+        if worst is None:
+            lines.append(f"| {name} | {limit_text(spec)} | not measured | | | | {row['status']} |")
             continue
-        numbers = [float(row["value"]) for row in figures]
-        worst = max(figures, key=lambda row: float(row["value"])) if "max" in spec else min(figures, key=lambda row: float(row["value"]))
+        unit = f" {spec['unit']}" if spec.get("unit") else ""
         lines.append(
-            f"| {name}{kind} | {limit_text(spec)} | {float(worst['value']):.3g}{unit} | {worst['where']} | "
-            f"{min(numbers):.3g} | {max(numbers):.3g} | {status}, {source(spec, worst['where'], worst['netlist'])} |"
+            f"| {name} | {limit_text(spec)} | {float(worst['value']):.3g}{unit} | {worst['where']} | "
+            f"{row['least']:.3g} | {row['greatest']:.3g} | {row['status']}, {row['source']} |"
         )
     lines.append(END)
 
