@@ -8,6 +8,10 @@ BENCH ?= lobuf
 TYP_FIF ?= 0.5g,2g,4g
 MODE ?= wide
 JOBS ?= 4
+# make typ's six runs, two at a time unless given
+TYP_JOBS ?= 2
+WIDE_wide := 1
+WIDE_narrow := 0
 SWEEP_CORNERS := tt,ss,ff
 SWEEP_FIF := 0.1g,0.25g,0.5g,1g,2g,3g,4g
 P1DB_CORNERS := tt,ss,ss_cold,ss_bcs,ff
@@ -16,15 +20,17 @@ P1DB_POWERS := -30,-24,-20,-17,-14,-12,-10,-7,-4,0
 .PHONY: typ test pytest signoff block modeswitch kick layout-gds layout extract pex model sweep-if p1db-full record datasheet clean
 
 # whole mixer as schematic at typical, both modes, conversion gain at each IF of TYP_FIF
-# the sim judges every run against the wide-mode 0.5 GHz rows, so its verdicts go to build/typ.log
-# with the rest of its output; the table judges only the wide-mode 0.5 GHz run, and fails when any
-# run gave no figure or the sim could not start
+# signoff sim holds every run to conv's rows, narrow mode and other IFs included, so its lines go to
+# build/typ.log under a note; the table judges only the wide-mode 0.5 GHz run, and fails when any run
+# gave no figure or the sim could not start
 typ:
+	@$(PYTHON) -m jacmix.arguments typ TYP_FIF="$(TYP_FIF)" TYP_JOBS="$(TYP_JOBS)"
 	@mkdir -p build
 	@rm -rf build/signoff/mixer.sim.conv
-	@echo "make typ: conv at tt in both modes at $(TYP_FIF) IF, a few minutes; the log is build/typ.log"
-	@$(SIGNOFF) sim signoff/mixer.toml conv --corner tt --schematic --samples 0 --at wide=1,0 --at fif=$(TYP_FIF) \
-		> build/typ.log 2>&1; status=$$?; \
+	@echo "make typ: conv at tt in both modes at $(TYP_FIF) IF, $(TYP_JOBS) runs at a time, about 12 minutes for the default six; the sim's own lines go to build/typ.log"
+	@$(PYTHON) -m jacmix.tables typ-note > build/typ.log
+	@$(SIGNOFF) sim signoff/mixer.toml conv --corner tt --schematic --samples 0 --at wide=1,0 --at fif=$(TYP_FIF) -j $(TYP_JOBS) \
+		>> build/typ.log 2>&1; status=$$?; \
 	if [ $$status -gt 1 ]; then tail -n 20 build/typ.log >&2; exit $$status; fi
 	@$(PYTHON) -m jacmix.tables typ $(TYP_FIF)
 
@@ -46,6 +52,7 @@ signoff: extract
 # one bench of $(CROSSINGS) (a block bench, or any bench of signoff/mixer.toml) at one of its
 # corners: the locked ones or the crossings
 block:
+	@$(PYTHON) -m jacmix.arguments block BENCH="$(BENCH)" CORNER="$(CORNER)"
 	$(SIGNOFF) sim $(CROSSINGS) $(BENCH) --corner $(CORNER) --schematic --samples 0
 
 # WIDE toggled both ways with the LO running, at ss_cold and ff
@@ -93,11 +100,11 @@ pex: extract
 # IF response, compression, supply coupling and noise from block simulations at that corner, and its
 # gain against the whole mixer's transient at 2 GHz IF (build/model.log, the plot in build/model)
 model:
-	@wide=$$($(PYTHON) -m jacmix.modelbench check "$(MODE)" "$(CORNER)") || exit 2; \
-	$(MAKE) --no-print-directory extract || exit 2; \
-	rm -rf build/model; \
-	echo "make model: the model bench at $(CORNER) in $(MODE) mode, about 6 minutes; the log is build/model.log"; \
-	$(SIGNOFF) sim $(CROSSINGS) model --corner $(CORNER) --samples 0 --at wide=$$wide --out build/model > build/model.log 2>&1; \
+	@$(PYTHON) -m jacmix.arguments model MODE="$(MODE)" CORNER="$(CORNER)"
+	@$(MAKE) --no-print-directory extract
+	@rm -rf build/model
+	@echo "make model: the model bench at $(CORNER) in $(MODE) mode, about 6 minutes; the log is build/model.log"
+	@$(SIGNOFF) sim $(CROSSINGS) model --corner $(CORNER) --samples 0 --at wide=$(WIDE_$(MODE)) --out build/model > build/model.log 2>&1; \
 	status=$$?; if [ $$status -gt 1 ]; then tail -n 20 build/model.log >&2; exit $$status; fi
 	@$(PYTHON) -m jacmix.modelbench show build/model "$(MODE)" "$(CORNER)"
 
@@ -105,7 +112,9 @@ model:
 # an hour or more on 4 workers. The table and plot are written even when a point fails, and then
 # the target fails
 SWEEP_IF_SIM := $(SIGNOFF) sim $(CROSSINGS) conv --corner $(SWEEP_CORNERS) --samples 0 --at wide=1,0 --at fif=$(SWEEP_FIF)
-sweep-if: extract
+sweep-if:
+	@$(PYTHON) -m jacmix.arguments sweep-if JOBS="$(JOBS)"
+	@$(MAKE) --no-print-directory extract
 	rm -rf build/sweep-if
 	@mkdir -p results
 	$(SWEEP_IF_SIM) --out build/sweep-if -j $(JOBS) > build/sweep-if.log 2>&1; \
@@ -116,7 +125,9 @@ sweep-if: extract
 # conversion gain against RF input power at 0.5 GHz IF, wide mode, at the five corners, with the
 # core extracted, and each corner's input 1 dB compression point
 P1DB_SIM := $(SIGNOFF) sim $(CROSSINGS) conv --corner $(P1DB_CORNERS) --samples 0 --at fif=0.5g --at prf=$(P1DB_POWERS)
-p1db-full: extract
+p1db-full:
+	@$(PYTHON) -m jacmix.arguments p1db-full JOBS="$(JOBS)"
+	@$(MAKE) --no-print-directory extract
 	rm -rf build/p1db-full
 	@mkdir -p results
 	$(P1DB_SIM) --out build/p1db-full -j $(JOBS) > build/p1db-full.log 2>&1; \

@@ -2,8 +2,7 @@
 whole mixer's transistors at 2 GHz IF against the model.
 
     python3 -m jacmix.modelbench                         the command bench, in $SIGNOFF_DIR
-    python3 -m jacmix.modelbench check MODE CORNER       make model's arguments
-    python3 -m jacmix.modelbench show FOLDER MODE CORNER make model's table and plot of a sim
+    python3 -m jacmix.modelbench show FOLDER MODE CORNER make model's table, verdict and plot of a sim
 
 The bench puts the corner's header and its cells in front of each deck of benches/model/ and of
 benches/conv.sp, prints the figures as "name = number" and writes model_response.csv.
@@ -15,7 +14,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from dataclasses import asdict
 from pathlib import Path
 
@@ -333,28 +331,6 @@ def bench(folder, header, cells, wide):
             writer.writerow([f"{where:.6g}", f"{value:.6g}"])
 
 
-MODES = {"wide": 1, "narrow": 0}
-CONFIGS = (ROOT / "signoff" / "mixer.limits.toml", ROOT / "benches" / "crossings.toml")
-
-
-def corners():
-    names = []
-    for config in CONFIGS:
-        with open(config, "rb") as handle:
-            names += [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
-    return names
-
-
-def check(mode, corner):
-    if mode not in MODES:
-        raise SystemExit(f"make model: MODE is {mode!r}; it must be wide or narrow")
-    known = corners()
-    if corner not in known:
-        raise SystemExit(f"make model: CORNER is {corner!r}, which is no corner of the sign-off or of the crossings; "
-                         f"it must be one of {', '.join(known)}")
-    print(MODES[mode])
-
-
 def figures(log):
     values = {}
     for line in log.read_text(encoding="utf-8").splitlines():
@@ -389,20 +365,39 @@ def show(out, mode, corner):
           "not a periodic noise analysis")
     print(f"against the whole mixer's transistors at 2 GHz IF ({netlist}): model {values['model_gain_2ghz_db']:.2f} dB, "
           f"transistors {values['transistor_gain_2ghz_db']:.2f} dB, difference {values['gain_error_db']:.2f} dB")
+    verdict, met = agreement(values["gain_error_db"], mode)
+    print(verdict)
     picture = Path(out) / f"model_{mode}_{corner}.png"
     from . import plots
-    plots.model_response(folder / "model_response.csv", picture, f"model, {mode} mode, {corner}")
+    transistors = (AGREEMENT_IF / 1e9, values["transistor_gain_2ghz_db"], f"transistors at {AGREEMENT_IF / 1e9:g} GHz IF ({netlist})")
+    try:
+        plots.model_response(folder / "model_response.csv", picture, f"model, {mode} mode, {corner}", transistors)
+    except plots.PlotError as error:
+        raise SystemExit(f"make model: {error}")
     print(f"plot: {picture}")
+    if not met:
+        raise SystemExit(1)
+
+
+def agreement(error, mode):
+    """make model's verdict line on the model's gain error, against model_agreement's limit, and
+    whether the row is met; the row holds wide mode, so a narrow-mode error is shown and not judged."""
+    spec = next(spec for spec in tables.rows_of_limits() if spec["name"] == "model_agreement")
+    limit = f"at most {spec['max']:g} {spec['unit']}"
+    if mode != "wide":
+        return (f"model_agreement: not judged, as the row holds wide mode; in narrow mode the model is {error:.2f} dB "
+                f"from the transistors, against the row's {limit}"), True
+    met = error <= spec["max"]
+    return (f"model_agreement: {'met' if met else 'MISSED'}, the model is {error:.2f} dB from the transistors at "
+            f"{AGREEMENT_IF / 1e9:g} GHz IF against {limit}"), met
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv[:1] == ["check"] and len(argv) == 3:
-        return check(*argv[1:])
     if argv[:1] == ["show"] and len(argv) == 4:
         return show(*argv[1:])
     if argv:
-        raise SystemExit("usage: python3 -m jacmix.modelbench [check MODE CORNER | show FOLDER MODE CORNER]")
+        raise SystemExit("usage: python3 -m jacmix.modelbench [show FOLDER MODE CORNER]")
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]

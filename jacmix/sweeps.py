@@ -118,7 +118,7 @@ def if_response(run, corners, fifs, table, picture, command):
     write(table, header(command, "conversion gain against IF, RF = LO + IF, LO 24 GHz at 0 dBm, RF at -30 dBm"),
           ["corner", "mode", "if_ghz", "gain_db", "source", "status"], rows)
     from . import plots
-    plots.if_sweep(table, picture, "conversion gain against IF (transistors, core extracted)")
+    plots.if_sweep(table, picture)
     return failed
 
 
@@ -160,7 +160,7 @@ def compression(run, corners, powers, table, picture, command):
     write(table, header(command, "conversion gain against RF input power at 0.5 GHz IF, wide mode") + summary,
           ["corner", "input_dbm", "gain_db", "source", "status"], rows)
     from . import plots
-    plots.compression_sweep(table, picture, "conversion gain against RF input at 0.5 GHz IF (transistors, core extracted)")
+    plots.compression_sweep(table, picture)
     return failed
 
 
@@ -170,9 +170,10 @@ def main(argv=None):
     if len(argv) != 7 or argv[0] not in kinds:
         raise SystemExit("usage: python3 -m jacmix.sweeps {if-response|compression} RUN CORNERS POINTS CSV PNG COMMAND")
     kind, run, corners, points, table, picture, command = argv
+    from .plots import PlotError
     try:
         failed = kinds[kind](Path(run), corners.split(","), points.split(","), table, picture, command)
-    except (SweepError, measure.MeasureError) as error:
+    except (SweepError, PlotError, measure.MeasureError) as error:
         raise SystemExit(f"jacmix.sweeps: {error}")
     print(f"wrote {table} and {picture}" + (f"; {failed} points gave no figure" if failed else ""))
     if failed:

@@ -12,8 +12,10 @@ TYP = ROOT / "build" / "signoff" / "mixer.sim.conv" / "spec" / "values.csv"
 TYP_LOG = ROOT / "build" / "typ.log"
 RUN = ROOT / "build" / "signoff" / "mixer"
 README = ROOT / "README.md"
-BEGIN = "<!-- results: written by python3 -m jacmix.tables readme from the run below -->"
+RECORD = ROOT / "results" / "signoff_mixer.csv"
+BEGIN = "<!-- results: written by python3 -m jacmix.tables readme from results/signoff_mixer.csv, the record of the run below -->"
 END = "<!-- end of results -->"
+JUDGED_IF = "0.5g"
 
 
 def read_values(path):
@@ -23,11 +25,19 @@ def read_values(path):
         return list(csv.DictReader(handle))
 
 
-def typ(fifs, log=TYP_LOG):
-    """The make typ table of conversion gain, and the status of the one run that a row judges.
+TYP_NOTE = """\
+note: signoff sim holds each run below to every row of the conv bench, narrow mode and IFs other than
+0.5 GHz included, so its "row ..." lines are no verdict of make typ. make typ judges only the wide-mode
+run at 0.5 GHz IF, against conversion_gain_typ; its table and verdict follow the sim's lines.
+"""
 
-    The rows hold wide mode at 0.5 GHz IF, so the narrow-mode runs and the other IF points are
-    shown and not judged. A run that gave no figure fails, whatever its cause.
+
+def typ(fifs, log=TYP_LOG):
+    """The make typ table of conversion gain, and the verdict on the one run that a row judges.
+
+    conversion_gain_typ holds wide mode at 0.5 GHz IF, so the narrow-mode runs and the other IF
+    points are shown and not judged. A run that gave no figure fails, whatever its cause. The
+    table is printed and appended to the log.
     """
     if not TYP.is_file():
         raise SystemExit(f"make typ: the sim wrote no figures ({TYP}); see {log}")
@@ -46,20 +56,27 @@ def typ(fifs, log=TYP_LOG):
         lines = log.read_text(encoding="utf-8").splitlines() if log.is_file() else []
         failures = [line for line in lines if line.startswith("conv ") and "gain_db=" not in line]
         raise SystemExit("\n".join([f"make typ: no conversion gain from {', '.join(missing)}; see {log}"] + failures))
-    print("conversion gain at tt, schematic, LO 24 GHz 0 dBm, RF -30 dBm")
-    print("IF GHz   " + "".join(f"{fif.rstrip('g'):>9}" for fif in fifs))
-    for mode in ("wide", "narrow"):
-        print(f"{mode:<9}" + "".join(f"{gains[(mode, fif)]:>7.2f}dB" for fif in fifs))
 
     spec = next(spec for spec in rows_of_limits() if spec["name"] == "conversion_gain_typ")
-    judged = ("wide", "0.5g")
+    judged = ("wide", JUDGED_IF)
     if judged not in gains:
         raise SystemExit(f"make typ: the row {spec['name']} holds wide mode at 0.5 GHz IF, which this table lacks")
     gain = gains[judged]
     met = gain >= spec["min"]
-    print(f"status: {'met' if met else 'MISSED'}, {spec['name']} is {gain:.2f} dB in wide mode at 0.5 GHz IF "
-          f"(at least {spec['min']:g} dB)")
-    print("the rows hold wide mode at 0.5 GHz IF, so the other runs are shown and not judged")
+    others = len(gains) - 1
+    lines = [
+        "conversion gain at tt, schematic, LO 24 GHz at 0 dBm, RF at -30 dBm",
+        "IF (GHz)  " + "".join(f"{fif.rstrip('g'):>10}" for fif in fifs),
+        *[f"{mode:<10}" + "".join(f"{gains[(mode, fif)]:>7.2f} dB" for fif in fifs) for mode in ("wide", "narrow")],
+        f"{spec['name']}: {'met' if met else 'MISSED'}, {gain:.2f} dB in wide mode at 0.5 GHz IF against at least "
+        f"{spec['min']:g} dB",
+        f"not judged: the other {others} figure{'s' if others != 1 else ''}, shown for reference, since no row holds "
+        "the conversion gain in narrow mode or at another IF",
+    ]
+    print("\n".join(lines))
+    if log.is_file():
+        with open(log, "a", encoding="utf-8") as handle:
+            handle.write("\nmake typ\n" + "\n".join(lines) + "\n")
     if not met:
         raise SystemExit(1)
 
@@ -139,35 +156,85 @@ def last_run():
     return report, f"`{command}` (signoff {report['version']}, {stamp})", verdict
 
 
+def read_record(path=None):
+    """(comment lines, rows) of the recorded run that make record writes."""
+    path = path or RECORD
+    if not path.is_file():
+        raise SystemExit(f"{path} does not exist: record the last run with make record")
+    with open(path, newline="", encoding="utf-8") as handle:
+        lines = handle.read().splitlines()
+    comments = [line[2:] for line in lines if line.startswith("# ")]
+    if not comments or not comments[0].startswith("figures of "):
+        raise SystemExit(f"{path} does not name its run in its first line")
+    return comments, list(csv.DictReader(line for line in lines if not line.startswith("#")))
+
+
+def own_rows():
+    """The names of the project's own rows: those of signoff/mixer.toml, not of the locked limits."""
+    with open(ROOT / "signoff" / "mixer.toml", "rb") as handle:
+        return [spec["name"] for spec in tomllib.load(handle).get("spec", [])]
+
+
+def phase_margin_note(recorded):
+    """Why phase_margin_dm reads 180 degrees, from the recorded rows, or None when it does not."""
+    rows = {row["row"]: row for row in recorded}
+    margin, peak = rows.get("phase_margin_dm"), rows.get("peak_return_ratio_dm")
+    if not margin or not margin["worst"] or float(margin["greatest"]) < 180:
+        return None
+    where = "at every corner" if float(margin["least"]) >= 180 else "where the loop has no crossing"
+    text = (f"phase_margin_dm reads 180 deg {where} because the active-feedback loop is designed to stay below a "
+            "return ratio of unity, so it has no unity-gain crossing at which to take a margin. The loops bench then "
+            "prints 180 with the peak return ratio beside it")
+    bound = next((spec for spec in rows_of_limits() if spec["name"] == "peak_return_ratio_dm"), None)
+    if peak and peak["worst"] and bound:
+        text += (f", and peak_return_ratio_dm bounds that ratio ({float(peak['worst']):.3g} at {peak['where']} against "
+                 f"at most {bound['max']:g})")
+    return text + "."
+
+
 def readme():
-    report, name, verdict = last_run()
-    values = read_values(RUN / "spec" / "values.csv")
+    comments, recorded = read_record()
+    by_name = {row["row"]: row for row in recorded}
+    specs = rows_of_limits()
+    unknown = sorted(set(by_name) - {spec["name"] for spec in specs})
+    if unknown:
+        raise SystemExit(f"{RECORD} has rows that the limits lack ({', '.join(unknown)}): record the run again")
+    own = own_rows()
     lines = [
         BEGIN,
-        f"From {name}, {verdict}. Each row's status says what its worst figure simulated: the core"
+        f"From {comments[0].removeprefix('figures of ')}. Each row's status says what its worst figure simulated: the core"
         " extracted (the blocks around it from their schematics) or the schematic. model_agreement holds the"
-        " model against the whole mixer with the core extracted; no other row comes from the model.",
+        " model against the whole mixer with the core extracted; no other row comes from the model."
+        f" The first {len(specs) - len(own)} rows are the specification's, locked in `signoff/mixer.limits.toml`,"
+        f" and the last {len(own)} are the project's own, in `signoff/mixer.toml`.",
         "",
         "| row | limit | worst | corner | least | greatest | status |",
         "|---|---|---|---|---|---|---|",
     ]
-    for row in summaries(report, values):
-        spec, worst = row["spec"], row["worst"]
+    for spec in specs:
         name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
-        if worst is None:
+        row = by_name.get(spec["name"])
+        if row is None:
+            lines.append(f"| {name} | {limit_text(spec)} | not in the recorded run | | | | not run |")
+            continue
+        if not row["worst"]:
             lines.append(f"| {name} | {limit_text(spec)} | not measured | | | | {row['status']} |")
             continue
         unit = f" {spec['unit']}" if spec.get("unit") else ""
         lines.append(
-            f"| {name} | {limit_text(spec)} | {float(worst['value']):.3g}{unit} | {worst['where']} | "
-            f"{row['least']:.3g} | {row['greatest']:.3g} | {row['status']}, {row['source']} |"
+            f"| {name} | {limit_text(spec)} | {float(row['worst']):.3g}{unit} | {row['where']} | "
+            f"{float(row['least']):.3g} | {float(row['greatest']):.3g} | {row['status']}, {row['source']} |"
         )
+    note = phase_margin_note(recorded)
+    if note:
+        lines += ["", note]
     lines.append(END)
 
     text = README.read_text(encoding="utf-8")
-    if BEGIN not in text or END not in text:
+    begin = text.find("<!-- results:")
+    if begin < 0 or END not in text[begin:]:
         raise SystemExit(f"{README} has no results section to rewrite")
-    head, rest = text.split(BEGIN, 1)
+    head, rest = text[:begin], text[begin:]
     _, tail = rest.split(END, 1)
     README.write_text(head + "\n".join(lines) + tail, encoding="utf-8")
 
@@ -176,10 +243,12 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) == 2 and argv[0] == "typ":
         typ(argv[1].split(","))
+    elif argv == ["typ-note"]:
+        print(TYP_NOTE, end="")
     elif argv == ["readme"]:
         readme()
     else:
-        raise SystemExit("usage: python3 -m jacmix.tables {typ FIF,FIF,...|readme}")
+        raise SystemExit("usage: python3 -m jacmix.tables {typ FIF,FIF,...|typ-note|readme}")
 
 
 if __name__ == "__main__":
