@@ -5,6 +5,7 @@
 """
 
 import csv
+import struct
 import sys
 import tomllib
 from pathlib import Path
@@ -20,6 +21,11 @@ SWEEP_IF = RESULTS / "sweep_if.csv"
 P1DB = RESULTS / "p1db_full.csv"
 DATASHEET = ROOT / "doc" / "datasheet.rst"
 PENDING = ROOT / "signoff" / "pending"
+LAYOUT_PICTURE = ROOT / "doc" / "core_layout.png"
+
+# the drawn core's size, and the margin that layout/png.py leaves around it
+CORE_UM = (88.8, 223.7)
+PICTURE_MARGIN_UM = 2.0
 
 MODEL_FIGURES = ["model_gain_2ghz_db", "transistor_gain_2ghz_db", "gain_error_db", "model_gain_0p1ghz_db", "model_gain_0p5ghz_db",
                  "model_gain_4ghz_db", "model_compression_db", "model_supply_dm_db", "model_nf_dsb_db"]
@@ -113,12 +119,42 @@ def section(title, mark="-"):
     return [title, mark * len(title), ""]
 
 
+def last_line(comment):
+    """(run, its last line and what follows) from the first comment of the recorded rows."""
+    run, found, verdict = comment.removeprefix("figures of ").partition(", last line ")
+    if not found or not verdict.startswith("SIGNOFF "):
+        raise DatasheetError(f"{ROWS} does not give its run's last line (SIGNOFF ...): record the run again (make record)")
+    return run, verdict
+
+
+def picture_size(path):
+    """(width, height) in pixels of a PNG, from its header."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} does not exist: draw it with layout/png.py")
+    head = path.read_bytes()[:24]
+    if len(head) < 24 or head[:8] != b"\x89PNG\r\n\x1a\n" or head[12:16] != b"IHDR":
+        raise DatasheetError(f"{path} is not a PNG")
+    return struct.unpack(">II", head[16:24])
+
+
+def layout_scale(path):
+    """The layout picture's width in pixels and its scale in pixels per µm, checked against the
+    core's size: a picture of another shape is of another layout."""
+    width, height = picture_size(path)
+    across, down = (size + 2 * PICTURE_MARGIN_UM for size in CORE_UM)
+    if abs(height - width * down / across) > 1.5:
+        raise DatasheetError(f"{path} is {width} by {height} pixels, which does not fit a core of {CORE_UM[0]:g} by "
+                             f"{CORE_UM[1]:g} µm: draw it again with layout/png.py")
+    return width, height, width / across
+
+
 def build():
     run_comments, rows = read(ROWS)
     agreement_comments, agreement = read(AGREEMENT)
     sweep_comments, sweep = read(SWEEP_IF)
     p1db_comments, p1db = read(P1DB)
-    run = run_comments[0].split(", last line")[0].removeprefix("figures of ")
+    run, verdict = last_line(run_comments[0])
+    width, height, scale = layout_scale(LAYOUT_PICTURE)
     sweep_run = sweep_comments[0].split("from ", 1)[1]
     p1db_run = p1db_comments[0].split("from ", 1)[1]
 
@@ -153,13 +189,17 @@ def build():
                   [[c["name"], c["process"], f"{c['vdd']:g}", f"{c['temp']:g}", c.get("res", "typical")] for c in corners()])
 
     text += section("Specification")
-    text += [f"From {run}. The source names what the worst figure's run simulated: the core extracted, with the",
+    text += [f"From {run}, whose last line is {verdict}.",
+             "The source names what the worst figure's run simulated: the core extracted, with the",
              "blocks around it from their schematics, or the schematic. The model's row compares the model with the",
              "transistors of the whole mixer with the core extracted.", ""]
     text += table(["row", "limit", "worst", "corner", "range", "source", "status"], [
         [row["row"], row["limit"], f"{float(row['worst']):.3g} {row['unit']}".strip() if row["worst"] else "not measured",
          row["where"], spread(row), row["source"], row["status"]]
         for row in rows])
+    note = tables.phase_margin_note(rows)
+    if note:
+        text += [note, ""]
     open_rows = pending_rows()
     if open_rows:
         text += ["The rows below miss their limits and stand open with their best figures and reasons:", ""]
@@ -206,10 +246,19 @@ def build():
                    for row in agreement])
 
     text += section("Layout")
+    shown = 300
     text += ["The core (transconductor, quad and active-feedback load) is drawn from IHP's PCells by",
-             "``layout/core.py``. As drawn by ``make layout`` it measures 88.8 µm by 223.7 µm, with zero DRC errors",
+             f"``layout/core.py``. As drawn by ``make layout`` it measures {CORE_UM[0]:g} µm by {CORE_UM[1]:g} µm, with zero DRC errors",
              "and an LVS match in ``signoff run signoff/core.toml``. The LO buffer, the IF buffer, the bias and the",
-             "inductors stay outside it.", "", ".. image:: core_layout.png", "   :width: 300px", ""]
+             "inductors stay outside it.", "",
+             "The picture below is drawn from ``build/layout/core.gds`` by ``layout/png.py``, with the kit's layer",
+             "colours, by this command::",
+             "",
+             f"   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd width={width} -r layout/png.py",
+             "",
+             f"It is {width} by {height} pixels for the core and a {PICTURE_MARGIN_UM:g} µm margin on each side, {scale:.2f} pixels",
+             f"per µm, and is shown {shown} pixels wide, {shown / width * scale:.2f} pixels per µm.", "",
+             ".. image:: core_layout.png", f"   :width: {shown}px", ""]
     DATASHEET.write_text("\n".join(text), encoding="utf-8")
     print(f"wrote {DATASHEET}")
 

@@ -5,7 +5,7 @@ sg13_lv MOS at 1.2 V, cap_cmim and rppd. A pseudo-differential transconductor tu
 into current, an NMOS quad commutates it at the LO rate, and PMOS loads turn the IF current back
 into voltage. A feedback amplifier drives the loads' gates through inductors, which adds a negative
 capacitance at the output node and widens the IF response in wide mode. In narrow mode the
-feedback tail is off and the plain output pole sets the bandwidth. PMOS source followers drive the
+feedback tail is off and the plain output pole sets the bandwidth. PMOS flipped voltage followers drive the
 IF load, and a beta-multiplier bias feeds every block. It feeds the receive path of a multi-gigabit
 short-range link. The core (transconductor, quad and active-feedback load) is drawn, and every row
 of the sign-off simulates it extracted. A Python model (`jacmix/model.py`) takes its parameters from
@@ -24,8 +24,8 @@ run and sweeps.
 
 ## Results
 
-<!-- results: written by python3 -m jacmix.tables readme from the run below -->
-From `signoff run --release signoff/mixer.toml` (signoff 1.6c, 2026-12-23), last line SIGNOFF FAIL, as a release admits no row on the pending list. Each row's status says what its worst figure simulated: the core extracted (the blocks around it from their schematics) or the schematic. model_agreement holds the model against the whole mixer with the core extracted; no other row comes from the model.
+<!-- results: written by python3 -m jacmix.tables readme from results/signoff_mixer.csv, the record of the run below -->
+From `signoff run --release signoff/mixer.toml` (signoff 1.6c, 2026-12-23), last line SIGNOFF FAIL, as a release admits no row on the pending list. Each row's status says what its worst figure simulated: the core extracted (the blocks around it from their schematics) or the schematic. model_agreement holds the model against the whole mixer with the core extracted; no other row comes from the model. The first 14 rows are the specification's, locked in `signoff/mixer.limits.toml`, and the last 5 are the project's own, in `signoff/mixer.toml`.
 
 | row | limit | worst | corner | least | greatest | status |
 |---|---|---|---|---|---|---|
@@ -48,13 +48,16 @@ From `signoff run --release signoff/mixer.toml` (signoff 1.6c, 2026-12-23), last
 | return_ratio_cm_seen | ≥ 1 | 41.7 | ss | 41.7 | 136 | pass, core extracted |
 | conversion_gain_mismatch | ≥ 3 dB | 6.5 dB | ss_cold sample 9 | 6.5 | 7.47 | pass, core extracted |
 | device_stress | ≤ 1.65 V | 1.43 V | ss_bcs | 1.24 | 1.43 | pass, core extracted |
+
+phase_margin_dm reads 180 deg at every corner because the active-feedback loop is designed to stay below a return ratio of unity, so it has no unity-gain crossing at which to take a margin. The loops bench then prints 180 with the peak return ratio beside it, and peak_return_ratio_dm bounds that ratio (0.799 at ss_bcs against at most 0.8).
 <!-- end of results -->
 
 The whole mixer converts 24.5 GHz to 0.5 GHz at every corner. Open rows are listed in
-`signoff/pending` with their reasons, and `doc/failures.rst` keeps their causes and attempts. The
-nominal supply rejection sits at the floor of its measurement (146 dB, a residue below 1 nV),
-because the nominal circuit is balanced; the mismatch run gives the real figure. The last four
-rows are the project's own, from the design review.
+`signoff/pending` with their reasons, and `doc/failures.rst` keeps their causes and attempts. On
+the schematic the nominal supply rejection sits at the floor of its measurement (146 dB, a residue
+below 1 nV), because the nominal circuit is balanced. The extracted core is not perfectly
+symmetric, which sets the nominal figure in the table, and the mismatch run gives the real figure.
+The project's own rows come from the design review (`doc/design_review.rst`).
 
 ## Setting up
 
@@ -67,11 +70,33 @@ export PDK_ROOT=/opt/pdk
 python3 -m pip install numpy pytest matplotlib
 ```
 
-matplotlib draws the plots of `make model`, `make sweep-if` and `make p1db-full`; the tests and the
-sign-off do not need it.
+matplotlib draws the plots of `make model`, `make sweep-if` and `make p1db-full`, and those targets
+stop before they simulate when it does not import. The tests and the sign-off do not need it.
 
-`make test` runs the Python tests, draws and extracts the core (`make extract`), and then runs
-`signoff run` on each configuration in `signoff/`; `.ci/run` does the same from a clean clone.
+Every target checks its arguments (`python3 -m jacmix.arguments`) before it deletes or simulates
+anything, and a bad value stops it with a message that names the variable and the values it takes.
+
+The first command is `make typ`. It simulates the whole mixer as schematic at tt in both modes and
+prints the conversion gain at 0.5, 2 and 4 GHz IF:
+
+```
+conversion gain at tt, schematic, LO 24 GHz at 0 dBm, RF at -30 dBm
+IF (GHz)         0.5         2         4
+wide         6.93 dB   7.80 dB   9.21 dB
+narrow       6.33 dB   5.51 dB   3.57 dB
+conversion_gain_typ: met, 6.93 dB in wide mode at 0.5 GHz IF against at least 3 dB
+not judged: the other 5 figures, shown for reference, since no row holds the conversion gain in narrow mode or at another IF
+```
+
+Only the wide-mode gain at 0.5 GHz IF is judged, against conversion_gain_typ. The sim's own lines
+are kept in `build/typ.log`, under a note, because signoff holds each of the six runs to every row of
+the conv bench. The six transients run two at a time (`TYP_JOBS=2`), which took 12.3 minutes on
+this machine's 8 cores shared with other work. With `TYP_JOBS=6` all six run at once, which took
+3.6 minutes.
+
+The test command is `make test`. It runs the Python tests, draws and extracts the core
+(`make extract`), and then runs `signoff run` on each configuration in `signoff/`, using every core.
+The final sign-off took 26 minutes on 8 cores. `.ci/run` does the same from a clean clone.
 
 ## Sign-off
 
@@ -156,7 +181,7 @@ noise estimate.
 
 | target | does |
 |---|---|
-| `make typ` | whole mixer as schematic at tt, both modes, conversion gain at 0.5, 2 and 4 GHz IF; the sim's log goes to `build/typ.log`, and only the wide-mode 0.5 GHz gain is judged |
+| `make typ` | whole mixer as schematic at tt, both modes, conversion gain at each IF of `TYP_FIF` (0.5, 2 and 4 GHz, within 0.1 to 4 GHz and always with 0.5 GHz), `TYP_JOBS=2` runs at a time; only the wide-mode 0.5 GHz gain is judged, and the sim's own lines go to `build/typ.log` |
 | `make test` | pytest, then `signoff run` on each configuration, then prints the pending list |
 | `make block BENCH=lobuf CORNER=ss_cold` | one bench of `benches/crossings.toml` (a block bench, or any bench of the sign-off) at one of its corners |
 | `make modeswitch` | WIDE toggled both ways with the LO running, at ss_cold and ff: recovery time and extremes of the output common mode |
@@ -165,9 +190,9 @@ noise estimate.
 | `make layout` | and runs the kit's KLayout DRC on one thread (report in `build/layout/drc`) |
 | `make extract` | Magic's extraction through signoff, with each transistor's fingers merged: `build/layout/core.pex.spice`, which both configurations simulate |
 | `make pex` | LVS and extraction through `signoff/core.toml`, then conv and ifac at tt on the whole mixer with the extracted core (`build/pex`) |
-| `make model MODE=wide CORNER=ss` | the model bench at one corner (sign-off or crossing) and mode: the model's IF response at 0.1, 0.5, 2 and 4 GHz, compression at -12 dBm, supply coupling, a noise estimate and its gain against the transistors at 2 GHz, with a plot in `build/model`; a wrong mode or corner stops with a message |
-| `make sweep-if` | conversion gain by transient at IF 0.1 to 4 GHz (seven points), both modes, tt, ss and ff, core extracted: `results/sweep_if.csv` and `doc/sweep_if.png` (`JOBS=4` workers, about an hour) |
-| `make p1db-full` | conversion gain against RF input from -30 to 0 dBm at 0.5 GHz IF at the five corners, core extracted, and each corner's input 1 dB compression point: `results/p1db_full.csv` and `doc/p1db_full.png` |
+| `make model MODE=wide CORNER=ss` | the model bench at one corner (sign-off or crossing) and mode: the model's IF response at 0.1, 0.5, 2 and 4 GHz, compression at -12 dBm, supply coupling, a noise estimate and its gain against the transistors at 2 GHz, with a verdict against model_agreement's limit (wide mode only) and a plot of the model's response with the transistors' point in `build/model` |
+| `make sweep-if` | conversion gain by transient at IF 0.1 to 4 GHz (seven points), both modes, tt, ss and ff, core extracted: `results/sweep_if.csv` and `doc/sweep_if.png` (`JOBS=4` workers, about an hour); `python3 -m jacmix.plots if-sweep results/sweep_if.csv doc/sweep_if.png` redraws the plot from the table |
+| `make p1db-full` | conversion gain against RF input from -30 to 0 dBm at 0.5 GHz IF at the five corners, core extracted, and each corner's input 1 dB compression point: `results/p1db_full.csv` and `doc/p1db_full.png` (`JOBS=4` workers); `python3 -m jacmix.plots compression results/p1db_full.csv doc/p1db_full.png` redraws the plot |
 | `make record` | the last run of `signoff/mixer.toml` (with or without `--release`) into `results/signoff_mixer.csv` and `results/model_agreement.csv` |
 | `make datasheet` | `doc/datasheet.rst` from `results/` and the plots in `doc/` (`python3 -m jacmix.datasheet build`) |
 
