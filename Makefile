@@ -103,7 +103,7 @@ model:
 	@$(PYTHON) -m jacmix.arguments model MODE="$(MODE)" CORNER="$(CORNER)"
 	@$(MAKE) --no-print-directory extract
 	@rm -rf build/model
-	@echo "make model: the model bench at $(CORNER) in $(MODE) mode, about 6 minutes; the log is build/model.log"
+	@echo "make model: the model bench at $(CORNER) in $(MODE) mode, about 6 minutes after the extraction; the log is build/model.log"
 	@$(SIGNOFF) sim $(CROSSINGS) model --corner $(CORNER) --samples 0 --at wide=$(WIDE_$(MODE)) --out build/model > build/model.log 2>&1; \
 	status=$$?; if [ $$status -gt 1 ]; then tail -n 20 build/model.log >&2; exit $$status; fi
 	@$(PYTHON) -m jacmix.modelbench show build/model "$(MODE)" "$(CORNER)"

@@ -91,8 +91,8 @@ not judged: the other 5 figures, shown for reference, since no row holds the con
 Only the wide-mode gain at 0.5 GHz IF is judged, against conversion_gain_typ. The sim's own lines
 are kept in `build/typ.log`, under a note, because signoff holds each of the six runs to every row of
 the conv bench. The six transients run two at a time (`TYP_JOBS=2`), which took 12.3 minutes on
-this machine's 8 cores shared with other work. With `TYP_JOBS=6` all six run at once, which took
-3.6 minutes.
+this machine's 8 cores shared with other work. Left to signoff's own default, all six ran at once
+and took 3.6 minutes, which `TYP_JOBS=6` asks for.
 
 The test command is `make test`. It runs the Python tests, draws and extracts the core
 (`make extract`), and then runs `signoff run` on each configuration in `signoff/`, using every core.
@@ -190,7 +190,7 @@ noise estimate.
 | `make layout` | and runs the kit's KLayout DRC on one thread (report in `build/layout/drc`) |
 | `make extract` | Magic's extraction through signoff, with each transistor's fingers merged: `build/layout/core.pex.spice`, which both configurations simulate |
 | `make pex` | LVS and extraction through `signoff/core.toml`, then conv and ifac at tt on the whole mixer with the extracted core (`build/pex`) |
-| `make model MODE=wide CORNER=ss` | the model bench at one corner (sign-off or crossing) and mode: the model's IF response at 0.1, 0.5, 2 and 4 GHz, compression at -12 dBm, supply coupling, a noise estimate and its gain against the transistors at 2 GHz, with a verdict against model_agreement's limit (wide mode only) and a plot of the model's response with the transistors' point in `build/model` |
+| `make model MODE=wide CORNER=ss` | the model bench at one corner (sign-off or crossing) and mode: the model's IF response at 0.1, 0.5, 2 and 4 GHz, compression at -12 dBm, supply coupling, a noise estimate and its gain against the transistors at 2 GHz, with a verdict against model_agreement's limit (wide mode only) and a plot of the model's response with the transistors' point in `build/model`; 7.4 minutes at tt with the extraction on this machine |
 | `make sweep-if` | conversion gain by transient at IF 0.1 to 4 GHz (seven points), both modes, tt, ss and ff, core extracted: `results/sweep_if.csv` and `doc/sweep_if.png` (`JOBS=4` workers, about an hour); `python3 -m jacmix.plots if-sweep results/sweep_if.csv doc/sweep_if.png` redraws the plot from the table |
 | `make p1db-full` | conversion gain against RF input from -30 to 0 dBm at 0.5 GHz IF at the five corners, core extracted, and each corner's input 1 dB compression point: `results/p1db_full.csv` and `doc/p1db_full.png` (`JOBS=4` workers); `python3 -m jacmix.plots compression results/p1db_full.csv doc/p1db_full.png` redraws the plot |
 | `make record` | the last run of `signoff/mixer.toml` (with or without `--release`) into `results/signoff_mixer.csv` and `results/model_agreement.csv` |
