@@ -3,6 +3,7 @@
 Anything that cannot be measured raises, so a run gives no figure rather than a wrong one.
 """
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -299,6 +300,8 @@ def modeswitch(folder):
 # drain currents of the budget deck, in the order of its quad and transconductor
 QUAD_CURRENT = "i(@n.xdut.xcore.xquad.xm{}.nsg13_lv_nmos[ids])"
 GM_CURRENT = "i(@n.xdut.xcore.xgm.xm{}.nsg13_lv_nmos[ids])"
+# amplitude of the budget deck's test current into the outputs (itest)
+BUDGET_TEST_CURRENT = 20e-6
 
 
 def budget(folder):
@@ -319,6 +322,23 @@ def budget(folder):
     report("switching", quad_if / (2 / np.pi * quad_rf))
     report("gm_rf_ms", gm_rf / abs(tones.rf_tone) * 1e3)
     report("conversion_db", tones.gain_db())
+
+    _, held = waveform.read_raw_point(folder / "budget_held.raw")
+    ftest = float(saved(v, "par_ftest")[0])
+    swing = tones.tone(saved(v, "xdut.outp") - saved(v, "xdut.outn"), ftest)
+    held_ms = float(saved(held, "g_held_ftest_ms")[0].real)
+    through_ms = float(saved(held, "g_through_ms")[0].real)
+    report("g_q_ms", quad_conductance_ms(swing, BUDGET_TEST_CURRENT, held_ms, through_ms))
+
+
+def quad_conductance_ms(swing, test_current, held_ms, through_ms):
+    """The running quad's conductance per side: the running output admittance at the test tone, less
+    the held one without its switch term. The test current flows into outp and out of outn, so each
+    side sees half the differential swing."""
+    if not (abs(swing) > 0 and math.isfinite(abs(swing))):
+        raise measure.MeasureError(f"the differential swing at the test tone is {swing}")
+    running = 2 * test_current / swing
+    return running.real * 1e3 - (held_ms - through_ms)
 
 
 BENCHES = {

@@ -327,3 +327,15 @@ def test_headroom_needs_its_nodes_and_a_crossing():
     still = headroom_vectors(t, **{"v(xdut.loqp)": np.full(len(t), 1.0), "v(xdut.loqn)": np.full(len(t), 0.8)})
     with pytest.raises(measure.MeasureError, match="never crosses"):
         post.headroom(t, still)
+
+
+def test_quad_conductance_known_answer():
+    # 5 mS running per side gives a swing of 2 * 20 uA / 5 mS; the held 3 mS less its 0.5 mS switch term
+    swing = 2 * 20e-6 / (5e-3 + 1e-3j)
+    assert post.quad_conductance_ms(swing, 20e-6, 3.0, 0.5) == pytest.approx(2.5)
+    assert post.quad_conductance_ms(swing, 20e-6, 0.5, 3.0) == pytest.approx(7.5)
+
+
+def test_quad_conductance_refuses_no_swing():
+    with pytest.raises(measure.MeasureError):
+        post.quad_conductance_ms(0j, 20e-6, 3.0, 0.5)
