@@ -5,15 +5,27 @@ bootstrapped by the follower's own gain, which turns into a negative conductance
 lags. In wide mode the feedback pair (gmf) and the Miller neutralization (Cn), both fed from the
 follower's outputs, drive the gate node Zg: the feedback inductor L with its loss RL, the damping
 resistor Rd and the node's own capacitance Cg. The loads turn the gate voltage back into output
-current with gmp, and their gate-drain capacitance Cgd couples the two nodes both ways. With the
-LO running, the quad adds its own output admittance Gq + s·Cq at the IF.
+current with gmp, and their gate-drain capacitance Cgd couples the two nodes both ways.
 
-    Zg(s) = 1 / (1/(RL + s·L) + 1/Rd + s·Cg)
-    Af(s) = Af0 · exp(-s·τf) / (1 + s/ωf)
-    Y(s)  = 1/Ro + s·Co + s·Cf·(1 - Af(s)) - (gmp - s·Cgd)·((gmf + s·Cn)·Af(s) - s·Cgd)·Zg(s)
-    H(s)  = share · 2/π · gm · Af(s) / (Y(s) + Gq + s·Cq)
+The quad has two states. Held switched, as in the ifac bench, each output sees its on-switch
+(gms = gm + gmb, and gds) in series with the transconductor's drain node Yd, which holds the
+transconductor's own output conductance Gd and the capacitance Cd of its drain, the quad's sources
+and their wiring. The switch passes the share Dsw of the transconductor's current. With the LO
+running, the quad instead adds its own output admittance Gq + s·Cq at the IF, and passes the
+switched share of the RF current times 2/π.
+
+    Zg(s)    = 1 / (1/(RL + s·L) + 1/Rd + s·Cg)
+    Af(s)    = Af0 · exp(-s·τf) / (1 + s/ωf)
+    Y(s)     = 1/Ro + s·Co + s·Cf·(1 - Af(s)) - (gmp - s·Cgd)·((gmf + s·Cn)·Af(s) - s·Cgd)·Zg(s)
+    Yd(s)    = Gd + s·Cd
+    Ysw(s)   = gds·Yd(s) / (gms + gds + Yd(s)) = 1 / (1/gds + (1 + gms/gds)/Yd(s))
+    Dsw(s)   = (gms + gds) / (gms + gds + Yd(s))
+    Hheld(s) = gm · Dsw(s) · Af(s) / (Y(s) + Ysw(s))
+    H(s)     = share · 2/π · gm · Af(s) / (Y(s) + Gq + s·Cq)
 
 With Zg = s·L, Af = 1 and no Cf, Cn or Cgd, L/Co = 1/(gmp·gmf) cancels the output pole and Y = 1/Ro.
+Without the drain node (Gd = Cd = 0) the held switch neither loads the output nor divides the
+current, so Hheld = gm·Af/Y.
 """
 
 import math
@@ -31,7 +43,7 @@ class ModelError(ValueError):
 
 @dataclass(frozen=True)
 class Parameters:
-    gm: float                   # S, each side, from the rf pins to the held switch's current
+    gm: float                   # S, each side, from the rf pins to the transconductor's drain current
     share: float                # switched share of the rf current, 2/pi excluded
     ro: float                   # ohm
     co: float                   # F
@@ -49,9 +61,16 @@ class Parameters:
     follower_input: float       # F, gate to source
     quad_conductance: float     # S, running quad at the if
     quad_capacitance: float     # F
+    switch_transconductance: float  # S, held on-switch's gm + gmb
+    switch_conductance: float   # S, held on-switch's gds
+    drain_conductance: float    # S, transconductor's gds at its drain node
+    drain_capacitance: float    # F, transconductor's drain node: its drain, the quad's sources, wiring
 
-    # parameters that must be positive; the others may be zero or of either sign
-    POSITIVE = ("gm", "share", "ro", "co", "gmp", "inductance", "damping", "follower_gain", "follower_pole")
+    # parameters that must be positive, and those that must not be negative; the others may be
+    # zero or of either sign
+    POSITIVE = ("gm", "share", "ro", "co", "gmp", "inductance", "damping", "follower_gain", "follower_pole",
+                "switch_conductance")
+    NOT_NEGATIVE = ("switch_transconductance", "drain_conductance", "drain_capacitance")
 
     @classmethod
     def from_mapping(cls, values):
@@ -72,6 +91,8 @@ class Parameters:
                 raise ModelError(f"model parameter {name} is {value}")
             if name in cls.POSITIVE and value <= 0:
                 raise ModelError(f"model parameter {name} is {value:g}, where it must be positive")
+            if name in cls.NOT_NEGATIVE and value < 0:
+                raise ModelError(f"model parameter {name} is {value:g}, where it must not be negative")
             checked[name] = value
         return cls(**checked)
 
@@ -106,13 +127,63 @@ def quad_admittance(p, freq):
     return p.quad_conductance + _s(freq) * p.quad_capacitance
 
 
+def drain_admittance(p, freq):
+    return p.drain_conductance + _s(freq) * p.drain_capacitance
+
+
+def switch_admittance(p, freq):
+    """The held on-switch in series with the transconductor's drain node, seen from the output."""
+    drain = drain_admittance(p, freq)
+    return p.switch_conductance * drain / (p.switch_transconductance + p.switch_conductance + drain)
+
+
+def switch_division(p, freq):
+    """Share of the transconductor's drain current that the held on-switch passes to the output."""
+    through = p.switch_transconductance + p.switch_conductance
+    return through / (through + drain_admittance(p, freq))
+
+
+def held_response(p, freq):
+    """IF output over rf voltage at the pins, both differential, with the quad held switched."""
+    current = p.gm * switch_division(p, freq)
+    return current * follower(p, freq) / (load_admittance(p, freq) + switch_admittance(p, freq))
+
+
 def if_response(p, freq):
-    """IF output over rf voltage at the pins, both differential."""
+    """IF output over rf voltage at the pins, both differential, with the lo running."""
     return p.share * 2 / np.pi * p.gm * follower(p, freq) / (load_admittance(p, freq) + quad_admittance(p, freq))
 
 
 def conversion_gain_db(p, freq):
     return 20 * np.log10(np.abs(if_response(p, freq)))
+
+
+def held_gain_db(p, freq):
+    return 20 * np.log10(np.abs(held_response(p, freq)))
+
+
+FLATNESS_REFERENCE = 0.5e9
+FLATNESS_BAND = (0.1e9, 4e9)
+
+
+def flatness_db(response, p, points=801):
+    """Largest departure of a response's magnitude from its 0.5 GHz value over 0.1 to 4 GHz, in dB."""
+    low, high = FLATNESS_BAND
+    band = np.logspace(math.log10(low), math.log10(high), points)
+    levels = 20 * np.log10(np.abs(response(p, band)))
+    reference = 20 * math.log10(abs(response(p, FLATNESS_REFERENCE)))
+    departure = float(np.max(np.abs(levels - reference)))
+    if not math.isfinite(departure):
+        raise ModelError(f"the response has no finite flatness: {departure}")
+    return departure
+
+
+def held_flatness_db(p):
+    return flatness_db(held_response, p)
+
+
+def converting_flatness_db(p):
+    return flatness_db(if_response, p)
 
 
 def cancelling_inductance(p):

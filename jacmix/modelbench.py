@@ -18,6 +18,7 @@ import sys
 import tomllib
 from dataclasses import asdict
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -53,7 +54,8 @@ QUAD_TEST_CURRENT = 20e-6
 
 # parameters that the follower's own terms do not use
 FOLLOWER_FREE = ("gm", "share", "ro", "co", "gmp", "cgd", "gmf", "cn", "inductance", "inductor_loss", "damping", "gate_capacitance",
-                 "quad_conductance", "quad_capacitance")
+                 "quad_conductance", "quad_capacitance", "switch_transconductance", "switch_conductance", "drain_conductance",
+                 "drain_capacitance")
 
 
 class BenchError(RuntimeError):
@@ -140,9 +142,28 @@ def read_sweeps(folder, names):
     return freq, sweeps
 
 
+def switch_terms(freq, drain, shorted, reverse):
+    """The held on-switch and the transconductor's drain node, per side, from three responses: the
+    drain node's voltage for a unit current into it with the outputs shorted, the current that the
+    switch then passes to the outputs, and the drain node's voltage over the output's when the
+    output is driven."""
+    node = 1 / drain
+    division = shorted
+    drain_node = at(freq, (1 - division) * node, LOW)
+    switch_input = at(freq, division * node, LOW)
+    conductance = at(freq, reverse * node, LOW).real
+    capacitance = at(freq, (1 - division) * node, HIGH).imag / (2 * math.pi * HIGH)
+    return {
+        "switch_transconductance": switch_input.real - conductance,
+        "switch_conductance": conductance,
+        "drain_conductance": drain_node.real,
+        "drain_capacitance": capacitance,
+    }
+
+
 def small_signal_terms(folder, inductance, inductor_loss):
-    """The model's small-signal parameters, less the switched share, from the load and gate decks."""
-    freq, runs = read_sweeps(folder, ("load_output", "load_gate", "load_lg", "load_rf", "gate"))
+    """The model's small-signal parameters, less the switched share, from the load, gate and switch decks."""
+    freq, runs = read_sweeps(folder, ("load_output", "load_gate", "load_lg", "load_rf", "gate", "switch"))
     output = runs["load_output"]
     out = differential(output, "outp", "outn")
     z_side = out / 2
@@ -156,6 +177,13 @@ def small_signal_terms(folder, inductance, inductor_loss):
     def omega(where):
         return 2 * math.pi * where
 
+    # held switch and drain node: a unit current into each drain, half the difference on each side
+    drain = differential(runs["switch"], "xdut.xcore.gmp", "xdut.xcore.gmn") / 2
+    shorted = post.saved(runs["switch"], "i(vshort)")
+    reverse = differential(output, "xcore.gmp", "xcore.gmn") / out
+    switch = switch_terms(freq, drain, shorted, reverse)
+    held_switch = SimpleNamespace(**switch)
+
     # follower: its pole from the loss at the band edge, its delay from the phase left at 2 GHz
     follower_gain = abs(at(freq, follower, LOW))
     excess = (follower_gain / abs(at(freq, follower, EDGE))) ** 2 - 1
@@ -167,16 +195,19 @@ def small_signal_terms(folder, inductance, inductor_loss):
         "follower_gain": follower_gain, "follower_pole": pole, "follower_delay": delay, "follower_input": 0.0})
     bootstrap = 1j * omega(HIGH) * (1 - model.follower(lone, HIGH))
 
-    # output node: Ro at 0.1 GHz, then the follower's input and Co from 2 GHz
-    admittance = 1 / z_side
+    # output node, less the held switch: Ro at 0.1 GHz, then the follower's input and Co from 2 GHz
+    admittance = 1 / z_side - model.switch_admittance(held_switch, freq)
     conductance = at(freq, admittance, LOW).real
     high = at(freq, admittance, HIGH)
     follower_input = (high.real - conductance) / bootstrap.real
     load_transfer = -load_drive / z_side
     gate_rest = 1 / at(freq, gate, HIGH) - 1 / (inductor_loss + 1j * omega(HIGH) * inductance)
     pair = -at(freq, gate_transfer / open_gate, MIDDLE)
+
+    # the held switch's output current over its division gives the transconductor's own
+    drain_current = at(freq, rf_drive / z_side, REFERENCE) / complex(model.switch_division(held_switch, REFERENCE))
     terms = {
-        "gm": abs(at(freq, rf_drive / z_side, REFERENCE)),
+        "gm": abs(drain_current),
         "ro": 1 / conductance,
         "co": (high.imag - follower_input * bootstrap.imag) / omega(HIGH),
         "gmp": at(freq, load_transfer, LOW).real,
@@ -191,6 +222,7 @@ def small_signal_terms(folder, inductance, inductor_loss):
         "follower_pole": pole,
         "follower_delay": delay,
         "follower_input": follower_input,
+        **switch,
     }
     rf_divider = differential(runs["load_rf"], "rfp", "rfn")
     return terms, rf_divider, freq
@@ -263,6 +295,7 @@ def bench(folder, header, cells, wide):
     # small signal, quad held switched
     sim.run(DECKS / "load.sp")
     sim.run(DECKS / "gate.sp")
+    sim.run(DECKS / "switch.sp")
     terms, rf_divider, freq = small_signal_terms(folder, inductance, inductor_loss)
 
     # switched share and the quad's output admittance, lo running
@@ -273,6 +306,7 @@ def bench(folder, header, cells, wide):
     quad = quad_admittance(folder, loaded)
     params = model.Parameters.from_mapping({**terms, "share": share, **quad})
     response = model.if_response(params, RESPONSE)
+    held = model.held_response(params, RESPONSE)
 
     # large signal at 0.5 GHz: the pin voltage of each power at 24.5 GHz, and the if current it gives
     divider = abs(at(freq, rf_divider, FLO + REFERENCE)) / abs(at(freq, rf_divider, REFERENCE))
@@ -311,6 +345,10 @@ def bench(folder, header, cells, wide):
     report("transistor_gain_2ghz_db", transistors)
     for where in REPORTED_IF:
         report(f"model_gain_{where / 1e9:g}ghz_db".replace(".", "p"), float(model.conversion_gain_db(params, where)))
+    for where in REPORTED_IF:
+        report(f"model_held_gain_{where / 1e9:g}ghz_db".replace(".", "p"), float(model.held_gain_db(params, where)))
+    report("model_flat_held_db", model.held_flatness_db(params))
+    report("model_flat_converting_db", model.converting_flatness_db(params))
     report("model_compression_db", compression)
     report("model_transconductor_drop_db", -gm_drop)
     report("model_stack_drop_db", -stack_drop)
@@ -322,15 +360,17 @@ def bench(folder, header, cells, wide):
     for name, value in asdict(params).items():
         post.report(f"model_{name}", value)
     print("note: model figures come from the model; transistor_gain_2ghz_db from the whole mixer's transient")
+    print("note: model_gain_* and model_flat_converting_db are the converting state, lo running; model_held_gain_* and "
+          "model_flat_held_db the quad held switched, as the ifac bench")
     print("note: model_nf_dsb_db is an estimate from .noise at frozen lo states, not a periodic noise analysis")
     print("note: model_supply_dm_db is the supply's differential gain averaged over frozen lo states at 200 MHz; "
           "a balanced circuit gives only the numerical floor of -240 dB")
 
     with open(Path(folder) / "model_response.csv", "w", newline="", encoding="utf-8") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["if_hz", "model_gain_db"])
-        for where, value in zip(RESPONSE, 20 * np.log10(np.abs(response))):
-            writer.writerow([f"{where:.6g}", f"{value:.6g}"])
+        writer.writerow(["if_hz", "model_gain_db", "model_held_gain_db"])
+        for where, value, held_value in zip(RESPONSE, 20 * np.log10(np.abs(response)), 20 * np.log10(np.abs(held))):
+            writer.writerow([f"{where:.6g}", f"{value:.6g}", f"{held_value:.6g}"])
 
 
 MODES = {"wide": 1, "narrow": 0}

@@ -68,7 +68,7 @@ set filetype=ascii
 * output node
 alter iout acmag=1
 ac dec 40 10meg 30g
-write load_output.raw v(outp) v(outn) v(ifp) v(ifn) v(gp) v(gn)
+write load_output.raw v(outp) v(outn) v(ifp) v(ifn) v(gp) v(gn) v(xcore.gmp) v(xcore.gmn)
 alter iout acmag=0
 
 * gate node
