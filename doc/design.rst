@@ -126,16 +126,15 @@ its responses, and the conv rows from ``make typ`` (6.93 and 6.33 dB at 0.5 GHz 
 mode). Held switched, the wide response peaks near 3 GHz and falls by 4 GHz; converting, it is
 still rising at 4 GHz, and the narrow response falls 1.7 dB less.
 
-In the held state each output is tied through the on-switch, a triode channel of a few tens of ohms,
-to its transconductor's drain node, whose capacitance (about 100 fF with the transconductor's
-drain and the quad's sources) and the transconductor's output conductance then hang on the output
-at IF. That node is an extra pole of the output at IF, and the AC response falls with it. In
-conversion the same node carries the output's voltage commutated to 24 GHz ± the IF, where its
-admittance is nearly the same across the IF band, so it lowers the gain at every IF alike and
-leaves the IF shape to the output node alone. Without that extra pole the feedback's peak is not
-cut off above 3 GHz, which is why conversion in wide mode keeps rising: by conversion the wide
-response departs from its 0.5 GHz value by 2.3 dB at 4 GHz at tt, more than the 1.5 dB of
-if_flatness, which is judged on the held-switched bench. Holding the quad with 0.3 V or 0.5 V across the
+In the held state each output is tied through its on-switch to its transconductor's drain node,
+whose capacitance (the transconductor's drain, the quad's sources and their wiring) and the
+transconductor's output conductance then hang on the output at IF. The held on-switch is not a
+triode channel of a few ohms but close to saturation, so it shows that node to the output divided
+by 1 + (gm + gmb)/gds: at tt about 0.38 mS and 18 fF, with a pole of its own far above the band
+(the model's two states, below). Those 18 fF put the peak of the wide response near 3 GHz, and it
+falls by 4 GHz. With the LO running, the quad adds about 1.7 mS and no capacitance, which moves the
+peak to about 4.3 GHz in the model, so conversion in wide mode keeps rising at 4 GHz: by conversion the wide response departs from its 0.5 GHz value by 2.3 dB at 4 GHz at tt,
+more than the 1.5 dB of if_flatness, which is judged on the held-switched bench. Holding the quad with 0.3 V or 0.5 V across the
 gate bias resistors gives the same response, and loading the quad gates as the LO buffer does (the
 gates held by a current through their own 10.9 kΩ bias resistors) changes nothing measurable, so
 the difference is the held state itself, not the hold. if_flatness is judged by the held-switched
@@ -373,17 +372,31 @@ and Co and the follower's gate-source capacitance Cf, which the follower bootstr
 into a negative conductance as the follower lags. The feedback pair (gmf) and the Miller
 neutralization (Cn), both fed from the follower's outputs, drive the gate node, whose impedance Zg
 is the feedback inductor with its loss RL, the damping resistance Rd and the node's capacitance Cg.
-The loads close the loop through gmp and their gate-drain capacitance Cgd. With the LO running
-the quad adds its own output admittance Gq + s·Cq, and the conversion gain is the switched share of
-the RF current times 2/π times gm, into both admittances, times the follower's gain::
+The loads close the loop through gmp and their gate-drain capacitance Cgd. gm is the
+transconductor's drain current per RF pin voltage.
 
-   Zg(s) = 1 / (1/(RL + s·L) + 1/Rd + s·Cg)
-   Af(s) = Af0 · exp(-s·τf) / (1 + s/ωf)
-   Y(s)  = 1/Ro + s·Co + s·Cf·(1 - Af(s)) - (gmp - s·Cgd)·((gmf + s·Cn)·Af(s) - s·Cgd)·Zg(s)
-   H(s)  = share · 2/π · gm · Af(s) / (Y(s) + Gq + s·Cq)
+The quad enters in one of two states. Held switched, as in the ifac bench, each output sees its
+on-switch (gms = gm + gmb of the switch, and its gds) in series with the transconductor's drain node,
+whose admittance Yd holds the transconductor's output conductance Gd and the capacitance Cd of its
+drain, the quad's sources and their wiring. The switch passes the share Dsw of the drain current to
+the output. With the LO running, the quad adds its own output admittance Gq + s·Cq instead, and the
+conversion gain is the switched share of the RF current times 2/π times gm. In both states the
+follower's gain follows::
 
-With Zg = s·L, Af = 1 and no Cf, Cn or Cgd, L = Co/(gmp·gmf) cancels the output pole, which
-``tests/test_model.py`` checks with twice that L as well.
+   Zg(s)    = 1 / (1/(RL + s·L) + 1/Rd + s·Cg)
+   Af(s)    = Af0 · exp(-s·τf) / (1 + s/ωf)
+   Y(s)     = 1/Ro + s·Co + s·Cf·(1 - Af(s)) - (gmp - s·Cgd)·((gmf + s·Cn)·Af(s) - s·Cgd)·Zg(s)
+   Yd(s)    = Gd + s·Cd
+   Ysw(s)   = gds·Yd(s) / (gms + gds + Yd(s))
+   Dsw(s)   = (gms + gds) / (gms + gds + Yd(s))
+   Hheld(s) = gm · Dsw(s) · Af(s) / (Y(s) + Ysw(s))
+   H(s)     = share · 2/π · gm · Af(s) / (Y(s) + Gq + s·Cq)
+
+Ysw is gds in series with Yd/(1 + gms/gds), so a switch in triode (gms small against gds) puts the
+drain node on the output, and a switch in saturation hides it. With Zg = s·L, Af = 1 and no Cf, Cn or
+Cgd, L = Co/(gmp·gmf) cancels the output pole, which ``tests/test_model.py`` checks with twice that
+L as well. Without the drain node (Gd = Cd = 0) the held response is gm·Af/Y, the plain RC pole in
+narrow mode, which the tests also check.
 
 The model bench (``python3 -m jacmix.modelbench``, a command bench of ``signoff/mixer.toml``)
 measures every term at the corner, with the core extracted, from the decks in ``benches/model/``.
@@ -396,12 +409,19 @@ feedback inductors of ``ip/jacmix.spice``.
    * - terms
      - deck
      - measurement
+   * - gms, gds, Gd, Cd
+     - ``switch.sp``, ``load.sp``
+     - Quad held switched. A differential test current into the transconductor's drains with the
+       outputs shorted by 100 pF gives the drain node's admittance gms + gds + Yd and the share of
+       the current that the on-switches pass, and so gms + gds and Yd. The drain node's voltage
+       over the output's, with the test current into the outputs, gives gds. Conductances at
+       0.1 GHz, Cd at 2 GHz.
    * - Ro, Co, Cf, Af0, ωf, τf
      - ``load.sp``
      - A differential test current into the outputs, quad held switched, the load gates held for
-       AC by a low-pass from their own node. Ro from the conductance at 0.1 GHz. The follower's
-       pole from its loss at 4 GHz and its delay from the phase left at 2 GHz. Cf and Co from the
-       admittance at 2 GHz.
+       AC by a low-pass from their own node, less the held switch's Ysw. Ro from the conductance
+       at 0.1 GHz. The follower's pole from its loss at 4 GHz and its delay from the phase left at
+       2 GHz. Cf and Co from the admittance at 2 GHz.
    * - gmp, Cgd
      - ``load.sp``
      - The load gates driven alone, output current over gate voltage at 0.1 GHz and 2 GHz.
@@ -414,7 +434,7 @@ feedback inductors of ``ip/jacmix.spice``.
      - The gate node's impedance with the outputs shorted by 100 pF, less the inductor, at 2 GHz.
    * - gm
      - ``load.sp``
-     - The held quad's output current per RF pin voltage at 0.5 GHz.
+     - The held quad's output current per RF pin voltage at 0.5 GHz, over the switch's Dsw.
    * - share
      - ``share.sp``
      - The IF current into outputs shorted by 100 pF with the LO running and RF at -30 dBm, after
@@ -422,7 +442,7 @@ feedback inductors of ``ip/jacmix.spice``.
    * - Gq, Cq
      - ``quadout.sp``
      - A 20 µA test current at 1 GHz into the outputs with the LO running, less the model's load
-       admittance.
+       admittance Y, which holds no switch, so Gq + s·Cq is all that the running quad adds.
    * - compression
      - ``gmcurve.sp``, ``stackcurve.sp``
      - Quad held, 0.5 GHz tones. The transconductor's current into shorted outputs at the pin
@@ -443,7 +463,10 @@ The bench then runs ``benches/conv.sp`` at 2 GHz IF and prints gain_error_db, th
 difference. ``make model MODE=wide CORNER=tt`` gave Ro 311 Ω, Co 170 fF, Cf 79 fF, gmp 21.6 mS,
 Cgd 41 fF, gmf 4.9 mS, Cn 80 fF, Rd 285 Ω, Cg 243 fF, gm 21.2 mS, a share of 0.73, Gq 0.95 mS,
 and a follower of 0.873 with its pole at 9.6 GHz and 6.2 ps of delay, so gmp·gmf·L/Co is 0.69.
-Its figures against the transistors, the sweep from ``make sweep-if`` (``results/sweep_if.csv``):
+These terms come from the fit before the model had its held state, which lumped the held switch
+into Ro and Co and gave gm as the switch's current. The present fit moves the converting gains at
+0.1 to 4 GHz by at most 0.08 dB (the same block results fitted both ways at the five corners, on
+the schematic). Its figures against the transistors, the sweep from ``make sweep-if`` (``results/sweep_if.csv``):
 
 .. list-table::
    :header-rows: 1
@@ -480,3 +503,145 @@ width. Applied to a copy, ``make model MODE=wide CORNER=tt`` read Rd 474 Ω agai
 model gain of 10.58 dB at 4 GHz against 10.47 dB, and the loops bench with the core extracted read
 a peak return ratio of 0.99 at ss_bcs and 0.91 at tt, past the 0.8 of peak_return_ratio_dm, which
 its entry names.
+
+
+The model's two states
+----------------------
+
+The model gives the IF response in both states of the quad from one set of terms. Held switched,
+it is the response that the ifac bench measures and that if_flatness judges. Converting, it is the
+response that a user of the IF sees. The runs below are all on the schematic:
+``signoff sim benches/crossings.toml model --corner C --schematic --samples 0 --out build/model_C``
+for the model, ``signoff sim benches/crossings.toml ifac --corner tt,ss,ss_cold,ss_bcs,ff
+--schematic --samples 0`` for the held transistors, and ``signoff sim benches/crossings.toml conv
+--corner C --schematic --samples 0 --at fif=0.5e9,4e9`` for the converting ones. Each departure is
+from the state's own 0.5 GHz value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (run)
+     - tt
+     - ss
+     - ss_cold
+     - ss_bcs
+     - ff
+   * - flat_db, transistors held (ifac)
+     - 1.78
+     - 1.03
+     - 3.36
+     - 3.56
+     - 2.21
+   * - model_flat_held_db (model)
+     - 1.61
+     - 1.15
+     - 3.41
+     - 3.72
+     - 2.19
+   * - 4 GHz, transistors held (ifac)
+     - -0.34
+     - -1.03
+     - -3.36
+     - +3.45
+     - -0.09
+   * - 4 GHz, model held (model)
+     - -0.51
+     - -1.15
+     - -3.41
+     - +3.64
+     - -0.28
+   * - 4 GHz, transistors converting (conv)
+     - +2.28
+     - +1.50
+     - -1.26
+     - +3.65
+     - +1.93
+   * - 4 GHz, model converting (model)
+     - +3.92
+     - +2.94
+     - +0.10
+     - +4.83
+     - +3.39
+   * - model_flat_converting_db (model)
+     - 3.94
+     - 2.94
+     - 1.62
+     - 4.83
+     - 3.87
+   * - gain_error_db at 2 GHz (model)
+     - 0.061
+     - 0.064
+     - 0.234
+     - 0.048
+     - 0.145
+
+All figures are in dB. The held model follows ifac within 0.17 dB in flatness, within 0.27 dB at
+every IF from 0.1 to 4 GHz (the largest near 3 GHz at ss), and within 0.02 dB in absolute gain at
+0.5 GHz. The earlier fit, read without Gq and Cq, already came within 0.26 dB of the same flatness
+figures, because the held switch's admittance hardly changes across the band. What the held state
+changes is the split: Ro and Co no longer hold the switch, and Gq + s·Cq is all that the running
+quad adds. The held switch's terms from the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - tt
+     - ss
+     - ss_cold
+     - ss_bcs
+     - ff
+   * - switch gm + gmb (mS)
+     - 15.9
+     - 13.1
+     - 14.5
+     - 13.8
+     - 18.3
+   * - switch gds (mS)
+     - 3.32
+     - 4.52
+     - 2.61
+     - 3.46
+     - 1.77
+   * - transconductor's output conductance Gd (mS)
+     - 2.46
+     - 2.58
+     - 1.78
+     - 6.82
+     - 2.57
+   * - drain node Cd (fF)
+     - 131
+     - 129
+     - 127
+     - 136
+     - 134
+   * - Ysw at 1 GHz (mS, fF)
+     - 0.38, 17.9
+     - 0.58, 25.1
+     - 0.25, 15.9
+     - 0.99, 14.1
+     - 0.20, 9.3
+   * - Ro without the switch (Ω)
+     - 351
+     - 347
+     - 389
+     - 265
+     - 349
+   * - running quad Gq (mS)
+     - 1.73
+     - 2.04
+     - 0.96
+     - 2.40
+     - 1.09
+
+At ss_bcs the transconductor's own output conductance is 6.8 mS, so through the switch it gives
+the output about 1 mS, which the earlier fit counted in Ro (210 Ω there against 265 Ω without it).
+
+Converting, the model rises 1.2 to 1.6 dB more than the transistors at 4 GHz, at every corner, and
+its 0.5 GHz gain lies 0.12 to 0.21 dB below theirs. The model holds Gq and Cq at the 1 GHz of the
+quadout deck and the share at the 24.5 GHz of the share deck, while at 4 GHz IF the RF is at
+28 GHz. At tt, the quadout deck at 4 GHz gave Gq 1.93 mS and Cq 4.5 fF, and the share deck at 4 GHz
+IF a share of 0.679 against 0.706. Those two values alone bring the model's 4 GHz converting gain from
+10.65 to 9.56 dB against 9.21 dB on the transistors (both decks run once by hand from the tt model
+run's folder). So the converting model needs the running quad's admittance and the share as
+functions of the IF before it can design the converting response to 1.5 dB. The held model does not.

@@ -142,13 +142,12 @@ def read_sweeps(folder, names):
     return freq, sweeps
 
 
-def switch_terms(freq, drain, shorted, reverse):
+def switch_terms(freq, drain, division, reverse):
     """The held on-switch and the transconductor's drain node, per side, from three responses: the
-    drain node's voltage for a unit current into it with the outputs shorted, the current that the
-    switch then passes to the outputs, and the drain node's voltage over the output's when the
-    output is driven."""
+    drain node's voltage for a unit current into it with the outputs shorted, the share of that
+    current that the switch passes to the outputs, and the drain node's voltage over the output's
+    when the output is driven."""
     node = 1 / drain
-    division = shorted
     drain_node = at(freq, (1 - division) * node, LOW)
     switch_input = at(freq, division * node, LOW)
     conductance = at(freq, reverse * node, LOW).real
