@@ -85,6 +85,104 @@ flipped-voltage-follower IF buffer removed it, and its loss no longer follows th
 The gain is not yet a resistor ratio (doc/design_review.rst, N6): the loads' output conductance,
 1.42 to 2.2 mS per side, exceeds the sense resistors', 0.85 to 1.04 mS.
 
+Terms of the output resistance
+------------------------------
+
+The same budget bench breaks 1/Ro into its terms per side at the held operating point (the quad
+held with xm1 and xm4 on). The sense resistor's term is its small-signal resistance, the load's its
+drain conductance, the follower's the conductance of its gate bias resistor, and the transconductor
+seen through the on switch is gds·gds_on/(gds + gds_on + gm_on + gmb_on) of the two devices in series.
+What the four terms leave of 1/Ro in narrow mode is given as the rest. Gq is what the running quad
+adds, from a 20 µA test tone at 1.5 GHz into the outputs with the LO running, less the held
+admittance without its switch term. All in mS per side, from ``signoff sim benches/crossings.toml
+budget --corner tt,ss,ss_cold,ss_bcs,ff --schematic --samples 0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sense
+     - load
+     - transconductor through the switch
+     - follower bias
+     - rest
+     - 1/Ro narrow
+     - 1/Ro wide
+     - Gq running
+     - load current (mA)
+   * - tt
+     - 0.97
+     - 1.76
+     - 0.31
+     - 0.12
+     - 0.17
+     - 3.33
+     - 2.97
+     - 1.64
+     - 3.38
+   * - ss
+     - 0.87
+     - 1.90
+     - 0.49
+     - 0.11
+     - 0.19
+     - 3.56
+     - 3.23
+     - 1.92
+     - 3.59
+   * - ss_cold
+     - 0.89
+     - 1.57
+     - 0.21
+     - 0.11
+     - 0.15
+     - 2.93
+     - 2.60
+     - 0.90
+     - 2.63
+   * - ss_bcs
+     - 1.06
+     - 2.37
+     - 0.60
+     - 0.14
+     - 0.64
+     - 4.82
+     - 4.43
+     - 1.99
+     - 4.45
+   * - ff
+     - 1.08
+     - 1.65
+     - 0.16
+     - 0.14
+     - 0.13
+     - 3.16
+     - 2.81
+     - 1.03
+     - 3.21
+
+The resistors give only 25% (ss_bcs) to 39% (ff) of 1/Ro in narrow mode. The loads' drain
+conductance is the largest term at every corner and follows their current, which the constant-gm
+bias raises from 2.63 mA at ss_cold to 4.45 mA at ss_bcs to hold the transconductance against the
+mobility and the resistors. At ss_bcs the transconductor sits 16 mV above its saturation voltage in
+the held state (gds 3.78 mS against 1.46 mS at ss_cold), which gives the largest through term and
+most of the rest. With the LO running, Gq is as large as the loads at the hot corners and about
+half of them cold, so the converting Ro spreads more than the held one. The feedback lowers 1/Ro
+by 0.33 to 0.39 mS at 0.5 GHz in wide mode. The model's Ro therefore ranges over 226 to 384 Ω held
+(208 to 342 Ω in narrow mode), with the running quad's conductance on top.
+
+Making Ro a ratio was tried in scratch copies with resistor pull-ups from VDD to each output (rppd,
+carrying 25 to 40% of the DC, so that the loads carry less and the pull-ups add a poly term), a
+wider transconductor and quad at the same current, a stronger LO tail, a retuned feedback, and a
+transconductor bias that follows the resistor but not the mobility. The pull-ups make the held
+response flatter (worst corner 1.7 to 2.3 dB against 3.56 dB) and cut the compression at ss_cold to
+0.61 dB, but the conversion gain falls with Ro at every corner, and at ss_bcs, where the current
+and the running quad's conductance are largest, it falls to 2.1 to 3.2 dB on the schematic, below
+conversion_gain with the 0.4 dB that extraction costs there. The resistor-following bias takes the
+gain at ss_bcs up by 1.5 dB and narrows Ro's spread to 1.31 times, but the response then follows
+the passives, and no setting of the feedback held both ss_cold and ff with the peak return ratio
+under 0.8. The attempts and their figures are in ``doc/failures.rst``, and none was kept.
+
 Held-switched AC against conversion at 4 GHz IF
 ------------------------------------------------
 

@@ -71,6 +71,60 @@ Compression at -12 dBm
    (3.23 dB at ss_bcs to 8.70 dB at ff, core extracted) leaves no room to lower it there without losing
    conversion_gain at ss_bcs.
 
+Ro not a ratio of resistors
+   The budget bench's terms of 1/Ro (doc/design.rst, "Terms of the output resistance") show the
+   resistors giving 25 to 39% of the output conductance, the loads the largest term and the running
+   quad's Gq (0.90 to 1.99 mS) as much again, all following the transconductor's current, which
+   spreads from 2.63 mA (ss_cold) to 4.45 mA (ss_bcs). A load whose Ro is set by resistors was
+   tried in scratch copies, with ifac at the five corners and loops, conv and p1db at the corners
+   named, all on the schematic through ``signoff sim benches/crossings.toml``. Attempts on this
+   load, 3:
+
+   1. rppd pull-ups of 6 µm by 11 µm (about 500 Ω) from VDD to each output, carrying about 30% of
+      the DC at tt; the transconductor 90 µm wide at the same current (its replica 1.29 µm), the quad
+      40 µm with the tank at 0.33 nH, the damping resistor 4 µm wide and the neutralization 8 µm
+      square. ifac: 0.43, 1.10, 2.28, 1.51 and 0.45 dB (tt, ss, ss_cold, ss_bcs, ff); loops met
+      (peak return ratio 0.74 at ss_bcs, common-mode margin 78° or more); compression 0.61 dB at
+      ss_cold. Conversion fell to 2.13 dB at ss_bcs and 4.47 dB at ss_cold, and the quad saw only
+      0.24 V of LO at ss_cold. A neutralization of 12 µm square took the worst flatness to 1.72 dB
+      but the peak return ratio to 1.15 with 36° of margin at ss_bcs.
+   2. Pull-ups of 6 µm by 16 µm (about 700 Ω), the LO tail 84 µm (42 times IBLO) for the larger quad,
+      the neutralization 10 µm square. ifac: 0.41, 1.01, 2.34, 1.82 and 0.44 dB; conversion 4.77,
+      2.73, 5.52 and 6.38 dB (tt, ss_bcs, ss_cold, ff), with 0.30 to 0.43 V of LO at the quad.
+   3. The sense resistors at 2 µm by 24 µm (about 3 kΩ) and the pull-ups at 6 µm by 13 µm, so that
+      the pull-ups carry the DC share and the gain returns: ifac 0.68, 1.62, 3.23, 1.47 and 0.81 dB;
+      conversion 5.31, 3.20, 6.19 and 7.06 dB (tt, ss_bcs, ss_cold, ff), 3.0 dB from ss_bcs to
+      ss_cold against 4.0 dB for the present circuit.
+
+   4. The transconductor's bias from a rppd of about 13 kΩ from VDD into its replica (later a PMOS
+      diode over a rppd of about 15 kΩ mirrored into it, which gave the same transconductance
+      within 0.1 mS at tt, ss_bcs and ff), so that its current follows the resistor and the supply
+      but not the mobility, with the quad's gate bias 0.1 to 0.15 V lower (the LO buffer's replica resistor
+      at 3 to 4 µm) to give the quad room at the LO crossings. Without pull-ups the load current
+      spread 2.1 to 3.6 mA in place of 2.6 to 4.5 mA, Ro 350 to 457 Ω (1.31 times), and conversion
+      7.54, 6.04, 5.16, 7.27 and 8.00 dB (tt, ss, ss_bcs, ss_cold, ff), 1.5 dB more at ss_bcs than
+      the present circuit; compression 1.04 dB at tt, 1.11 dB at ss_cold and 0.89 dB at ff. The
+      higher Ro lowered the output pole, and ifac drooped 5.1 to 5.2 dB at ss and ss_cold. With
+      pull-ups of about 600 Ω and the feedback retuned (1.25 nH, damping 4 µm, neutralization 9 µm
+      square) the worst flatness was 2.17 dB, drooping at ss and ss_cold and peaking at ff, the
+      peak return ratio rose to 0.96 at ss_bcs, and conversion fell to 2.13 dB there; with
+      stronger damping the return ratio fell to 0.48 to 0.52 but the flatness stayed at 2.28 dB.
+
+   Beside these, the transconductor was widened to 110 and 130 µm at the same and at 21% more
+   current, and the quad and LO tail were changed without pull-ups (conversion 4.09 dB at ss_bcs,
+   but flatness 4.64 dB at ss_cold and compression 1.28 dB there). More current lowered the gain at
+   ss_bcs (1.98 dB), because the transconductor and quad there already sit at the edge of
+   saturation at 1.14 V, and a wider transconductor raised the held gain without the conversion.
+   None of the attempts keeps conversion_gain and peak_return_ratio_dm while meeting if_flatness
+   and compression, and none was kept, so no new load was drawn. Two things were learnt. The gain
+   spread is set by the transconductor's bias: with the constant-gm bias every transistor term of
+   Ro follows a current that spreads 1.7 times over the corners, and a bias that follows the
+   resistor alone takes the gain at ss_bcs up by 1.5 dB. The flatness is then set by the resistors
+   themselves: once Ro is a ratio, Ro·Co spreads with the passives (wcs against bcs), while the
+   feedback's gmp·gmf·L/Co falls at wcs, so ss and ss_cold droop where ff peaks. Holding the
+   response needs a feedback tail whose current rises with the sheet resistance, which the bias
+   block does not yet provide.
+
 IBQ above the bias block's output range at ss_cold
    The quad-gate replica in the LO buffer needs IBQ within 30 mV of VDD at ss_cold, where the bias
    block's cascoded PMOS output needs 0.19 V. The replica current then falls and the quad sources
