@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed (R1 to R10), and a second readi
 the specification added S1 and S2. The review of the first circuit gave C1 to C7. The new
 active-feedback load, its common-mode loop and the IF buffer were then read, before the core was
 drawn, by a reviewer that had no part in them and was given only the specification, the plan and
-the netlists; its cases are N1 to N8. Each finding is kept below with the test or run that now
+the netlists; its cases are N1 to N8. The review of the drawn core and the release gave D1 to D8,
+and the reading of the plan's revision after it P1 to P4. Each finding is kept below with the test or run that now
 covers it. Figures are from the final ``signoff run signoff/mixer.toml`` (signoff 1.6c, 2026-12-23, verdict OPEN), with the core
 extracted, unless a row names another run; the runs outside CI are named where they are used, and
 their figures are on the schematic.
@@ -271,6 +272,86 @@ Findings
      - Within the 20 mV of the plan at every corner; the mismatch error is within the amplifier's
        range (-1.75 to +3 mA of load current).
      - Row conversion_gain_mismatch; the review's operating points.
+   * - D1
+     - Sizes alone cannot make the wide response flat: its natural frequency and Q follow Ro (211
+       to 357 Ω fitted), which the loads' and the running quad's conductance set as much as the
+       sense resistors, and the best sizes-only variant broke the peak return ratio at ff.
+     - serious
+     - Not fixed. The terms of 1/Ro were measured first: the resistors give 25 to 39% of it, and
+       every transistor term follows the transconductor's current (2.63 to 4.45 mA). Four
+       attempts at a ratio load (pull-ups, a wider transconductor and quad, a resistor-following
+       bias, the feedback retuned) each broke conversion_gain at ss_bcs or peak_return_ratio_dm,
+       and none was kept. if_flatness stays in ``signoff/pending``.
+     - Budget bench at the five corners (doc/design.rst, "Terms of the output resistance"); ifac,
+       loops and conv on scratch copies (doc/failures.rst, "Ro not a ratio of resistors"); row
+       if_flatness.
+   * - D2
+     - The held-switched response and conversion disagree by 2.6 dB at 4 GHz at tt, because the
+       running quad adds Gq and removes the held switch's drain node.
+     - serious
+     - The model has both states: the held switch's node (on switch in series with the
+       transconductor's drain node) and, converting, the running quad's Gq + s·Cq. Held, it is
+       within 0.27 dB of ifac from 0.1 to 4 GHz at the five corners (schematic). Converting, it
+       rises 1.2 to 1.6 dB more than the transistors at 4 GHz, because Gq, Cq and the switched
+       share are taken at one IF. The converting response is not yet within 1.5 dB at tt and ff.
+     - Model bench figures model_flat_held_db and model_flat_converting_db (doc/design.rst, "The
+       model's two states"); ``make sweep-if`` at tt, ss and ff (doc/design.rst, "Long sweeps").
+   * - D3
+     - Compression is the stack's headroom at the high-gain corners: at ss_cold both the load's top
+       and the transconductor's drain are within about 40 mV of their limits at -12 dBm.
+     - serious
+     - Not fixed. Less gain at the cold corners took compression to 0.61 dB at ss_cold, but only
+       with pull-ups that cost conversion_gain at ss_bcs (D1). compression stays in
+       ``signoff/pending``.
+     - Row compression, with p1db's transconductor_vds_v, quad_crossing_vds_v and load_vsd_v at the
+       -12 dBm peak; ``make p1db-full``.
+   * - D7
+     - At ss transistors, best-case passives, 85 C and 1.32 V the quad sees 0.50 V of LO, device
+       stress reaches 1.668 V and the peak return ratio 0.855.
+     - moderate
+     - Not fixed. The LO tail follows the bias block's 1/R², and a tail that does not rise with
+       best-case resistors is not yet built. Listed under crossings in ``signoff/pending``.
+     - Crossings run (doc/design.rst, "Crossings").
+   * - D8
+     - A newcomer's first hour: no first command or times in the set-up, make typ deleting results
+       on a bad argument, no verdict from make model, misleading plots and row counts.
+     - moderate
+     - Every make target checks its arguments before it deletes or simulates anything, make model
+       checks for matplotlib first and prints a verdict against model_agreement, make typ judges
+       only the wide-mode 0.5 GHz gain, the plots mark 4 GHz and each corner's 1 dB point, and the
+       README's set-up ends with make typ and make test and their times.
+     - ``tests/test_arguments.py``, ``tests/test_plots.py``, ``tests/test_tables.py`` and
+       ``tests/test_datasheet.py``; ``make typ TYP_FIF=abc`` stops with exit 2 and keeps
+       build/.
+   * - P1
+     - A DC source at the outputs carrying 0.8 of the transconductor's current leaves the loads a
+       small difference of two large currents, which mismatch and drift move by 25 to 37%.
+     - serious
+     - No source was kept. The pull-ups tried carried 25 to 40% of the DC. The loads carry the
+       whole current, printed by the budget bench at the five corners.
+     - Budget bench, load_ma.
+   * - P2
+     - A tracked PMOS source has the least headroom at ss_bcs, where its current is highest and
+       the hole mobility lowest.
+     - serious
+     - No source was kept; the resistor pull-ups tried need no saturation voltage. p1db prints the
+       loads' source-drain voltage at the peak.
+     - Row compression (load_vsd_v).
+   * - P3
+     - A source large enough for its current puts 80 to 310 fF on each output and brings the
+       feedback's share k back up.
+     - serious
+     - No source was kept. The rppd pull-ups add a few femtofarads, which the attempts' ifac runs
+       include.
+     - doc/failures.rst, "Ro not a ratio of resistors".
+   * - P4
+     - Ro keeps a third, transistor term of at least 1.18 mS at ss_bcs besides the resistors and
+       the loads.
+     - serious
+     - Confirmed and measured: at ss_bcs the transconductor through the on switch gives 0.60 mS and
+       the rest 0.64 mS in narrow mode, because the transconductor sits 16 mV above saturation in
+       the held state; the running quad's Gq is 0.90 to 1.99 mS. Not reduced (D1).
+     - Budget bench (doc/design.rst, "Terms of the output resistance").
 
 Changes to the plan
 -------------------

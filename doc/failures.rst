@@ -78,7 +78,7 @@ Ro not a ratio of resistors
    spreads from 2.63 mA (ss_cold) to 4.45 mA (ss_bcs). A load whose Ro is set by resistors was
    tried in scratch copies, with ifac at the five corners and loops, conv and p1db at the corners
    named, all on the schematic through ``signoff sim benches/crossings.toml``. Attempts on this
-   load, 3:
+   load, 4:
 
    1. rppd pull-ups of 6 µm by 11 µm (about 500 Ω) from VDD to each output, carrying about 30% of
       the DC at tt; the transconductor 90 µm wide at the same current (its replica 1.29 µm), the quad
