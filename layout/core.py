@@ -2,20 +2,11 @@
 
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
-Sizes (w, l, ng) are read from ip/core.spice and the blocks that it instantiates, every time.
-ROWS stacks rows of units and channels from the bottom up, each row centred on the vertical axis,
-with the units right of the axis mirrored. A device named n times in the rows is split into n
-parallel units, a resistor item (name, k) into k series segments. COVERS lays capacitors over the
-rows beside a channel. CHANNELS gives each channel its tracks, bottom up, and the nets on each.
-
-Every terminal sends straight Metal3 stubs to its net's Metal4 lane in the channels that its row
-names for it, across any rows between; a capacitor's plates reach their lanes on Metal5. A lane
-spans only its stubs. RISERS joins a net's lanes in several channels on a vertical Metal3 line,
-at an x or at the left (L) or right (R) edge; nets in SPLIT keep a lane on each side of the axis,
-each joined to its own edge.
-
-The script stops and says what to change wherever the tables and the netlist disagree, or a stub
-finds no free place.
+One half of the core is drawn and mirrored about x = 0 with its P and N nets swapped; items on the
+axis are drawn whole. Sizes (w, l, ng) are read from ip/*.spice every run. Every stub, via array,
+lane and riser is sized from CURRENT against the limits of the SG13G2 Process Specification,
+section 2.15 (Maximum Current Densities). The script draws no route of its own choosing: where
+two nets meet, it stops and names them.
 """
 
 import math
@@ -29,122 +20,94 @@ ROOT = Path(__file__).resolve().parent.parent if "__file__" in globals() else Pa
 OUT = ROOT / "build" / "layout" / "core.gds"
 TOP = "core"
 
-L = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
-     "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0),
-     "tm1": (126, 0), "nwell": (31, 0)}
-LABEL = (50, 25)
+# worst DC current of each device's channel in mA, at ss_bcs from layout/currents.toml (op of the
+# whole mixer); a quad device is taken as fully on, carrying its side's whole transconductor current
+CURRENT = {"gm.xm1": 4.2, "gm.xm2": 4.2, "quad.xm1": 4.2, "quad.xm2": 4.2, "quad.xm3": 4.2, "quad.xm4": 4.2,
+           "afload.xmlp": 4.2, "afload.xmln": 4.2, "afload.xmsk": 3.1, "afload.xmdv": 2.4, "afload.xmft": 1.4,
+           "afload.xmfp": 0.7, "afload.xmfn": 0.7, "afload.xmws": 0.7}
+SMALL = 0.1  # every other device
 
-# rows, bottom up
-# a row: its items left to right, where each role's stubs go, and options
-# roles: g, s, d of a mos; a, b of a resistor; t (top plate) and b of a capacitor; rail of taps and
-# dummies. A device's own name gives a dict of its roles, and by_net sends a net's stubs anywhere.
-# options: gate "up" or "down"; bar "s" or "d", the side strapped on a Metal1 bar beyond the
-# diffusion opposite the gates (the other is strapped on Metal2 across the fingers); align "top";
-# flip (resistors with their heads at the top); turn (resistors lying along the row); swap
-# (resistors joined the other way round); near (roles with one stub, at the strap's end nearest the axis)
+# rows and channels, bottom up
+TWIST = 6.0  # free of stubs about the axis, where twisted pairs cross
+# ("channel", name, tracks): a track holds its left-half net, the right half its twin; ("twist", A, B)
+# is two tracks that swap at the axis; a net listed twice serves the row below on its lower track
+# ("row", name, left half from the edge in, axis items left to right, options)
+# options: gate "up"/"down"; high, the diffusion wired on the gate's side ("s" or "d", per device in
+# own); rail, the side of the ties' stubs; t and b, the sides of a capacitor's plates; flip, resistors
+# with their heads up
 ROWS = [
-    ("channel", "rf"),
-    ("row", "input", ["gm.xccp", ("gap", 1.2), ("gm.xrbp", 2), ("gm.xrbn", 2), ("gap", 1.2), "gm.xccn"],
-     dict(t="rf", b="gate", a="gate"), dict(align="top", flip={"gm.xrbp", "gm.xrbn"})),
-    ("channel", "gate"),
-    ("row", "gm", ["tap", "dummy", "gm.xm1", "tap", "gm.xmb", "tap", "gm.xm2", "dummy", "tap"],
-     dict(g="gate", s="gate", d="a", rail="gate", **{"gm.xmb": dict(d="gate")}),
-     dict(gate="down", bar="d", near={"d"}, split=True)),
-    ("channel", "a"),
-    ("row", "quad1", ["tap", "dummy", "quad.xm1", "quad.xm2", "quad.xm3", "quad.xm4", "dummy", "tap"],
-     dict(g="m", s="a", d="b", rail="m"), dict(gate="up", bar="s", split=True, at=dict(d=0.05, s=0.7, g=0.5))),
-    ("channel", "m"),
-    ("row", "quad2", ["afload.xrsp", ("gap", 3.0), "tap", "dummy", "quad.xm4", "quad.xm3", "quad.xm2", "quad.xm1",
-                      "dummy", "tap", ("gap", 3.0), "afload.xrsn"],
-     dict(g="m", s="a", d="b", rail="m", a="b", b="b"),
-     dict(gate="down", bar="d", split=True, at=dict(s=0.95, d=0.3, g=0.5), turn={"afload.xrsp", "afload.xrsn"}, swap={"afload.xrsp"})),
-    ("channel", "b"),
-    ("row", "load", ["tap", "dummy", "afload.xmlp", "tap", "afload.xmln", "dummy", "tap"],
-     dict(g="e", s="e", d="b", rail="e"), dict(gate="up", bar="d", near={"d", "g"}, split=True)),
-    ("channel", "e"),
-    ("row", "fb", ["afload.xcnp", ("gap", 0.6), "afload.xrdp", ("gap", 2.0), "tap", "dummy", "afload.xmfp", "tap",
-                   "afload.xmfn", "dummy", "tap", ("gap", 2.0), "afload.xrdn", ("gap", 0.6), "afload.xcnn"],
-     dict(g="f", s="f", d="e", rail="e", t="f", b="e", a="e"),
-     dict(gate="up", bar="d", split=True, at=dict(d=0.0), by_net={"VCM": "f"})),
-    ("channel", "f"),
-    ("row", "tail", [("afload.xrfp", 4), ("gap", 2.0), "tap", "afload.xmft", "afload.xmtb", "afload.xmft", "tap",
-                     ("gap", 2.0), ("afload.xrfn", 4)],
-     dict(d="f", g="g", s="g", rail="g", a="f", b="f", **{"afload.xmtb": dict(d="g")}),
-     dict(gate="up", bar="d")),
-    ("channel", "g"),
-    ("row", "misc_n", ["tap", "afload.xmin", "afload.xmtn", "afload.xmws", "afload.xmrd", "tap", "afload.xmsk", "tap",
-                       "afload.xmrs", "afload.xmcb", "tap"],
-     dict(d="g", g="h", s="h", rail="h"),
-     dict(gate="up", bar="d", by_net={"TREP": "h", "WIDEB": "h", "FBIAS": "h", "IBCM": "h"})),
-    ("channel", "h"),
-    ("row", "misc_p", ["tap", "afload.xmdv", "afload.xmtr", "afload.xmto", "tap", "afload.xmip", "afload.xmtp",
-                       "afload.xmrp", "tap", ("gap", 2.0), ("afload.xrfr", 2)],
-     dict(d="h", g="h", s="h", rail="h", a="i", b="i"),
-     dict(gate="up", bar="s", by_net={"FSRC": "i"}, flip={"afload.xrfr"})),
-    ("channel", "i"),
-    ("row", "amp_p", ["tap", "afload.xmem", "afload.xmed", "tap", "afload.xmef", "afload.xmeg", "tap"],
-     dict(d="k", g="k", s="i", rail="i"), dict(gate="up", bar="s")),
-    ("channel", "k"),
-    ("row", "amp_n", ["tap", "afload.xmeh", "afload.xmea", "afload.xmet", "afload.xmeb", "afload.xmei", "tap",
-                      "afload.xrz"],
-     dict(d="k", g="j", s="j", rail="j", a="j", b="j",
-          **{"afload.xmeh": dict(g="k"), "afload.xmei": dict(g="k"), "afload.xmet": dict(d="j")}),
-     dict(gate="up", bar="d", axis=3, flip={"afload.xrz"})),
-    ("channel", "j"),
+    ("channel", "rf", ["RFP", "IBGM"]),
+    ("row", "input", ["gm.xccp", ("gap", 1.2), ("gm.xrbp", 2)], ["gm.xcb"], dict(t="down", b="up", flip=True)),
+    ("channel", "gate", ["GATEP", "IBGM", "VSS"]),
+    ("row", "gm", ["tap", "dummy", "gm.xm1", "tap"], ["gm.xmb"],
+     dict(gate="down", high="s", rail="down", own={"gm.xmb": "d"})),
+    ("channel", "a", ["VSS", ("twist", "GMP", "GMN"), "VSS"]),
+    ("row", "quad1", ["tap", "dummy"], ["quad.xm1", "quad.xm2", ("gap", TWIST), "quad.xm3", "quad.xm4"], dict(gate="up", high="d", rail="down")),
+    ("channel", "m", [("twist", "OUTP", "OUTN"), "VSS", ("twist", "LOQP", "LOQN"), "VSS", ("twist", "OUTP", "OUTN")]),
+    ("row", "quad2", ["tap", "dummy"], ["quad.xm4", "quad.xm3", ("gap", TWIST), "quad.xm2", "quad.xm1"], dict(gate="down", high="d", rail="up")),
+    ("channel", "b", ["GMN", "VSS", "OUTP", "VDD"]),
+    ("row", "load", ["afload.xrsp", ("gap", 3.0), "tap", "dummy", "afload.xmlp", "tap"], [],
+     dict(gate="up", high="s", rail="up")),
+    ("channel", "e", ["LGP", "SENSE", "VDD", "TGATE", "IBFB"]),
+    ("row", "tail", ["tap", "afload.xmft"], ["afload.xmtb"], dict(gate="down", high="s", rail="down", own={"afload.xmtb": "d"})),
+    ("channel", "t", ["VDD", "FTAIL"]),
+    ("row", "fb", ["afload.xcnp", ("gap", 1.2), ("afload.xrdp", 2), ("gap", 3.0), "tap", "dummy", "afload.xmfp", "tap"], [],
+     dict(gate="up", high="d", rail="up", t="up", b="up", flip=True)),
+    ("channel", "f", ["VDD", "GP", "VCM", "FGP", ("twist", "IFN", "IFP"), "FBIAS", "VSS"]),
+    ("row", "fcap", ["afload.xcfp", ("gap", 1.2), ("afload.xrfp", 4)], ["afload.xcfb"], dict(t="down", b="down")),
+    ("channel", "g", ["VCM", "VSS"]),
+    ("row", "vcm_n", ["tap", "afload.xmsk", "tap", "afload.xmws"], ["afload.xmrd"],
+     dict(gate="up", high="s", rail="up", own={"afload.xmrd": "d"})),
+    ("channel", "h", ["CTL", "TREP", "VSS", "VCM", "TGATE", "TREP"]),
+    ("row", "vcm_p", ["tap", "afload.xmdv"], ["afload.xmtr"], dict(gate="down", high="d", rail="up")),
+    ("channel", "i", ["VDD", "VSS", "TGATE"]),
 ]
-
-# capacitors laid over the rows beside a channel: (channel, "up" or "down" from it, items)
-COVERS = [
-    ("f", "up", ["afload.xcfp", ("gap", 1.2), "afload.xcfb", ("gap", 1.2), "afload.xcfn"]),
-    ("top", "down", ["afload.xcc", ("gap", 1.2), "gm.xcb"]),
-    ("top", "up", ["afload.xcvd"]),
+# the bias and error amplifier rows are whole, their items from left to right
+AXIS_ROWS = [
+    ("row", "bias_n", [], ["tap", "afload.xmin", "afload.xmtn", "afload.xmrs", "afload.xmcb", "afload.xmet", "tap"],
+     dict(gate="up", high="d", rail="down")),
+    ("channel", "j", ["WIDEB", "IBFB", "FBIAS", "IBCM", "ETAIL", "WIDE", "VDD", "IBFB", "WIDEB", "FSRC", "FBIAS"]),
+    ("row", "bias_p", [], ["tap", "afload.xmto", "afload.xmip", "afload.xmtp", "afload.xmrp", "tap", ("gap", 2.0), ("afload.xrfr", 2)],
+     dict(gate="down", high="s", rail="down", own={"afload.xmtp": "d", "afload.xmrp": "d"}, flip=True)),
+    ("channel", "k", ["TGATE", "WIDEB", "FBIAS", "VDD", "FSRC", "CTL", "DA", "DB", "DC"]),
+    ("row", "amp_p", [], ["tap", "afload.xmem", "afload.xmed", "tap", "afload.xmef", "afload.xmeg", "tap"],
+     dict(gate="down", high="d", rail="up")),
+    ("channel", "l", ["VDD", "CTL", "DC", "ETAIL", "VREF", "SENSE", "VSS"]),
+    ("row", "amp_n", [], ["tap", "afload.xmea", "afload.xmeb", "afload.xmeh", "afload.xmei", "tap", ("gap", 1.2), "afload.xrz"],
+     dict(gate="down", high="d", rail="down", own={"afload.xmea": "s", "afload.xmeb": "s"}, flip=True)),
+    ("channel", "n", ["DA", "DB", "VSS", "CZ", "VDD"]),
+    ("row", "caps", [], ["afload.xcc", "afload.xcvd"], dict(t="up", b="down")),
+    ("channel", "top", ["CTL", "VCM"]),
 ]
+ROWS += AXIS_ROWS
 
-# a channel's tracks, bottom up; nets that share a track keep apart along it, and a rail may take
-# a second track (VSS2)
-CHANNELS = {
-    "rf": ["RFP RFN"],
-    "gate": ["GATEP GATEN", "IBGM", "VSS"],
-    "a": ["GMP", 2.4, "GMN"],
-    "m": ["LOQP", 1.5, "LOQN VSS"],
-    "b": ["OUTP", 2.4, "OUTN SENSE"],
-    "e": ["LGP LGN", "VDD", "GP GN"],
-    "f": ["VSS", "FBIAS", "IFN", "IFP", "VCM", "FTAIL", "FGP FGN"],
-    "g": ["VCM", "IBFB", "TGATE", "VDD"],
-    "h": ["VSS", "CTL", "TREP", "WIDE", "WIDEB", "IBCM", "FBIAS", "VCM", "TGATE", "IBFB", "VDD"],
-    "i": ["VDD", "FSRC"],
-    "k": ["DA", "DB", "DC", "CTL"],
-    "j": ["VSS", "ETAIL", "VREF", "SENSE", "IBCM", "CZ"],
-    "top": ["VSS", "IBGM", "CTL", "CZ", "VCM", "VDD"],
-}
-
-# vertical lines that join a net's lanes: at an x, or at the left (L) or right (R) edge beyond the
-# rows, in the order of EDGE_ORDER outwards; nets in SPLIT keep one lane on each side of the axis
-RISERS = {"VSS": ["L", "R"], "VDD": ["L", "R"], "SENSE": ["L", "R"], "IBGM": ["L"],
-          "VCM": [-36.6], "TGATE": [35.0], "IBFB": [36.6], "CTL": [38.2], "CZ": [33.4], "FBIAS": [-33.4], "IBCM": [-35.0]}
-SPLIT = {"VSS", "VDD", "SENSE"}
-EDGE_ORDER = ["VSS", "VDD", "SENSE", "IBGM"]
+# nets joined across channels on Metal3 beyond the rows, by slot from the edge outwards; a P or N
+# net's twin rises at the other edge, any other net at both
+RISERS = {"GMN": 0, "OUTP": 1, "VCM": 2, "TGATE": 3, "IBFB": 4, "IBGM": 5, "SENSE": 6, "FBIAS": 7, "TREP": 8,
+          "CTL": 9, "ETAIL": 10, "DA": 11, "DB": 12, "DC": 13, "WIDEB": 14, "FSRC": 15}
+PAIRS = ("OUT", "GM", "LOQ", "G", "LG", "FG", "IF", "RF", "GATE")
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
+
+# limits, SG13G2 Process Specification, section 2.15: mA per um of width or per cut
+J = {"m1": 1.0, "m2": 2.0, "m3": 2.0, "m4": 2.0, "m5": 2.0}
+CUT = {"cont": 0.3, "via1": 0.4, "via2": 0.4, "via3": 0.4, "via4": 0.4, "topvia1": 1.4, "topvia2": 10.0}
 
 # geometry, um
 GRID = 0.005
-NWELL_MARGIN = 1.5  # beyond the units, so the buried layer that the deck derives covers the ties
-GAP = {"mos": 0.6, "res": 0.8, "cap": 1.2}
-LANE, SUPPLY_LANE, LANE_SPACE = 0.5, 0.8, 0.9
-CHANNEL_MARGIN = 0.6
-STUB, STUB_SPACE = 0.3, 0.3
-REACH = 0.7
-SPLIT_FINGER, SPLIT_SHARE = 1.2, 0.45  # fingers this wide or wider are split, each role contacted on this share
-EDGE, EDGE_PITCH = 1.0, 1.6
-VIA = {"via1": (0.19, 0.22, 0.05), "via2": (0.19, 0.22, 0.05), "via3": (0.19, 0.22, 0.05),
-       "via4": (0.19, 0.22, 0.05), "cont": (0.16, 0.18, 0.07), "topvia1": (0.42, 0.42, 0.42)}
+STUB, STUB_GAP, LANE, TRACK_GAP, MARGIN = 0.7, 0.35, 0.7, 0.5, 0.8
+NWELL_MARGIN, EDGE, RISER_PITCH, SPINE = 1.5, 1.5, 3.0, 4.0
+VIA = {"cont": (0.16, 0.18), "via1": (0.19, 0.22), "via2": (0.19, 0.22), "via3": (0.19, 0.22), "via4": (0.19, 0.22),
+       "topvia1": (0.42, 0.42), "topvia2": (0.9, 1.06)}
+SPACE = {"m2": 0.25, "m3": 0.25, "m4": 0.25, "m5": 0.25, "tm1": 1.64, "tm2": 2.0}
+L = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
+     "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
+     "topvia2": (133, 0), "tm2": (134, 0), "nwell": (31, 0)}
+LABEL = (50, 25)
 
 
 class Stop(Exception):
     pass
 
-
-# netlist
 
 def number(text):
     match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[munpfk]?)", text.strip().lower())
@@ -153,103 +116,124 @@ def number(text):
     return float(match[1]) * {"": 1, "k": 1e3, "meg": 1e6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[match[2]]
 
 
-def subcircuits():
-    """{name: (ports, [(instance, nodes, model, params)])} from every file in ip/."""
-    found = {}
-    for path in sorted((ROOT / "ip").glob("*.spice")):
-        lines = []
-        for raw in path.read_text(encoding="utf-8").splitlines():
-            text = raw.split(";")[0].rstrip()
-            if text.strip().startswith("+") and lines:
-                lines[-1] += " " + text.strip()[1:]
-            elif text.strip() and not text.strip().startswith("*"):
-                lines.append(text.strip())
-        current = None
-        for line in lines:
-            words = line.split()
-            if words[0].lower() == ".subckt":
-                current = found[words[1].lower()] = ([w.upper() for w in words[2:] if "=" not in w], [])
-            elif words[0].lower() == ".ends":
-                current = None
-            elif current is not None and words[0][0] in "xX":
-                nodes = [w for w in words[1:] if "=" not in w]
-                params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
-                current[1].append((words[0].lower(), [n.upper() for n in nodes[:-1]], nodes[-1].lower(), params))
-    return found
-
-
 KIT = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim"}
 
 
 def devices():
-    """The core's devices, flat: {block.instance: (kind, nets, {w, l, ng} in um)}, and its ports."""
-    subs = subcircuits()
+    """{block.instance: (kind, nets, {w, l, ng})} of the core, flat, and the core's ports."""
+    subs = {}
+    for path in sorted((ROOT / "ip").glob("*.spice")):
+        lines = []
+        for raw in path.read_text(encoding="utf-8").splitlines():
+            text = raw.split(";")[0].strip()
+            if text.startswith("+") and lines:
+                lines[-1] += " " + text[1:]
+            elif text and not text.startswith("*"):
+                lines.append(text)
+        for line in lines:
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                current = subs[words[1].lower()] = ([w.upper() for w in words[2:] if "=" not in w], [])
+            elif words[0][0] in "xX" and current is not None:
+                nodes = [w for w in words[1:] if "=" not in w]
+                params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+                current[1].append((words[0].lower(), [n.upper() for n in nodes[:-1]], nodes[-1].lower(), params))
+            elif words[0].lower() == ".ends":
+                current = None
     if TOP not in subs:
         raise Stop(f"ip/*.spice defines no subcircuit {TOP}")
-    ports, elements = subs[TOP]
-    flat, owner = {}, {}
-
-    def add(name, nets, model, params):
-        if model not in KIT:
-            raise Stop(f"{name}: {model} is no device that this script draws")
-        if number(params.get("m", "1")) != 1:
-            raise Stop(f"{name}: draw copies as instances of their own, not m=")
-        size = {"w": number(params["w"]) * 1e6, "l": number(params["l"]) * 1e6, "ng": int(params.get("ng", "1"))}
-        flat[name] = (KIT[model], nets, size)
-
-    for instance, nodes, model, params in elements:
-        if model in KIT:
-            add(f"{TOP}.{instance}", nodes, model, params)
-            continue
-        if model not in subs:
+    flat = {}
+    for instance, nodes, model, params in subs[TOP][1]:
+        inner_ports, inner = subs.get(model, ([], None))
+        if inner is None:
             raise Stop(f"{TOP}.{instance}: no subcircuit {model} in ip/")
-        inner_ports, inner = subs[model]
         outside = dict(zip(inner_ports, nodes))
-        for name, inner_nodes, inner_model, inner_params in inner:
-            nets = []
-            for node in inner_nodes:
-                if node not in outside and owner.setdefault(node, model) != model or node in ports and node not in outside:
-                    raise Stop(f"the inner net {node} of {model} has a name used elsewhere in {TOP}: rename it")
-                nets.append(outside.get(node, node))
-            add(f"{model}.{name.lower()}", nets, inner_model, inner_params)
-    return flat, ports
+        for name, inner_nodes, kit_model, values in inner:
+            if kit_model not in KIT:
+                raise Stop(f"{model}.{name}: {kit_model} is no device that this script draws")
+            if number(values.get("m", "1")) != 1:
+                raise Stop(f"{model}.{name}: draw copies as instances of their own, not m=")
+            size = {"w": number(values["w"]) * 1e6, "l": number(values["l"]) * 1e6, "ng": int(values.get("ng", "1"))}
+            flat[f"{model}.{name}"] = (KIT[kit_model], [outside.get(n, n) for n in inner_nodes], size)
+    return flat, subs[TOP][0]
 
 
-# drawing helpers
+def twin(net):
+    stem = net[:-1]
+    return stem + {"P": "N", "N": "P"}[net[-1]] if stem in PAIRS and net[-1] in "PN" else net
+
+
+def mirror_device(flat, name):
+    kind, nets, _ = flat[name]
+    want = [twin(n) for n in nets]
+    for other, (okind, onets, _) in flat.items():
+        if okind == kind and (onets == want or kind == "rppd" and sorted(onets[:2]) == sorted(want[:2]) and onets[2:] == want[2:]):
+            return other
+    raise Stop(f"{name}: no device has its nets with P and N swapped; put it on the axis")
+
+
+# drawing
 
 ly = db.Layout()
 ly.dbu = 0.001
 ly.technology_name = "sg13g2"
 LIB = db.Library.library_by_name("SG13_dev")
 layer = {name: ly.layer(*spec) for name, spec in L.items()}
+SHAPES = []  # (layer, box, net) of everything wired, for the collision check
 
 
 def snap(value):
     return round(value / GRID) * GRID
 
 
-def box(cell, name, x1, y1, x2, y2):
-    x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
-    cell.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+def box(cell, name, x1, y1, x2, y2, net=None):
+    shape = db.DBox(*map(snap, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
+    cell.shapes(layer[name]).insert(shape)
+    if net is not None:
+        SHAPES.append((name, shape, net))
+    return shape
 
 
-def vias(cell, name, x1, y1, x2, y2):
-    """As many cuts as fit in x1..x2, y1..y2 with their enclosure all round."""
-    size, space, enclosure = VIA[name]
-    x1, x2, y1, y2 = min(x1, x2) + enclosure, max(x1, x2) - enclosure, min(y1, y2) + enclosure, max(y1, y2) - enclosure
-    nx, ny = (max(0, int((span - GRID + space + 1e-6) // (size + space))) for span in (x2 - x1, y2 - y1))
-    if not nx or not ny:
-        raise Stop(f"no room for {name} in {x2 - x1 + 2 * enclosure:.3f} x {y2 - y1 + 2 * enclosure:.3f} um")
+def fit(name, span, enclosure):
+    size, space = VIA[name]
+    return max(0, int((span - 2 * enclosure + space + 1e-6) // (size + space)))
+
+
+PLACED = {}  # cuts already in the top cell, by layer and grid cell
+
+
+def vias(cell, name, x1, y1, x2, y2, ex=0.05, ey=0.05, net=None):
+    """As many cuts as fit, centred; the count of cuts in the box. In the top cell a cut too near
+    another is left out, so arrays of one net that overlap share their cuts."""
+    size, space = VIA[name]
+    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
+    nx, ny = fit(name, x2 - x1, ex), fit(name, y2 - y1, ey)
+    if nx > 3 and ny > 3 and name.startswith("via"):
+        space = 0.29
+        nx, ny = (max(0, int((s - 2 * e + space + 1e-6) // (size + space))) for s, e in ((x2 - x1, ex), (y2 - y1, ey)))
+    pitch = size + space
     x0 = math.ceil(((x1 + x2 - nx * size - (nx - 1) * space) / 2 - 1e-9) / GRID) * GRID
     y0 = math.ceil(((y1 + y2 - ny * size - (ny - 1) * space) / 2 - 1e-9) / GRID) * GRID
-    for i in range(nx):
-        for j in range(ny):
-            x, y = x0 + i * (size + space), y0 + j * (size + space)
+    spots = [(snap(x0 + i * pitch), snap(y0 + j * pitch)) for i in range(nx) for j in range(ny)]
+    if cell.name != TOP:
+        for x, y in spots:
             box(cell, name, x, y, x + size, y + size)
+        return len(spots)
+    placed = PLACED.setdefault(name, {})
+    for x, y in spots:
+        key = (round(x), round(y))
+        near = [q for dx in (-1, 0, 1) for dy in (-1, 0, 1) for q in placed.get((key[0] + dx, key[1] + dy), ())]
+        if all(abs(qx - x) >= size + 0.22 - 1e-6 or abs(qy - y) >= size + 0.22 - 1e-6 for qx, qy in near):
+            box(cell, name, x, y, x + size, y + size, net)
+            placed.setdefault(key, []).append((x, y))
+        elif "debug" in globals():
+            print("skip", name, x, y, near, x1, y1, x2, y2)
+    inside = [q for key in {(round(x), round(y)) for x, y in spots} for q in placed.get(key, ())
+              if x1 <= q[0] and q[0] + size <= x2 and y1 <= q[1] and q[1] + size <= y2]
+    return len(set(inside))
 
 
 def pcell(name, **params):
-    """One PCell variant. IHP's PCells take their sizes as strings."""
     declaration = LIB.layout().pcell_declaration(name)
     given = {key: f"{value:.6g}u" if isinstance(value, float) else str(value) for key, value in params.items()}
     cell = ly.cell(ly.add_pcell_variant(LIB, declaration.id(), given))
@@ -259,669 +243,583 @@ def pcell(name, **params):
 
 
 def boxes(cell, name):
-    """The distinct boxes of a layer, in um, the cell's own and its children's."""
     found, shapes = set(), cell.begin_shapes_rec(layer[name])
     while not shapes.at_end():
-        if shapes.shape().is_box() or shapes.shape().is_polygon():
-            found.add(shapes.shape().dbox.transformed(shapes.dtrans()) if shapes.shape().is_box()
-                      else shapes.shape().dpolygon.transformed(shapes.dtrans()).bbox())
+        found.add(shapes.shape().dbbox().transformed(shapes.dtrans()))
         shapes.next()
     return sorted(found, key=lambda b: (b.left, b.bottom))
-
-
-class Unit:
-    """A piece of a row: its cell, its gap to the next, and per role its straps, each (layer, x1, x2,
-    y1, y2): a Metal1 or Metal2 strap where a stub may land anywhere along x1..x2, or a Metal5 tab of
-    a capacitor, which runs on to its lane from the edge y1 (y2 says which way it leaves)."""
-
-    def __init__(self, cell, straps, gap, frame=None):
-        self.cell, self.straps, self.gap = cell, straps, gap
-        self.box = frame or cell.dbbox()
 
 
 CELLS = {}
 
 
-def cached(key, make):
+def unit_cell(key, make):
+    """A unit: (cell, frame, straps), each strap (role, layer, x1, x2, y1, y2, side, stubs) with side
+    +1 or -1 in the unit's frame; stubs on one side share their slots when their straps overlap."""
     if key not in CELLS:
         CELLS[key] = make()
     return CELLS[key]
 
 
-def mos_unit(kind, w, l, ng, bar, split=False):
-    """A MOS with its gates joined by a poly bar above the fingers (Metal1 on it), the bar role's
-    columns run down to a Metal1 bar below the diffusion, and the other role's joined on Metal2
-    across the fingers. Split, the bar role is contacted on the lower part of each finger and the
-    other on the upper part, where its Metal2 strap lies; otherwise the PCell's full columns stay
-    and the strap lies low."""
+def stubs_for(current, strap_layer, height):
+    """Stubs that carry current: each limited by its Metal3 and by the cuts that fit under it."""
+    cuts = fit("via2", STUB, 0.05) * fit("via2", height, 0.05)
+    each = min(J["m3"] * STUB, CUT["via2"] * cuts, CUT["via1"] * cuts if strap_layer == "m1" else 99)
+    if each <= 0:
+        raise Stop(f"a strap {height:.2f} um high holds no via under a stub")
+    return max(1, math.ceil(current / each - 1e-9))
+
+
+def mos_unit(kind, w, l, ng, high, current):
     wf = w / ng
-    if wf < 0.5 - 1e-9:
-        raise Stop(f"{kind} w={w:g}u ng={ng}: fingers under 0.5 um leave no room for the Metal2 strap")
-    band_role = {"s": "d", "d": "s"}[bar]
-    split = split and wf >= SPLIT_FINGER
+    low = {"s": "d", "d": "s"}[high]
+    split = wf >= 1.2
 
     def make():
-        cell = ly.create_cell(f"{kind}_w{w:g}_l{l:g}_ng{ng}_{bar}{'_split' if split else ''}".replace(".", "p"))
+        cell = ly.create_cell(f"{kind}_w{w:g}_l{l:g}_ng{ng}_{high}_{current:g}".replace(".", "p"))
         device = pcell(kind, w=w, l=l, ng=ng)
-        columns = [b for b in boxes(device, "m1") if b.top >= wf - 1e-3 and b.bottom <= 1e-3]
-        columns = sorted({(round(b.left, 3), round(b.right, 3)): b for b in columns}.values(), key=lambda b: b.left)
+        columns = sorted({(round(b.left, 3)): b for b in boxes(device, "m1") if b.top >= wf - 1e-3 and b.bottom <= 1e-3}.values(),
+                         key=lambda b: b.left)
         fingers = [b for b in boxes(device, "poly") if b.height() > wf]
         if len(columns) != ng + 1 or len(fingers) != ng:
             raise Stop(f"{kind} w={w:g} l={l:g} ng={ng}: found {len(columns)} contact columns and {len(fingers)} gates")
         cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
         role = {n: "s" if n % 2 == 0 else "d" for n in range(ng + 1)}
+        per_column = current * min(2, ng) / ng
         if split:
-            # the PCell's contacts and Metal1 give way to staggered ones, so that a source column
-            # and the drain column beside it face each other over almost none of their length
+            # each role contacted on its own part of every finger, under its own Metal2 strap, so no
+            # finger carries its current along narrow Metal1
             cell.flatten(True)
             for name in ("cont", "m1"):
                 cell.shapes(layer[name]).clear()
             cell.shapes(ly.layer(8, 2)).clear()
-            reach = wf * SPLIT_SHARE
+            h = (wf - 0.3) / 2
+            region = {high: (wf - h, wf - 0.02), low: (0.02, h)}
             for n, column in enumerate(columns):
-                low = role[n] == bar
-                c1, c2 = (0.07, reach) if low else (wf - reach, wf - 0.07)
-                count = max(1, int((c2 - c1 + 0.18 + 1e-6) // 0.34))
-                start = c1 if low else c2 - count * 0.34 + 0.18
+                y1, y2 = region[role[n]]
+                count = int((y2 - y1 - 0.1 + 0.18 + 1e-6) // 0.34)
+                start = (y1 + y2 - count * 0.34 + 0.18) / 2
                 for k in range(count):
-                    y = start + k * 0.34
-                    box(cell, "cont", column.left, y, column.right, y + 0.16)
-                box(cell, "m1", column.left, start - 0.05, column.right, start + count * 0.34 - 0.18 + 0.05)
-        role = {n: "s" if n % 2 == 0 else "d" for n in range(ng + 1)}
-        # gates
+                    box(cell, "cont", column.left, start + k * 0.34, column.right, start + k * 0.34 + 0.16)
+                box(cell, "m1", column.left - 0.025, y1, column.right + 0.025, y2)
+                cuts = vias(cell, "via1", column.left - 0.025, y1, column.right + 0.025, y2, ex=0.01)
+                if per_column > min(count * CUT["cont"], cuts * CUT["via1"]):
+                    raise Stop(f"{kind} w={w:g} ng={ng}: {per_column:.2f} mA a finger is over its contacts and vias; use longer fingers")
+            straps = {r: region[r] for r in (high, low)}
+        else:
+            if per_column > 0.36:
+                raise Stop(f"{kind} w={w:g} ng={ng}: {per_column:.2f} mA a finger is over narrow Metal1; use fingers of 1.2 um or more")
+            for n, column in enumerate(columns):
+                if role[n] == low:
+                    box(cell, "m1", column.left, -0.5, column.right, 0.1)
+            h = min(0.4, wf - 0.1)
+            for n, column in enumerate(columns):
+                if role[n] == high:
+                    cx = column.center().x
+                    box(cell, "m1", cx - 0.15, 0.05, cx + 0.15, 0.05 + h)
+                    vias(cell, "via1", cx - 0.15, 0.05, cx + 0.15, 0.05 + h)
+            straps = {high: (0.05, 0.05 + h), low: (-0.8, -0.5)}
         g1, g2 = wf + 0.25, wf + 0.61
         p1, p2 = min(f.left for f in fingers), max(f.right for f in fingers)
         if p2 - p1 < 0.5:
             p1, p2 = (p1 + p2) / 2 - 0.25, (p1 + p2) / 2 + 0.25
         for finger in fingers:
             box(cell, "poly", finger.left, wf, finger.right, g2)
+        n_gate, n_high = 1, stubs_for(current, "m2", straps[high][1] - straps[high][0])
+        n_low = stubs_for(current, "m2" if split else "m1", straps[low][1] - straps[low][0])
+        reach = max(0.0, (n_gate + n_high) * (STUB + STUB_GAP) - (p2 - p1), n_low * (STUB + STUB_GAP) - (p2 - p1))
+        x1 = p1 - reach  # a narrow unit's straps reach out beyond it
         box(cell, "poly", p1, g1, p2, g2)
-        vias(cell, "cont", p1, g1, p2, g2)
-        box(cell, "m1", p1, g1 + 0.03, p2, g2 - 0.03)
-        # bar below the diffusion
-        ends = [c.center().x for n, c in enumerate(columns) if role[n] == bar]
-        b1, b2 = min(ends) - 0.2, max(ends) + 0.2
-        if b2 - b1 < 0.6:
-            b1, b2 = (b1 + b2) / 2 - 0.3, (b1 + b2) / 2 + 0.3
-        # a narrow unit has no room for three stubs side by side, so its straps reach out beyond it
-        narrow = columns[-1].right - columns[0].left < 2.5
-        rightward = sum(ends) / len(ends) > (columns[0].left + columns[-1].right) / 2 + 1e-3
-        if narrow and rightward:
-            b2 += REACH
-        elif narrow:
-            b1 -= REACH
-        for n, column in enumerate(columns):
-            if role[n] == bar:
-                box(cell, "m1", column.left, -0.5, column.right, 0.1)
-        box(cell, "m1", b1, -0.8, b2, -0.5)
-        # Metal2 strap
-        h = min(0.4, wf - 0.1)
-        y1, y2 = (wf - 0.1 - h, wf - 0.1) if split else (0.05, 0.05 + h)
-        xs = [c.center().x for n, c in enumerate(columns) if role[n] == band_role]
-        for cx in xs:
-            box(cell, "m1", cx - 0.15, y1, cx + 0.15, y2)
-            vias(cell, "via1", cx - 0.15, y1, cx + 0.15, y2)
-        s1, s2 = min(xs) - 0.15, max(xs) + 0.15
-        if narrow and rightward:
-            s1 = min(s1, columns[0].left - REACH)
-        elif narrow:
-            s2 = max(s2, columns[-1].right + REACH)
-        box(cell, "m2", s1, y1, s2, y2)
-        straps = {"g": [("m1", p1, p2, g1 + 0.03, g2 - 0.03)], bar: [("m1", b1, b2, -0.8, -0.5)],
-                  band_role: [("m2", s1, s2, y1, y2)]}
-        frame = cell.dbbox() + db.DBox(b1, -0.8, b2, g2) + db.DBox(s1, y1, s2, y2)
-        return Unit(cell, straps, GAP["mos"], frame)
+        if not vias(cell, "cont", p1, g1, p2, g2, ex=0.07, ey=0.07):
+            raise Stop(f"{kind} w={w:g} l={l:g} ng={ng}: no contact fits on its gates")
+        box(cell, "m1", x1, g1 + 0.03, p2, g2 - 0.03)
+        ends = [c for n, c in enumerate(columns) if role[n] == high]
+        box(cell, "m2", min(x1, ends[0].left - 0.025), straps[high][0], max(p2, ends[-1].right + 0.025), straps[high][1])
+        ends = [c for n, c in enumerate(columns) if role[n] == low]
+        box(cell, "m2" if split else "m1", min(x1, ends[0].left - 0.025), straps[low][0], max(p2, ends[-1].right + 0.025),
+            straps[low][1])
+        result = [("g", "m1", x1, p2, g1 + 0.03, g2 - 0.03, 1, n_gate, 0.0), (high, "m2", x1, p2, *straps[high], 1, n_high, current),
+                  (low, "m2" if split else "m1", x1, p2, *straps[low], -1, n_low, current)]
+        return cell, cell.dbbox() + db.DBox(x1, -0.8, p2, g2), result
 
-    return cached(("mos", kind, w, l, ng, bar, split), make)
+    return unit_cell(("mos", kind, w, l, ng, high, current), make)
 
 
-def tap_unit(kind):
+def tap_unit(kind, side):
     def make():
-        cell = ly.create_cell(kind)
-        tie = pcell(kind, w="1u", l="1u")
-        cell.insert(db.DCellInstArray(tie.cell_index(), db.DTrans()))
-        return Unit(cell, {"rail": [("m1", 0.2, 0.8, 0.35, 0.65)]}, GAP["mos"])
+        cell = ly.create_cell(f"{kind}_{side}")
+        cell.insert(db.DCellInstArray(pcell(kind, w="1u", l="1u").cell_index(), db.DTrans()))
+        return cell, cell.dbbox(), [("rail", "m1", 0.08, 0.92, 0.08, 0.92, side, 1, 0.0)]
 
-    return cached(("tap", kind), make)
+    return unit_cell(("tap", kind, side), make)
 
 
 def res_unit(w, l, segments):
-    """A resistor as segments in series, side by side, joined at alternate ends on Metal1."""
-
     def make():
         cell = ly.create_cell(f"rppd_w{w:g}_l{l:g}_x{segments}".replace(".", "p"))
         part = pcell("rppd", w=w, l=l / segments, b="0")
         pitch = w + 1.0
-        body = boxes(part, "polyres") if "polyres" in layer else None
-        pins = sorted(boxes(part, "m1"), key=lambda b: b.bottom)
-        low, high = pins[0], pins[-1]
+        low, high = sorted(boxes(part, "m1"), key=lambda b: b.bottom)[::len(boxes(part, "m1")) - 1]
         for n in range(segments):
             cell.insert(db.DCellInstArray(part.cell_index(), db.DTrans(n * pitch, 0)))
         for n in range(segments - 1):
             pin = high if n % 2 == 0 else low
             box(cell, "m1", n * pitch + pin.left, pin.bottom, (n + 1) * pitch + pin.right, pin.top)
-        last = (segments - 1) * pitch
-        far = high if segments % 2 else low
-        straps = {"a": [("m1", low.left, low.right, low.bottom, low.top)],
-                  "b": [("m1", last + far.left, last + far.right, far.bottom, far.top)]}
-        del body
-        return Unit(cell, straps, GAP["res"])
+        far, last = (high if segments % 2 else low), (segments - 1) * pitch
+        return cell, cell.dbbox(), [("a", "m1", low.left, low.right, low.bottom, low.top, -1, 1, SMALL),
+                                    ("b", "m1", last + far.left, last + far.right, far.bottom, far.top,
+                                     1 if segments % 2 else -1, 1, SMALL)]
 
-    return cached(("res", w, l, segments), make)
+    return unit_cell(("res", w, l, segments), make)
 
 
-def cap_unit(w, l, edges):
-    """A MIM capacitor. Its top plate leaves on a TopMetal1 tab for a Metal5 island beyond the plate,
-    its bottom plate on a Metal5 tab, each at the edge that edges gives ("up" or "down")."""
+def cap_unit(w, l, top_side, bottom_side):
+    """A MIM capacitor; its top plate leaves on a TopMetal1 tab for a Metal5 island beyond the plate."""
 
     def make():
-        cell = ly.create_cell(f"cmim_w{w:g}_l{l:g}_{edges['t']}_{edges['b']}".replace(".", "p"))
-        cap = pcell("cmim", w=w, l=l)
-        cell.insert(db.DCellInstArray(cap.cell_index(), db.DTrans()))
-        plate = boxes(cap, "m5")[0]
-        straps = {}
-        # top plate, near the left edge
-        tx1, tx2 = 0.6, 2.8
-        if edges["t"] == "up":
-            box(cell, "tm1", tx1, l - 2.4, tx2, plate.top + 3.6)
-            box(cell, "m5", tx1, plate.top + 1.4, tx2, plate.top + 3.6)
-            vias(cell, "topvia1", tx1, plate.top + 1.4, tx2, plate.top + 3.6)
-            straps["t"] = [("m5", tx1, tx2, plate.top + 1.4, 1)]
-        else:
-            box(cell, "tm1", tx1, plate.bottom - 3.6, tx2, 2.4)
-            box(cell, "m5", tx1, plate.bottom - 3.6, tx2, plate.bottom - 1.4)
-            vias(cell, "topvia1", tx1, plate.bottom - 3.6, tx2, plate.bottom - 1.4)
-            straps["t"] = [("m5", tx1, tx2, plate.bottom - 1.4, -1)]
-        # bottom plate, near the right edge
-        bx1, bx2 = w - 1.6, w - 0.4
-        edge = plate.top if edges["b"] == "up" else plate.bottom
-        straps["b"] = [("m5", bx1, bx2, edge, 1 if edges["b"] == "up" else -1)]
-        return Unit(cell, straps, GAP["cap"], plate)
+        cell = ly.create_cell(f"cmim_w{w:g}_l{l:g}_{top_side}_{bottom_side}".replace(".", "p"))
+        cell.insert(db.DCellInstArray(pcell("cmim", w=w, l=l).cell_index(), db.DTrans()))
+        plate = cell.dbbox()
+        edge = plate.top if top_side > 0 else plate.bottom
+        island = sorted((edge + 1.4 * top_side, edge + 3.6 * top_side))
+        box(cell, "tm1", 0.6, min(island[0], l - 2.4) if top_side > 0 else island[0], 2.8,
+            island[1] if top_side > 0 else max(island[1], 2.4))
+        box(cell, "m5", 0.6, *island[:1], 2.8, island[1])
+        vias(cell, "topvia1", 0.6, island[0], 2.8, island[1], ex=0.42, ey=0.42)
+        edge = plate.top if bottom_side > 0 else plate.bottom
+        straps = [("t", "m5", 0.6, 2.8, *island, top_side, 1, 0.0),
+                  ("b", "m5", w - 1.6, w - 0.4, *sorted((edge - 0.6 * bottom_side, edge)), bottom_side, 1, 0.0)]
+        return cell, plate + db.DBox(0.6, island[0], 2.8, island[1]), straps
 
-    return cached(("cap", w, l, edges["t"], edges["b"]), make)
+    return unit_cell(("cap", w, l, top_side, bottom_side), make)
 
 
 # placement
 
-def gap_unit(width):
-    return Unit(None, {}, 0.0, db.DBox(0, 0, width, 0))
+def gap_of(kind):
+    return {"cap": 1.2, "res": 0.8}.get(kind, 0.6)
 
 
-def item_key(item):
-    return item[0] if isinstance(item, tuple) else item
+def item_name(item):
+    if isinstance(item, tuple):
+        return None if item[0] == "gap" else item[0]
+    return None if item in ("tap", "dummy") else item
 
 
-def build_rows(flat):
-    """Every row's units: [(name, [(unit, {role: net}, rail, device, flipped)], directions, options)]."""
-    count = {}
+def build(flat):
+    """Every row as (name, units, options), each unit [made, trans, nets, device, kind] with x set."""
+    places = {}
     for entry in ROWS:
-        for item in entry[2] if entry[0] == "row" else []:
-            key = item_key(item)
-            if key not in ("tap", "dummy", "gap"):
-                count[key] = count.get(key, 0) + 1
-    for _, _, items in COVERS:
-        for item in items:
-            if item_key(item) != "gap":
-                count[item_key(item)] = count.get(item_key(item), 0) + 1
-    missing = sorted(set(flat) - set(count))
-    unknown = sorted(set(count) - set(flat))
+        if entry[0] == "row":
+            names = [item_name(i) for i in entry[2] if item_name(i)]
+            for name in names + [mirror_device(flat, n) for n in names] + [item_name(i) for i in entry[3] if item_name(i)]:
+                places[name] = places.get(name, 0) + 1
+    missing, unknown = sorted(set(flat) - set(places)), sorted(set(places) - set(flat))
     if missing or unknown:
-        raise Stop("ROWS and COVERS must place every device of the core: "
-                   + (f"not placed {', '.join(missing)}; " if missing else "")
-                   + (f"not in the netlist {', '.join(unknown)}" if unknown else ""))
-    used = {name: 0 for name in count}
-
-    def unit_for(item, directions, options, kind, neighbours):
-        if isinstance(item, tuple) and item[0] == "gap":
-            return gap_unit(item[1]), {}, False, "gap"
-        if item == "tap":
-            return tap_unit({"nmos": "ptap1", "pmos": "ntap1"}[kind]), {"rail": RAILS[kind]}, True, "tap"
-        if item == "dummy":
-            _, _, size = flat[neighbours[0]]
-            unit = mos_unit(kind, 2 * size["w"] / size["ng"], size["l"], 2, "s")
-            return unit, {role: RAILS[kind] for role in "sdg"}, True, "dummy"
-        device, segments = (item, 1) if isinstance(item, str) else item
-        dkind, nets, size = flat[device]
-        share, used[device] = used[device], used[device] + 1
-        if dkind in ("nmos", "pmos"):
-            if nets[3] != RAILS[dkind]:
-                raise Stop(f"{device}: its body is on {nets[3]}, not {RAILS[dkind]}")
-            pieces = count[device]
-            if size["ng"] < pieces:
-                raise Stop(f"{device}: ng={size['ng']} is fewer than its {pieces} places in ROWS")
-            ng = size["ng"] // pieces + (share < size["ng"] % pieces)
-            bar = options.get("bar", "s")
-            unit = mos_unit(dkind, size["w"] / size["ng"] * ng, size["l"], ng, bar, options.get("split", False))
-            return unit, {"d": nets[0], "g": nets[1], "s": nets[2]}, False, device
-        if dkind == "rppd":
-            if count[device] > 1:
-                raise Stop(f"{device}: give a resistor one place, with its segments as (name, k)")
-            if nets[2] != "VSS":
-                raise Stop(f"{device}: its body is on {nets[2]}, not the substrate (VSS)")
-            ends = {"a": nets[0], "b": nets[1]}
-            if device in options.get("swap", ()):
-                ends = {"a": nets[1], "b": nets[0]}
-            return res_unit(size["w"], size["l"], segments), ends, False, device
-        if count[device] > 1:
-            raise Stop(f"{device}: give a capacitor one place")
-        return None, {"t": nets[0], "b": nets[1]}, False, device
-
+        raise Stop("ROWS must place every device of the core: " + (f"not placed {', '.join(missing)}; " if missing else "")
+                   + (f"not in ip/ {', '.join(unknown)}" if unknown else ""))
     rows = []
     for entry in ROWS:
         if entry[0] != "row":
             continue
-        _, name, items, directions, options = entry
-        devices_here = [item_key(i) for i in items if item_key(i) not in ("tap", "dummy", "gap")]
-        kinds = {flat[d][0] for d in devices_here}
-        mos = kinds & {"nmos", "pmos"}
-        if len(mos) > 1:
+        _, name, left, axis, options = entry
+        kinds = {flat[item_name(i)][0] for i in left + axis if item_name(i)} & {"nmos", "pmos"}
+        if len(kinds) > 1:
             raise Stop(f"row {name} mixes nmos and pmos")
-        kind = mos.pop() if mos else "passive"
-        placed = []
-        for n, item in enumerate(items):
-            later = [item_key(i) for i in items[n + 1:] + items[:n][::-1]]
-            neighbours = [i for i in later if i in flat and flat[i][0] in ("nmos", "pmos")]
-            unit, nets, rail, device = unit_for(item, directions, options, kind, neighbours)
-            if unit is None:
-                edges = {role: ("up" if channel_side(name, route(directions, device, role, nets[role], options)) > 0 else "down")
-                         for role in ("t", "b")}
-                size = flat[device][2]
-                unit = cap_unit(size["w"], size["l"], edges)
-            placed.append((unit, nets, rail, device))
-        rows.append((name, placed, directions, options))
-    return rows
+        mos = kinds.pop() if kinds else None
+        flip = options.get("gate") == "down"
 
+        def unit(item, neighbour):
+            if item in ("tap", "dummy") and mos is None:
+                raise Stop(f"row {name}: a {item} needs a transistor in its row")
+            if item == "tap":
+                side = (1 if options.get("rail") == "up" else -1) * (-1 if flip else 1)
+                return tap_unit({"nmos": "ptap1", "pmos": "ntap1"}[mos], side), {"rail": RAILS[mos]}, "tap", "tap"
+            if item == "dummy":
+                size = flat[neighbour][2]
+                made = mos_unit(mos, 2 * size["w"] / size["ng"], size["l"], 2, options["high"], 0.0)
+                return made, dict.fromkeys("gsd", RAILS[mos]), "dummy", "mos"
+            device, segments = (item, 1) if isinstance(item, str) else item
+            kind, nets, size = flat[device]
+            if kind in ("nmos", "pmos"):
+                if nets[3] != RAILS[kind]:
+                    raise Stop(f"{device}: its body is on {nets[3]}, not {RAILS[kind]}")
+                if size["ng"] % places[device]:
+                    raise Stop(f"{device}: ng={size['ng']} does not split into its {places[device]} places in ROWS")
+                ng = size["ng"] // places[device]
+                high = options.get("own", {}).get(device, options["high"])
+                made = mos_unit(kind, size["w"] / places[device], size["l"], ng, high,
+                                round(CURRENT.get(device, SMALL) / places[device], 3))
+                return made, {"d": nets[0], "g": nets[1], "s": nets[2]}, device, "mos"
+            if kind == "rppd":
+                return res_unit(size["w"], size["l"], segments), {"a": nets[0], "b": nets[1]}, device, "res"
+            sides = [1 if options.get(role) == "up" else -1 for role in "tb"]
+            return cap_unit(size["w"], size["l"], *sides), {"t": nets[0], "b": nets[1]}, device, "cap"
 
-def route(directions, device, role, net, options):
-    """The channels that a role's stubs go to."""
-    own = directions.get(device, {}) if isinstance(directions.get(device), dict) else {}
-    where = own.get(role) or options.get("by_net", {}).get(net) or directions.get(role)
-    if where is None:
-        raise Stop(f"{device}: no channel for its role {role}")
-    return where if isinstance(where, list) else [where]
-
-
-def channel_side(row, channels):
-    order = [entry[1] for entry in ROWS]
-    here = order.index(row)
-    sides = {1 if order.index(c) > here else -1 for c in channels}
-    if len(sides) != 1:
-        raise Stop(f"row {row}: a capacitor's plate goes to one channel, above or below")
-    return sides.pop()
-
-
-def cover_units(flat):
-    placed = []
-    for channel, side, items in COVERS:
-        units = []
-        for item in items:
-            if item_key(item) == "gap":
-                units.append((gap_unit(item[1]), {}, "gap"))
-                continue
-            _, nets, size = flat[item]
-            edge = "down" if side == "up" else "up"
-            units.append((cap_unit(size["w"], size["l"], {"t": edge, "b": edge}), {"t": nets[0], "b": nets[1]}, item))
-        placed.append((channel, side, units))
-    return placed
-
-
-def transform(strap, trans):
-    """A strap in the top cell's frame."""
-    kind, x1, x2, y1, y2 = strap
-    if kind == "m5":
-        a = trans * db.DPoint(x1, y1)
-        b = trans * db.DPoint(x2, y1)
-        way = (trans * db.DPoint(0, y2)).y - (trans * db.DPoint(0, 0)).y
-        return kind, min(a.x, b.x), max(a.x, b.x), a.y, 1 if way > 0 else -1
-    b = db.DBox(x1, y1, x2, y2).transformed(trans)
-    return kind, b.left, b.right, b.bottom, b.top
-
-
-def row_width(units):
-    return sum(u.box.width() for u in units) + sum(max(u.gap, p.gap) for u, p in zip(units[1:], units))
-
-
-def orientation(unit, device, rail, options, kinds):
-    """The unit's own transformation before it is put in place: turned, flipped, or not."""
-    trans = db.DTrans()
-    if device in options.get("turn", ()):
-        trans = db.DTrans(db.DTrans.R270)
-    mos = rail or kinds.get(device) in ("nmos", "pmos")
-    if (mos and options.get("gate") == "down") or device in options.get("flip", ()):
-        trans = db.DTrans(db.DTrans.M0) * trans
-    return trans
-
-
-def place(rows, covers, kinds):
-    """Stacks the rows and channels and lays the covers. Returns the top cell, the terminals
-    [(net, strap, channels, where, near)], each channel's y range and the rows' half width."""
-    top = ly.create_cell(TOP)
-    terminals, channels, y, half = [], {}, 0.0, 0.0
-    built = {name: (placed, directions, options) for name, placed, directions, options in rows}
-    for entry in ROWS:
-        kind, name = entry[:2]
-        if kind == "channel":
-            height = channel_height(name)
-            channels[name] = (y, y + height)
-            y += height
-            continue
-        placed, directions, options = built[name]
-        shapes = [unit.box.transformed(orientation(unit, device, rail, options, kinds)) if unit.cell else unit.box
-                  for unit, nets, rail, device in placed]
-        # x of each item, the row centred, or the axis item on the axis
-        lefts, x = [], 0.0
-        for n, ((unit, *_), shape) in enumerate(zip(placed, shapes)):
-            if n:
-                x += max(unit.gap, placed[n - 1][0].gap)
-            lefts.append(x)
-            x += shape.width()
-        if "axis" in options:
-            centre = lefts[options["axis"]] + shapes[options["axis"]].width() / 2
-        else:
-            centre = x / 2
-        lefts = [left - centre for left in lefts]
-        real = [s for s, (u, *_) in zip(shapes, placed) if u.cell is not None]
-        span = max(s.height() for s in real)
-        runs, run = [], None
-        for (unit, nets, rail, device), shape, left in zip(placed, shapes, lefts):
-            if unit.cell is None:
-                continue
-            own = orientation(unit, device, rail, options, kinds)
-            if left + shape.width() / 2 > 1e-6:
-                own = db.DTrans(db.DTrans.M90) * own
-                shape = unit.box.transformed(own)
-            dy = y + span - shape.top if options.get("align") == "top" else y - shape.bottom
-            trans = db.DTrans(snap(left - shape.left), snap(dy)) * own
-            top.insert(db.DCellInstArray(unit.cell.cell_index(), trans))
-            placed_box = unit.box.transformed(trans)
-            if not unit.cell.name.startswith("cmim"):
-                half = max(half, abs(placed_box.left), abs(placed_box.right))
-            for role, straps in unit.straps.items():
-                if role not in nets:
+        def lay(items):
+            """Units left to right from x = 0, each [made, trans, nets, device, kind]."""
+            placed, x, previous = [], 0.0, None
+            mosfets = [item_name(i) for i in items + left + axis if item_name(i) and flat[item_name(i)][0] == mos]
+            for item in items:
+                if isinstance(item, tuple) and item[0] == "gap":
+                    x += item[1]
                     continue
-                if rail:
-                    where = directions["rail"] if isinstance(directions["rail"], list) else [directions["rail"]]
-                else:
-                    where = route(directions, device, role, nets[role], options)
-                prefer = None if rail else "near" if role in options.get("near", ()) else options.get("at", {}).get(role)
-                if isinstance(prefer, float) and left + shape.width() / 2 > 1e-6:
-                    prefer = 1.0 - prefer
-                for strap in straps:
-                    terminals.append((nets[role], transform(strap, trans), where, f"{name}/{device}/{role}", prefer))
-            if unit.cell.name.startswith("pmos") or unit.cell.name == "ntap1":
-                run = placed_box if run is None else run + placed_box
-            elif run is not None and not unit.cell.name.startswith(("nmos", "ptap")):
-                runs.append(run)
-                run = None
-        if run is not None:
-            runs.append(run)
-        # one nwell over each run of pmos units and their ties
-        for area in runs:
-            box(top, "nwell", area.left - NWELL_MARGIN, area.bottom - NWELL_MARGIN, area.right + NWELL_MARGIN,
-                area.top + NWELL_MARGIN)
-        y += span
-    # the capacitors laid over the rows; those hung from the top channel clear those that rise from
-    # lower channels, which sets where the top channel lies, and those that rise from it lie above all
-    rising = [(channels[channel][1] + 0.4 + max(u.box.height() for u, *_ in units if u.cell))
-              for channel, side, units in covers if side == "up" and channel != "top"]
-    hanging = [max(u.box.height() for u, *_ in units if u.cell) for channel, side, units in covers
-               if side == "down" and channel == "top"]
-    start = max([y] + [r + 1.2 + h + 0.4 for r in rising for h in hanging])
-    channels["top"] = (start, start + channel_height("top"))
-    for channel, side, units in covers:
-        c1, c2 = channels[channel]
-        x = -row_width([u for u, *_ in units]) / 2
-        for n, (unit, nets, device) in enumerate(units):
-            if n:
-                x += max(unit.gap, units[n - 1][0].gap)
-            if unit.cell is None:
-                x += unit.box.width()
-                continue
-            own = db.DTrans(db.DTrans.M90) if x + unit.box.width() / 2 > 1e-6 else db.DTrans()
-            shape = unit.box.transformed(own)
-            dy = c2 + 0.4 - shape.bottom if side == "up" else c1 - 0.4 - shape.top
-            trans = db.DTrans(snap(x - shape.left), snap(dy)) * own
-            top.insert(db.DCellInstArray(unit.cell.cell_index(), trans))
-            for role, straps in unit.straps.items():
-                for strap in straps:
-                    terminals.append((nets[role], transform(strap, trans), [channel], f"cover/{device}/{role}", None))
-            x += shape.width()
-    return top, terminals, channels, half
+                made, nets, device, kind = unit(item, mosfets[0] if mosfets else None)
+                if previous is not None:
+                    x += max(gap_of(kind), gap_of(previous))
+                previous = kind
+                own = db.DTrans(db.DTrans.M0) if (flip and kind in ("mos", "tap")) or (options.get("flip") and kind == "res") \
+                    else db.DTrans()
+                shape = made[1].transformed(own)
+                placed.append([made, db.DTrans(snap(x - shape.left), snap(-shape.bottom)) * own, nets, device, kind])
+                x += shape.width()
+            return placed, x
 
+        def shift(unit, dx):
+            unit[1] = db.DTrans(snap(dx), 0) * unit[1]
 
-def channel_height(name):
-    if name not in CHANNELS:
-        raise Stop(f"CHANNELS has no entry for the channel {name}")
-    return layout_tracks(name, 0.0)[1]
+        def mirror(unit):
+            unit[1] = db.DTrans(db.DTrans.M90) * unit[1]
 
-
-def layout_tracks(name, y0):
-    """The channel's tracks from y0 up: ({net: (y1, y2)}, height). A number between two tracks
-    is the space between them, in place of LANE_SPACE."""
-    spots, y, space = {}, y0 + CHANNEL_MARGIN, None
-    for entry in CHANNELS[name]:
-        if isinstance(entry, (int, float)):
-            space = entry
-            continue
-        if spots:
-            y += LANE_SPACE if space is None else space
-        space = None
-        width = max(SUPPLY_LANE if base(net) in RAILS.values() else LANE for net in entry.split())
-        for net in entry.split():
-            spots[net] = (y, y + width)
-        y += width
-    return spots, y + CHANNEL_MARGIN - y0
-
-
-def base(net):
-    """VSS2 is a second VSS track of a channel."""
-    return re.sub(r"\d+$", "", net) if net.rstrip("0123456789") in RAILS.values() else net
-
-
-def track_of(channels):
-    """{(net, channel): (y1, y2)}; a rail may hold several tracks of a channel, told apart by a digit."""
-    spots = {}
-    for name in CHANNELS:
-        if name not in channels:
-            raise Stop(f"CHANNELS names {name}, which ROWS lacks")
-        for net, place in layout_tracks(name, channels[name][0])[0].items():
-            spots[net, name] = place
-    return spots
-
-
-def twin(net):
-    if net[-1:] not in ("P", "N"):
-        return None
-    return net[:-1] + {"P": "N", "N": "P"}[net[-1]]
+        middle, width = lay(axis)
+        for unit_ in middle:  # centred on the axis, those right of it mirrored
+            shift(unit_, -width / 2)
+            shape = unit_[0][1].transformed(unit_[1])
+            if shape.center().x > 1e-6:
+                centre = shape.center().x
+                mirror(unit_)
+                shift(unit_, centre - unit_[0][1].transformed(unit_[1]).center().x)
+        half, span = lay(left)
+        for unit_ in half:
+            shift(unit_, -span - width / 2 - (0.6 if middle else 0.4))
+        other = []
+        for made, trans, nets, device, kind in half:
+            copy = [made, trans, {role: twin(net) for role, net in nets.items()},
+                    mirror_device(flat, device) if device in flat else device, kind]
+            mirror(copy)
+            other.append(copy)
+        rows.append((name, half + middle + other, options))
+    return rows
 
 
 # wiring
 
-def wire(top, terminals, channels, half, ports):
-    """Stubs, lanes, risers and labels. Returns every lane as {(net, channel): (x1, x2, y1, y2)}."""
-    spots = track_of(channels)
-    m3 = []  # (x1, x2, y1, y2, net) of every Metal3 line, to keep the stubs apart
-    lanes = {}  # (lane, channel): [x1, x2, track]
-    order = [entry[1] for entry in ROWS]
-
-    def free(x1, x2, y1, y2, net):
-        """No other Metal3 within the spacing; the net's own may lie exactly in line."""
-        return not any(a - STUB_SPACE < x2 and b + STUB_SPACE > x1 and c - STUB_SPACE < y2 and d + STUB_SPACE > y1
-                       and not (other == net and abs(a - x1) < 1e-6 and abs(b - x2) < 1e-6) for a, b, c, d, other in m3)
-
-    def track(net, channel, where):
-        for key in [net] + [f"{net}{n}" for n in range(2, 5)]:
-            if (key, channel) in spots:
-                return key, spots[key, channel]
-        raise Stop(f"{where}: {net} needs a track in channel {channel}: add it to CHANNELS['{channel}']")
-
-    pieces = []
-
-    def extend(net, key, channel, x1, x2):
-        pieces.append((net, key, channel, x1, x2))
-
-    # risers: where they run, reserved before the stubs
-    risers = []
-    edge = {"L": [n for n in EDGE_ORDER if "L" in RISERS.get(n, [])], "R": [n for n in EDGE_ORDER if "R" in RISERS.get(n, [])]}
-    for net, places in RISERS.items():
-        held = [c for c in CHANNELS if any(base(k) == net for t in CHANNELS[c] if isinstance(t, str) for k in t.split())]
-        if len(held) < 2:
-            raise Stop(f"RISERS['{net}'] joins fewer than two channels")
-        for where in places:
-            if where in ("L", "R"):
-                x = (-1 if where == "L" else 1) * (half + EDGE + edge[where].index(net) * EDGE_PITCH)
-            else:
-                x = where
-            ys = [spots[k, c] for c in held for k in [net, f"{net}2"] if (k, c) in spots]
-            risers.append((net, snap(x), min(y for y, _ in ys), max(y for _, y in ys), where))
-            m3.append((snap(x) - 0.25, snap(x) + 0.25, min(y for y, _ in ys), max(y for _, y in ys), net))
-
-    # stubs, those with the least room first, then the long ones
-    def reach(terminal):
-        net, strap, where, _, _ = terminal
-        return strap[0] == "m5", round(strap[2] - strap[1], 1), -max(abs(sum(channels[c]) / 2 - strap[3]) for c in where)
-
-    for net, strap, where, label, near in sorted(terminals, key=reach):
-        kind, x1, x2, y1, y2 = strap
-        for channel in where:
-            if channel not in channels:
-                raise Stop(f"{label}: no channel {channel}")
-            key, (t1, t2) = track(net, channel, label)
-            if kind == "m5":  # a capacitor's tab runs on to its lane, which may lie beside its island
-                plate = y1 - y2 * (1.4 if "/t" in label[-2:] else 0.0)
-                ya, yb = min(y1, t1 - 0.2), max(y1, t2 + 0.2)
-                if (y2 > 0 and ya < plate + (0.4 if "/t" in label[-2:] else 0.0)) or \
-                        (y2 < 0 and yb > plate - (0.4 if "/t" in label[-2:] else 0.0)):
-                    raise Stop(f"{label}: its lane in {channel} lies too near the plate, or beyond it")
-                box(top, "m5", x1, ya, x2, yb)
-                vias(top, "via4", x1, t1, x2, t2)
-                extend(net, key, channel, x1, x2)
-                continue
-            up = t1 > y2
-            ya, yb = (y1, t2) if up else (t1, y2)
-            lo, hi = x1 + STUB / 2, x2 - STUB / 2
-            if hi < lo:
-                lo = hi = (x1 + x2) / 2
-            if near == "near":
-                targets = [lo if abs(lo) < abs(hi) else hi]
-            elif near is not None:
-                targets = [lo + near * (hi - lo)]
-            elif hi - lo < 1.0:
-                targets = [lo]
-            else:
-                count = max(1, round((x2 - x1) / 10.0))
-                targets = [x1 + (i + 0.5) * (x2 - x1) / count for i in range(count)]
-            for target in targets:
-                found = None
-                for step in range(int((hi - lo) / GRID) + 2):
-                    for x in (target + step * GRID, target - step * GRID):
-                        x = snap(min(max(x, lo), hi))
-                        if free(x - STUB / 2, x + STUB / 2, ya, yb, net):
-                            found = x
-                            break
-                    if found is not None:
-                        break
-                if found is None:
-                    near_by = sorted({o for a, b, c, d, o in m3 if o != net and a < hi + 0.6 and b > lo - 0.6
-                                      and c < yb and d > ya})
-                    raise Stop(f"{label}: no free place on Metal3 for a stub to {net} in channel {channel} "
-                               f"at x {lo:.2f} to {hi:.2f}, beside {', '.join(near_by)}")
-                x = found
-                p1, p2 = (y1 + y2) / 2 - 0.25, (y1 + y2) / 2 + 0.25
-                if kind == "m1":  # a pad of the least Metal2 area
-                    vias(top, "via1", x - STUB / 2, max(y1, p1), x + STUB / 2, min(y2, p2))
-                    box(top, "m2", x - STUB / 2, p1, x + STUB / 2, p2)
-                vias(top, "via2", x - STUB / 2, max(y1, p1), x + STUB / 2, min(y2, p2))
-                box(top, "m3", x - STUB / 2, ya, x + STUB / 2, yb)
-                vias(top, "via3", x - STUB / 2, t1, x + STUB / 2, t2)
-                m3.append((x - STUB / 2, x + STUB / 2, ya, yb, net))
-                extend(net, key, channel, x - STUB / 2, x + STUB / 2)
-
-    # a net in SPLIT keeps a lane on each side, unless something near the axis joins them
-    central = {(key, channel) for net, key, channel, x1, x2 in pieces if net in SPLIT and min(abs(x1), abs(x2)) < 6.0}
-    for net, key, channel, x1, x2 in pieces:
-        if net in SPLIT and (key, channel) not in central:
-            name = f"{key}<" if (x1 + x2) / 2 <= 0 else f"{key}>"
+def tracks_of(entry):
+    """A channel's tracks bottom up, each (left net, right net, twist group or None)."""
+    found = []
+    for track in entry[2]:
+        if isinstance(track, tuple):
+            _, a, b = track
+            found += [(a, b, len(found)), (b, a, len(found))]
         else:
-            name = key
-        span = lanes.setdefault((name, channel), [x1, x2, key])
-        span[0], span[1] = min(span[0], x1), max(span[1], x2)
+            found.append((track, twin(track), None))
+    return found
 
-    # twins span alike, so that their lanes load them alike
-    for (name, channel), span in lanes.items():
-        other = lanes.get((twin(name), channel)) if twin(name) else None
-        if other:
-            span[0], span[1] = min(span[0], -other[1]), max(span[1], -other[0])
 
-    # risers join their lanes
-    for net, x, y1, y2, where in risers:
-        joined = 0
-        for (name, channel), span in lanes.items():
-            if base(span[2]) != net or (name.endswith("<") and where == "R") or (name.endswith(">") and where == "L"):
+def stubs(rows):
+    """Every stub: dict(net, x, width, layer, y1, y2, side, current, row, where), y in its row's frame."""
+    found = []
+    for index, (name, units, options) in enumerate(rows):
+        for made, trans, nets, device, kind in units:
+            flipped = (trans * db.DPoint(0, 1)).y < (trans * db.DPoint(0, 0)).y
+            for side in (1, -1):
+                group = [s for s in made[2] if s[6] == side]
+                if kind == "mos" and group:  # the straps on one side share their slots, gate first
+                    x1, x2 = max(s[2] for s in group), min(s[3] for s in group)
+                    total = sum(s[7] for s in group)
+                    if (x2 - x1) / total < STUB + STUB_GAP - 1e-6:
+                        raise Stop(f"{device} in row {name}: {total} stubs do not fit in {x2 - x1:.2f} um")
+                    slots = iter(x1 + (i + 0.5) * (x2 - x1) / total for i in range(total))
+                for role, strap_layer, sx1, sx2, sy1, sy2, _, count, current in group:
+                    xs = [next(slots) for _ in range(count)] if kind == "mos" else [(sx1 + sx2) / 2]
+                    for x in xs:
+                        a, b = trans * db.DPoint(x, sy1), trans * db.DPoint(x, sy2)
+                        left, right = trans * db.DPoint(sx1, sy1), trans * db.DPoint(sx2, sy1)
+                        found.append(dict(net=nets[role], x=a.x, width=STUB if strap_layer != "m5" else sx2 - sx1,
+                                          layer=strap_layer, y1=min(a.y, b.y), y2=max(a.y, b.y), side=-side if flipped else side,
+                                          current=current / count, row=index, where=f"{device}/{role} in row {name}",
+                                          strap=(min(left.x, right.x), max(left.x, right.x))))
+    return found
+
+
+def extent(spans, key, x1, x2):
+    old = spans.get(key)
+    spans[key] = (x1, x2) if old is None else (min(old[0], x1), max(old[1], x2))
+
+
+def draw(rows, found, ports):
+    top = ly.create_cell(TOP)
+    sequence = [entry[1] for entry in ROWS]
+    channels = {entry[1]: tracks_of(entry) for entry in ROWS if entry[0] == "channel"}
+    neighbours = {}
+    for name, *_ in rows:
+        at = sequence.index(name)
+        if at == 0 or at == len(sequence) - 1 or ROWS[at - 1][0] != "channel" or ROWS[at + 1][0] != "channel":
+            raise Stop(f"row {name} needs a channel below and above it")
+        neighbours[name] = (sequence[at - 1], sequence[at + 1])
+
+    # tracks of the stubs, and each track's current
+    load, missing = {}, []
+    for stub in found:
+        channel = neighbours[rows[stub["row"]][0]][stub["side"] > 0]
+        side = 0 if stub["x"] < 0 else 1
+        hits = [i for i, track in enumerate(channels[channel]) if track[side] == stub["net"]]
+        if not hits:
+            missing.append(f"{stub['where']}: {stub['net']} needs a track in channel {channel}")
+            continue
+        stub["channel"], stub["track"] = channel, hits[0] if stub["side"] > 0 else hits[-1]
+        entry = load.setdefault((channel, stub["track"]), [0.0, 0.0, set()])
+        entry[side] += stub["current"]
+        entry[2].add(stub["side"])
+    if missing:
+        raise Stop("; ".join(sorted(set(missing))))
+
+    def current(channel, index):
+        left, right, sides = load.get((channel, index), (0.0, 0.0, ()))
+        net, other, group = channels[channel][index]
+        if net in RAILS.values():
+            return max(left, right)
+        if group is not None:  # the pair's other track holds this net on the right
+            partner = group + 1 if index == group else group
+            right, sides = load.get((channel, partner), (0.0, 0.0, set()))[1], set(sides) | load.get((channel, partner), (0, 0, set()))[2]
+        return (left + right if net == other or group is not None else max(left, right)) / (2 if len(sides) > 1 else 1)
+
+    widths = {}
+    for channel, tracks in channels.items():
+        for index, (net, other, group) in enumerate(tracks):
+            pair = [i for i, t in enumerate(tracks) if group is not None and t[2] == group]
+            widths[channel, index] = max(LANE, *(math.ceil(current(channel, i) / J["m4"] / 0.05) * 0.05 for i in pair or [index]))
+
+    # rows and channels stacked
+    y, spots, row_y = 0.0, {}, {}
+    for entry in ROWS:
+        if entry[0] == "channel":
+            y += MARGIN
+            for index in range(len(channels[entry[1]])):
+                spots[entry[1], index] = (y, y + widths[entry[1], index])
+                y += widths[entry[1], index] + TRACK_GAP
+            y += MARGIN - TRACK_GAP
+            continue
+        name, units, options = next(r for r in rows if r[0] == entry[1])
+        pad = NWELL_MARGIN + 0.3 if any(u[0][0].name.startswith(("pmos", "ntap")) for u in units) else 0.3
+        row_y[name] = y + pad
+        y += 2 * pad + max(u[0][1].transformed(u[1]).height() for u in units)
+
+    # units, their Metal2 straps and their wells
+    half, widest = 0.0, {}
+    for name, units, options in rows:
+        run, runs = None, []
+        for made, trans, nets, device, kind in sorted(units, key=lambda u: u[0][1].transformed(u[1]).left):
+            placed = db.DTrans(0, row_y[name]) * trans
+            top.insert(db.DCellInstArray(made[0].cell_index(), placed))
+            frame = made[1].transformed(placed)
+            half = max(half, -frame.left, frame.right)
+            widest[name] = max(widest.get(name, 0.0), -frame.left, frame.right)
+            for role, strap_layer, x1, x2, y1, y2, *_ in made[2]:
+                if strap_layer == "m2" and role in nets:
+                    SHAPES.append(("m2", db.DBox(x1, y1, x2, y2).transformed(placed), nets[role]))
+            if made[0].name.startswith(("pmos", "ntap")):
+                run = frame if run is None else run + frame
+            elif run is not None:
+                runs, run = runs + [run], None
+        for area in runs + ([run] if run else []):
+            box(top, "nwell", area.left - NWELL_MARGIN, area.bottom - NWELL_MARGIN, area.right + NWELL_MARGIN, area.top + NWELL_MARGIN)
+
+    # stubs
+    spans = {}
+    for stub in found:
+        t1, t2 = spots[stub["channel"], stub["track"]]
+        ry = row_y[rows[stub["row"]][0]]
+        y1, y2 = stub["y1"] + ry, stub["y2"] + ry
+        x1, x2 = stub["x"] - stub["width"] / 2, stub["x"] + stub["width"] / 2
+        a, b = (y1, t2) if stub["side"] > 0 else (t1, y2)
+        net, need = stub["net"], stub["current"]
+        if stub["layer"] == "m5":
+            box(top, "m5", x1, a, x2, b, net)
+            cuts = {"via4": vias(top, "via4", x1, t1, x2, t2, net=net)}
+        else:
+            cuts = {}
+            s1, s2 = max(x1, stub["strap"][0]), min(x2, stub["strap"][1])
+            if stub["layer"] == "m1":
+                cuts["via1"] = vias(top, "via1", s1, y1, s2, y2, net=net)
+                box(top, "m2", x1, y1, x2, y2, net)
+            cuts["via2"] = vias(top, "via2", s1, y1, s2, y2, net=net)
+            box(top, "m3", x1, a, x2, b, net)
+            cuts["via3"] = vias(top, "via3", x1, t1, x2, t2, net=net)
+        for cut, count in cuts.items():
+            if count < 1 or count * CUT[cut] < need - 1e-9:
+                raise Stop(f"{stub['where']} at x {stub['x']:.2f} ({s1:.3f} {s2:.3f} {y1:.3f} {y2:.3f}): {count} {cut} cuts for {need:.2f} mA; widen the strap or the lane")
+        extent(spans, (stub["channel"], stub["track"], 0 if stub["x"] < 0 else 1), x1, x2)
+
+    # risers beyond the rows, then the supplies' spines
+    joined, raised = {}, ([], [])
+    for net, slot in sorted(RISERS.items(), key=lambda item: item[1]):
+        for side, name in ((0, net), (1, twin(net))):
+            hits = [(c, i) for c, tracks in channels.items() for i, t in enumerate(tracks) if t[side] == name and ((c, i, side) in spans or t[2] is not None or t[0] == t[1] and (c, i, 1 - side) in spans)]
+            if len(hits) < 2:
+                raise Stop(f"RISERS['{net}'] joins {len(hits)} lane on the {('left', 'right')[side]}: drop it or add tracks")
+            ys = [spots[h] for h in hits]
+            crossed = [widest[r] for r in widest if min(y for y, _ in ys) < row_y[r] < max(y for _, y in ys)]
+            y1, y2 = min(y for y, _ in ys), max(y for _, y in ys)
+            x = max([max(crossed, default=0.0) + EDGE + RISER_PITCH / 2]
+                    + [r + RISER_PITCH for r, r1, r2 in raised[side] if r1 < y2 + 1 and r2 > y1 - 1])
+            raised[side].append((x, y1, y2))
+            x *= 1 if side else -1
+            need = max(current(c, i) for c, i in hits)
+            width = max(STUB, math.ceil(need / J["m3"] / 0.05) * 0.05)
+            if width > RISER_PITCH - 0.6:
+                raise Stop(f"the riser of {name} needs {width:.2f} um; widen RISER_PITCH")
+            ys = [spots[h] for h in hits]
+            box(top, "m3", x - width / 2, min(y for y, _ in ys), x + width / 2, max(y for _, y in ys), name)
+            for c, i in hits:
+                if vias(top, "via3", x - width / 2, spots[c, i][0], x + width / 2, spots[c, i][1], net=name) * CUT["via3"] < max(current(c, i), 0.1):
+                    raise Stop(f"the riser of {name} has too few cuts onto channel {c}; widen its lanes")
+                extent(spans, (c, i, side), x - width / 2, x + width / 2)
+                joined[c, i, side] = True
+    spine = {"VSS": max(x for r in raised for x, _, _ in r) + RISER_PITCH / 2 + 2.0 + SPINE / 2}
+    spine["VDD"] = spine["VSS"] + SPINE + 3.0
+    for channel, tracks in channels.items():
+        for index, (net, other, group) in enumerate(tracks):
+            if net in spine:
+                for side in (0, 1):
+                    x = (1 if side else -1) * spine[net]
+                    extent(spans, (channel, index, side), x - SPINE / 2, x + SPINE / 2)
+                    joined[channel, index, side] = True
+    lone = {}
+    for (channel, index, side) in spans:
+        net = channels[channel][index][side]
+        lone.setdefault(net, set()).add((channel, index, side) in joined or channels[channel][index][2] is not None)
+    for (channel, index, side) in spans:
+        net = channels[channel][index][side]
+        count = sum(1 for (c, i, s) in spans if channels[c][i][s] == net and (s == side or twin(net) == net))
+        if count > 1 and (channel, index, side) not in joined and channels[channel][index][2] is None and twin(net) == net \
+                and sum(1 for (c, i, s) in spans if channels[c][i][s] == net and s == 0) > 1:
+            raise Stop(f"{net} has lanes on several tracks and nothing joins them: add it to RISERS")
+
+    # lanes, the twisted pairs crossed at the axis
+    lanes = {}
+    for channel, tracks in channels.items():
+        for index, (net, other, group) in enumerate(tracks):
+            left, right = spans.get((channel, index, 0)), spans.get((channel, index, 1))
+            if left is None and right is None:
                 continue
-            if net in SPLIT and where not in ("L", "R"):
-                raise Stop(f"RISERS['{net}']: a net in SPLIT rises at the edges")
-            t1, t2 = spots[span[2], channel]
-            span[0], span[1] = min(span[0], x - 0.25), max(span[1], x + 0.25)
-            vias(top, "via3", x - 0.25, t1, x + 0.25, t2)
-            joined += 1
-        if joined < 2:
-            raise Stop(f"the riser of {net} at {where} joins {joined} lane")
-        box(top, "m3", x - 0.25, y1, x + 0.25, y2)
+            ends = [e for e in (left, (-right[1], -right[0]) if right else None) if e]
+            a, b = min(e[0] for e in ends), max(e[1] for e in ends)
+            if group is None and net == other:
+                lanes[channel, index] = [(-max(-a, b), max(-a, b), net)]
+            elif group is None:
+                if b > -0.3:
+                    raise Stop(f"channel {channel}: {net} reaches the axis beside {other}; twist the pair")
+                lanes[channel, index] = [(a, b, net), (-b, -a, other)]
+            else:
+                lanes[channel, index] = [(a, b, net)]
+    for channel, tracks in channels.items():
+        for index, (net, other, group) in enumerate(tracks):
+            if group is None or index != group:
+                continue
+            w = widths[channel, index]
+            (a, _, _), (b, _, _) = lanes.get((channel, index), [(-w, 0, net)])[0], lanes.get((channel, index + 1), [(-w, 0, other)])[0]
+            need = max(current(channel, index), current(channel, index + 1))
+            rows_ = fit("via4", w, 0.05)
+            reach = max(1, math.ceil(need / CUT["via4"] / max(rows_, 1))) * 0.41 - 0.22 + 0.1 + 0.05
+            gap = 0.5
+            b = min(b, -(w / 2 + gap + reach))
+            (ya1, ya2), (yb1, yb2) = spots[channel, index], spots[channel, index + 1]
+            lanes[channel, index] = [(a, w / 2, net), (w / 2 + gap, -a, other)]
+            lanes[channel, index + 1] = [(b, -(w / 2 + gap), other), (-w / 2, -b, net)]
+            box(top, "m4", -w / 2, ya1, w / 2, yb2, net)
+            box(top, "m5", -(w / 2 + gap + reach), yb1, w / 2, yb2, other)
+            box(top, "m5", -w / 2, ya1, w / 2, yb2, other)
+            box(top, "m5", -w / 2, ya1, w / 2 + gap + reach, ya2, other)
+            for x1, y1, x2, y2 in ((-(w / 2 + gap + reach), yb1, -(w / 2 + gap), yb2), (w / 2 + gap, ya1, w / 2 + gap + reach, ya2)):
+                if vias(top, "via4", x1, y1, x2, y2, net=other) * CUT["via4"] < max(need, 0.1):
+                    raise Stop(f"channel {channel}: the twist of {net} and {other} has too few cuts")
+    for (channel, index), parts in lanes.items():
+        t1, t2 = spots[channel, index]
+        for x1, x2, net in parts:
+            box(top, "m4", x1, t1, x2, t2, net)
 
-    # lanes, and no two nets on one track where they meet
-    drawn, shapes = [], {}
-    for (name, channel), (x1, x2, key) in lanes.items():
-        t1, t2 = spots[key, channel]
-        if x2 - x1 < 0.6:
-            x1, x2 = (x1 + x2) / 2 - 0.3, (x1 + x2) / 2 + 0.3
-        for a, b, c, other in drawn:
-            if other != base(key) and c == t1 and a - 0.5 < x2 and b + 0.5 > x1:
-                raise Stop(f"channel {channel}: the lanes of {other} and {base(key)} meet on one track")
-        drawn.append((x1, x2, t1, base(key)))
-        box(top, "m4", x1, t1, x2, t2)
-        shapes[name, channel] = (x1, x2, t1, t2)
+    # supplies: stacks up to TopMetal2 spines at both edges
+    for net, x in spine.items():
+        ys = []
+        for (channel, index), parts in lanes.items():
+            if channels[channel][index][0] != net:
+                continue
+            t1, t2 = spots[channel, index]
+            need = max(load.get((channel, index), (0, 0))[:2])
+            for sign in (-1, 1):
+                c, yc = sign * x, (t1 + t2) / 2
+                p1, p2 = yc - max(1.0, (t2 - t1) / 2), yc + max(1.0, (t2 - t1) / 2)
+                box(top, "m5", c - SPINE / 2, p1, c + SPINE / 2, p2, net)
+                box(top, "tm1", c - SPINE / 2, p1, c + SPINE / 2, p2, net)
+                counts = [vias(top, "via4", c - SPINE / 2, t1, c + SPINE / 2, t2, net=net) * CUT["via4"],
+                          vias(top, "topvia1", c - SPINE / 2, p1, c + SPINE / 2, p2, ex=0.42, ey=0.42, net=net) * CUT["topvia1"],
+                          vias(top, "topvia2", c - SPINE / 2, p1, c + SPINE / 2, p2, ex=0.5, ey=0.5, net=net) * CUT["topvia2"]]
+                if min(counts) < need:
+                    raise Stop(f"channel {channel}: the {net} stack carries {min(counts):.1f} of {need:.2f} mA")
+            ys += [p1, p2]
+        for sign in (-1, 1):
+            box(top, "tm2", sign * x - SPINE / 2, min(ys), sign * x + SPINE / 2, max(ys), net)
 
-    # every net that reaches several channels must be joined there
-    for net in {base(k) for k, _ in lanes}:
-        mine = [c for (k, c) in lanes if base(lanes[k, c][2]) == net]
-        if len(set(mine)) > 1 and net not in RISERS and not bridged(net, terminals, set(mine)):
-            raise Stop(f"{net} has lanes in channels {', '.join(sorted(set(mine)))} and nothing joins them: add a riser")
-
-    # labels, in the subcircuit's order
+    # labels, on each port's lowest lane, a P net on the left and an N net on the right
     for port in ports:
-        found = [(k, c) for (k, c) in shapes if base(lanes[k, c][2]) == port]
-        if not found:
+        places = [(sequence.index(c), x1, x2, spots[c, i]) for (c, i), parts in lanes.items() for x1, x2, net in parts if net == port]
+        if not places:
             raise Stop(f"the port {port} has no lane")
-        key, channel = min(found, key=lambda kc: (order.index(kc[1]) if kc[1] in order else len(order), kc[0]))
-        x1, x2, t1, t2 = shapes[key, channel]
+        places.sort(key=lambda p: (p[0], -p[1] if port.endswith("N") and twin(port) != port else p[1]))
+        _, x1, x2, (t1, t2) = places[0]
         top.shapes(ly.layer(*LABEL)).insert(db.DText(port, db.DTrans(snap((x1 + x2) / 2), snap((t1 + t2) / 2))))
-    return shapes
+    return top, spots
 
 
-def bridged(net, terminals, wanted):
-    """Whether the terminals of net that reach several channels join all of them."""
-    groups = [set(where) for n, _, where, _, _ in terminals if n == net]
-    joined = set(groups[0]) if groups else set()
-    grew = True
-    while grew:
-        grew = False
-        for group in groups:
-            if group & joined and not group <= joined:
-                joined |= group
-                grew = True
-    return wanted <= joined
+def check(top, spots):
+    """Two nets on one layer within its spacing, or a cut on another net's metal, stop the script and
+    are named with where they meet. Gaps narrower than the spacing within one net are filled."""
+    regions = {}
+    for name, shape, net in SHAPES:
+        regions.setdefault(name, {}).setdefault(net, db.Region()).insert(shape.to_itype(ly.dbu))
+
+    def stop(kind, a, b, meet):
+        where = next(meet.each()).bbox().to_dtype(ly.dbu).center()
+        channel = next((c for (c, i_), (y1, y2) in spots.items() if y1 - MARGIN <= where.y <= y2 + MARGIN), "a row")
+        raise Stop(f"{kind}: {a} and {b} meet at ({where.x:.2f}, {where.y:.2f}), near channel {channel}: "
+                   f"give one of them another track, slot or riser")
+
+    for name, nets in regions.items():
+        if name not in SPACE:
+            continue
+        half = int(math.ceil(SPACE[name] / ly.dbu / 2))
+        grown = {}
+        for net, region in nets.items():
+            merged = region.merged()
+            closed = merged.sized(half, half, 5).sized(-half, -half, 5)
+            top.shapes(layer[name]).insert(closed - merged)
+            nets[net], grown[net] = closed, closed.sized(half, half, 5)
+        names = sorted(grown)
+        for i, a in enumerate(names):
+            for b in names[i + 1:]:
+                if not (grown[a] & grown[b]).is_empty():
+                    stop(name, a, b, grown[a] & grown[b])
+    stack = {"via1": ("m2",), "via2": ("m2", "m3"), "via3": ("m3", "m4"), "via4": ("m4", "m5"), "topvia1": ("m5", "tm1"),
+             "topvia2": ("tm1", "tm2")}
+    for cut, metals in stack.items():
+        for a, region in regions.get(cut, {}).items():
+            for metal in metals:
+                for b, other in regions.get(metal, {}).items():
+                    if b != a and not (region & other).is_empty():
+                        stop(f"{cut} on {metal}", a, b, region & other)
 
 
 def main():
     if LIB is None:
         raise Stop("no library SG13_dev: set KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
     flat, ports = devices()
-    kinds = {name: kind for name, (kind, _, _) in flat.items()}
-    rows = build_rows(flat)
-    covers = cover_units(flat)
-    top, terminals, channels, half = place(rows, covers, kinds)
-    wire(top, terminals, channels, half, ports)
+    rows = build(flat)
+    top, spots = draw(rows, stubs(rows), ports)
+    check(top, spots)
+    if "debug" in globals():
+        for key, (y1, y2) in sorted(spots.items(), key=lambda kv: kv[1]):
+            print(key, round(y1, 2), round(y2, 2))
     OUT.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
