@@ -39,14 +39,14 @@ ROWS = [
     ("channel", "rf", ["RFP", "IBGM"]),
     ("row", "input", ["gm.xccp", ("gap", 1.2), ("gm.xrbp", 2)], ["gm.xcb"], dict(t="down", b="up", flip=True)),
     ("channel", "gate", ["GATEP", "IBGM", "VSS"]),
-    ("row", "gm", ["tap", "dummy", "gm.xm1", "tap"], ["gm.xmb"],
+    ("row", "gm", ["tap", "gm.xm1", "tap"], ["gm.xmb"],
      dict(gate="down", high="s", rail="down", own={"gm.xmb": "d"})),
-    ("channel", "a", ["VSS", ("twist", "GMP", "GMN"), "VSS"]),
-    ("row", "quad1", ["tap", "dummy"], ["quad.xm1", "quad.xm2", ("gap", TWIST), "quad.xm3", "quad.xm4"], dict(gate="up", high="d", rail="down")),
-    ("channel", "m", [("twist", "OUTP", "OUTN"), "VSS", ("twist", "LOQP", "LOQN"), "VSS", ("twist", "OUTP", "OUTN")]),
-    ("row", "quad2", ["tap", "dummy"], ["quad.xm4", "quad.xm3", ("gap", TWIST), "quad.xm2", "quad.xm1"], dict(gate="down", high="d", rail="up")),
-    ("channel", "b", ["GMN", "VSS", "OUTP", "VDD"]),
-    ("row", "load", ["afload.xrsp", ("gap", 3.0), "tap", "dummy", "afload.xmlp", "tap"], [],
+    ("channel", "a", ["VSS", ("twist", "GMP", "GMN")]),
+    ("row", "quad1", ["tap"], ["quad.xm1", "quad.xm2", ("gap", TWIST), "quad.xm3", "quad.xm4"], dict(gate="up", high="d", rail="up")),
+    ("channel", "m", [("twist", "OUTP", "OUTN"), "VSS", ("twist", "LOQP", "LOQN"), "VSS", ("twist", "OUTN", "OUTP")]),
+    ("row", "quad2", ["tap"], ["quad.xm4", "quad.xm3", ("gap", TWIST), "quad.xm2", "quad.xm1"], dict(gate="down", high="d", rail="down")),
+    ("channel", "b", ["GMN", "VSS", "OUTP"]),
+    ("row", "load", ["afload.xrsp", ("gap", 3.0), "tap", "afload.xmlp", "tap"], [],
      dict(gate="up", high="s", rail="up")),
     ("channel", "e", ["LGP", "SENSE", "VDD", "TGATE", "IBFB"]),
     ("row", "tail", ["tap", "afload.xmft"], ["afload.xmtb"], dict(gate="down", high="s", rail="down", own={"afload.xmtb": "d"})),
@@ -94,7 +94,7 @@ CUT = {"cont": 0.3, "via1": 0.4, "via2": 0.4, "via3": 0.4, "via4": 0.4, "topvia1
 
 # geometry, um
 GRID = 0.005
-STUB, STUB_GAP, LANE, TRACK_GAP, MARGIN = 0.7, 0.35, 0.7, 0.5, 0.8
+STUB, STUB_GAP, LANE, TRACK_GAP, MARGIN = 0.7, 0.35, 0.7, 0.8, 0.8
 NWELL_MARGIN, EDGE, RISER_PITCH, SPINE = 1.5, 1.5, 3.0, 4.0
 VIA = {"cont": (0.16, 0.18), "via1": (0.19, 0.22), "via2": (0.19, 0.22), "via3": (0.19, 0.22), "via4": (0.19, 0.22),
        "topvia1": (0.42, 0.42), "topvia2": (0.9, 1.06)}
@@ -226,8 +226,6 @@ def vias(cell, name, x1, y1, x2, y2, ex=0.05, ey=0.05, net=None):
         if all(abs(qx - x) >= size + 0.22 - 1e-6 or abs(qy - y) >= size + 0.22 - 1e-6 for qx, qy in near):
             box(cell, name, x, y, x + size, y + size, net)
             placed.setdefault(key, []).append((x, y))
-        elif "debug" in globals():
-            print("skip", name, x, y, near, x1, y1, x2, y2)
     inside = [q for key in {(round(x), round(y)) for x, y in spots} for q in placed.get(key, ())
               if x1 <= q[0] and q[0] + size <= x2 and y1 <= q[1] and q[1] + size <= y2]
     return len(set(inside))
@@ -648,7 +646,7 @@ def draw(rows, found, ports):
             cuts["via3"] = vias(top, "via3", x1, t1, x2, t2, net=net)
         for cut, count in cuts.items():
             if count < 1 or count * CUT[cut] < need - 1e-9:
-                raise Stop(f"{stub['where']} at x {stub['x']:.2f} ({s1:.3f} {s2:.3f} {y1:.3f} {y2:.3f}): {count} {cut} cuts for {need:.2f} mA; widen the strap or the lane")
+                raise Stop(f"{stub['where']} at x {stub['x']:.2f}: {count} {cut} cuts for {need:.2f} mA; widen the strap or the lane")
         extent(spans, (stub["channel"], stub["track"], 0 if stub["x"] < 0 else 1), x1, x2)
 
     # risers beyond the rows, then the supplies' spines
@@ -685,16 +683,11 @@ def draw(rows, found, ports):
                     x = (1 if side else -1) * spine[net]
                     extent(spans, (channel, index, side), x - SPINE / 2, x + SPINE / 2)
                     joined[channel, index, side] = True
-    lone = {}
-    for (channel, index, side) in spans:
-        net = channels[channel][index][side]
-        lone.setdefault(net, set()).add((channel, index, side) in joined or channels[channel][index][2] is not None)
-    for (channel, index, side) in spans:
-        net = channels[channel][index][side]
-        count = sum(1 for (c, i, s) in spans if channels[c][i][s] == net and (s == side or twin(net) == net))
-        if count > 1 and (channel, index, side) not in joined and channels[channel][index][2] is None and twin(net) == net \
-                and sum(1 for (c, i, s) in spans if channels[c][i][s] == net and s == 0) > 1:
-            raise Stop(f"{net} has lanes on several tracks and nothing joins them: add it to RISERS")
+    for net in {track[s] for tracks in channels.values() for track in tracks for s in (0, 1)}:
+        places = {(c, track[2] if track[2] is not None else i) for c, tracks in channels.items() for i, track in enumerate(tracks)
+                  if net in track[:2] and any((c, i, s) in spans for s in (0, 1))}
+        if len(places) > 1 and net not in spine and net not in RISERS and twin(net) not in RISERS:
+            raise Stop(f"{net} has lanes on {len(places)} tracks and nothing joins them: add it to RISERS")
 
     # lanes, the twisted pairs crossed at the axis
     lanes = {}
@@ -817,9 +810,6 @@ def main():
     rows = build(flat)
     top, spots = draw(rows, stubs(rows), ports)
     check(top, spots)
-    if "debug" in globals():
-        for key, (y1, y2) in sorted(spots.items(), key=lambda kv: kv[1]):
-            print(key, round(y1, 2), round(y2, 2))
     OUT.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
