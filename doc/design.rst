@@ -271,22 +271,147 @@ the tail's current leaves VCM faster than the return sink's; the least common mo
 The drawn core
 --------------
 
-``layout/core.py`` draws the core from IHP's PCells: the transconductor, the quad as a
-common-centroid cross of split units with dummies, the loads, both feedback amplifiers and the
-capacitors over the rows and channels; 88.8 µm by 223.7 µm (19 867 µm²), 55 devices. ``make layout`` runs the kit's DRC; ``signoff run
-signoff/core.toml`` runs DRC, LVS and C-only extraction, and the spec rows on the extracted core.
+``layout/core.py`` draws the core from IHP's PCells as one half, mirrored about the vertical axis
+with its P and N nets swapped (OUTP and OUTN, GMP and GMN, LOQP and LOQN, GP and GN, LGP and LGN,
+FGP and FGN, IFP and IFN, RFP and RFN, GATEP and GATEN). The quad's common-centroid cross, the
+bias replicas, the capacitors xcb, xcfb, xcc and xcvd, and the rows of the error amplifier and the
+bias devices lie on the axis and are drawn whole. A device whose nets have no P or N side (the
+feedback tail, the VCM diode and sink, the return sink) is split into two mirrored halves, so its
+ng must be even. Rows of units alternate with channels of horizontal Metal4 tracks. A track holds
+one net in the left half and its twin in the right, and a twisted pair swaps its two tracks at the
+axis (GMP and GMN below the quad, OUTP and OUTN on both sides of the LO pair, LOQP and LOQN, IFP
+and IFN), so both nets of a pair see the same neighbours. Every terminal reaches its net's track in
+the channel beside its row on straight Metal3 stubs. Nets that span several channels are joined by
+Metal3 risers beyond the rows, at the slots of ``RISERS``, and the VDD and VSS lanes end in via
+stacks up to TopMetal2 spines, 4 µm wide, at both edges. The quad rows keep 6 µm free about the
+axis, where the pairs cross.
 
-Magic writes every finger of a multi-finger PCell as a device of its own, 475 devices for the core's
-37 transistors. ``make extract`` merges each transistor's fingers back into one device of ng fingers
+The tables of ``layout/core.py`` hold all of this: ``ROWS`` (rows and channels with their tracks
+and twists), ``RISERS`` and ``CURRENT``. Sizes are read from ``ip/*.spice`` on every run, so a
+changed size needs no layout edit, and a new device (for example a matched pair of current sources
+at the outputs) needs a place in ``ROWS`` and, if it carries more than 0.1 mA, a row in
+``CURRENT``. The script does not search for room. A net without a track, a unit too narrow for its
+stubs, two nets within spacing on one layer, a cut on a foreign net, or lanes that nothing joins
+stop it with a message that names what to change. The drawing is 193.4 µm by 358.4 µm
+(69 320 µm², 55 devices), against 88.8 µm by 223.7 µm for the first drawing, which routed by search
+with signal-width supplies. ``make layout`` runs the kit's DRC; ``signoff run signoff/core.toml``
+runs DRC, LVS and C-only extraction, and the spec rows on the extracted core.
+
+Every stub, via array, lane and riser is sized from the worst DC current of its terminal, the
+``CURRENT`` column. The figures are the operating point of the whole mixer at ss_bcs, the corner
+with the most current, from ``signoff sim layout/currents.toml currents --corner
+tt,ss,ss_cold,ss_bcs,ff --schematic --samples 0`` (deck ``layout/currents.sp``), rounded up. A quad
+device is taken as fully on, carrying its side's whole transconductor current, twice its average.
+The limits are those of the SG13G2 Process Specification (Rev. 1.2), section 2.15, Maximum Current
+Densities: 2 mA/µm for Metal2 to Metal5 wider than 0.3 µm, 0.36 mA for Metal1 up to 0.36 µm wide,
+0.3 mA per contact, 0.4 mA per Via1 to Via4, 1.4 mA per TopVia1 and 10 mA per TopVia2. A stub is
+0.7 µm of Metal3 (1.4 mA) over 2 by 2 cuts. Fingers of 1.2 µm or more are contacted for the source
+on one part and for the drain on the other, each under its own Metal2 strap with Via1 along the
+finger, so that no finger carries its current along its 0.16 µm Metal1. A lane carries the
+currents of its stubs, halved where current enters from one side and leaves by the other, and is
+at least 0.7 µm wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - DC at ss_bcs (mA)
+     - in ``CURRENT`` (mA)
+     - stubs, each side of a unit
+   * - gm.xm1, gm.xm2
+     - 4.14
+     - 4.2
+     - 3 drain, 3 source, 1 gate
+   * - quad.xm1 to xm4 (two units each)
+     - 2.07, 4.14 fully on
+     - 4.2
+     - 2 drain, 2 source, 1 gate
+   * - afload.xmlp, xmln
+     - 4.14
+     - 4.2
+     - 3 drain, 3 source, 1 gate
+   * - afload.xmsk (two halves)
+     - 3.07
+     - 3.1
+     - 2 drain, 2 source, 1 gate
+   * - afload.xmdv (two halves)
+     - 2.37
+     - 2.4
+     - 1 drain, 1 source, 1 gate
+   * - afload.xmft (two halves)
+     - 1.31
+     - 1.4
+     - 1 drain, 1 source, 1 gate
+   * - afload.xmfp, xmfn, xmws
+     - 0.65, 0.65, 0.61
+     - 0.7
+     - 1 each
+   * - every other device
+     - 0.07 or less
+     - 0.1
+     - 1 each
+
+Extraction stays C-only, so the straps' resistance is not simulated. It is estimated below from
+the drawn cuts and straps with the target values of the same specification: 17 Ω per contact
+(section 2.14, Contact and Via Resistances), 9 Ω per Via1 to Via4 (section 2.14), 0.110 Ω/sq for
+Metal1 and 0.088 Ω/sq for Metal2 to Metal5 (section 2.13, Resistances). Parallel columns, stubs and
+paths are combined as parallel resistors, and a strap fed along its length as a third of its
+length. The figures are estimates within about 30%, since current spreads in the lanes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - drawn cuts and straps
+     - estimate (Ω)
+     - drop at the worst current (mV)
+   * - load drain (xmlp) to its OUTP lane
+     - 30 drain columns of 2 contacts and 2 Via1, 3 stubs of 4 Via2, 7.7 µm of Metal3 and 10 Via3
+     - 1.8
+     - 7.6
+   * - OUTP lane and riser to the quad drains
+     - lanes 2.1 µm, riser 2.2 µm by 29 µm with 16 Via3 at each lane, two paths (quad rows) in parallel
+     - 1.4
+     - 5.9
+   * - on quad device, drain
+     - two units, each 4 drain columns of 2 contacts and 2 Via1, 2 stubs of 4 Via2 and 10 Via3
+     - 2.6
+     - 10.8
+   * - load drain to the quad channel, in all
+     -
+     - 5.8
+     - 24
+   * - transconductor drain (gm.xm1) to its GMP lane
+     - 18 drain columns of 2 contacts and 2 Via1, 3 stubs of 4 Via2, 6.1 µm of Metal3 and 10 Via3
+     - 2.0
+     - 8.4
+   * - GMP lane and riser to the quad sources
+     - lane 2.1 µm to the first quad row, riser 2.1 µm by 32 µm to the second, in parallel
+     - 0.3
+     - 1.3
+   * - on quad device, source
+     - two units, each 4 source columns of 2 contacts and 2 Via1, 2 stubs of 4 Via2 and 10 Via3
+     - 2.7
+     - 11.3
+   * - transconductor drain to the quad channel, in all
+     -
+     - 5.0
+     - 21
+
+The first drawing had about 27 Ω on each load and transconductor drain (single cuts at each level),
+about 80 mV of the loads' saturation margin at 3 mA.
+
+Magic writes every finger of a multi-finger PCell as a device of its own, 459 devices for the
+core's 35 transistors and its dummies. ``make extract`` merges each transistor's fingers back into one device of ng fingers
 (``python3 -m jacmix.pexmerge``), keeps all of Magic's wiring capacitance, and both configurations
-simulate that netlist, which signoff matches against the schematic. conv at tt on the whole mixer
-(``signoff sim signoff/core.toml conv --corner tt``) gave 6.14 dB in 17.9 minutes of one thread with
+simulate that netlist, which signoff matches against the schematic. With the first drawing, conv
+at tt on the whole mixer (``signoff sim signoff/core.toml conv --corner tt``) gave 6.14 dB in 17.9 minutes of one thread with
 Magic's per-finger netlist, and 7.07 dB in 2.6 minutes with the merged one; the schematic gives
 6.97 dB. Sign-off's notes say that transistors simulated finger by finger carry up to 20% more gate
 capacitance; the gate capacitance of the two netlists was not compared here.
 
-The whole mixer with the core extracted, from the final ``signoff run signoff/mixer.toml``, against
-the schematic (conversion from the budget bench above, flatness from ifac at tt):
+The whole mixer with the first drawing of the core extracted, from the final ``signoff run
+signoff/mixer.toml``, against the schematic (conversion from the budget bench above, flatness from ifac at tt):
 
 .. list-table::
    :header-rows: 1
@@ -335,14 +460,119 @@ start-up 39.1 ns at the most; 18.2 mW at tt; device stress 1.51 V at the most. O
 if_flatness and compression miss, the rest is met; the extracted core adds the miss of
 supply_rejection_mismatch.
 
-The wiring adds 720 fF in all (signoff's pex figure); the outputs hold about 14 fF each, GMP and
-GMN about 10 fF and the quad gates about 8 fF. The extracted core loses up to 0.5 dB at the slow
-corners and gains 0.1 dB at tt, where the schematic carried no wiring. Its layout is not perfectly
-symmetric, so the nominal supply rejection reads 65.7 to 75.5 dB, where the schematic's balance
-left only numerical residue.
+The first drawing's wiring added 720 fF in all. Its outputs held about 14 fF each, GMP and GMN
+about 10 fF and the quad gates about 8 fF, and its wiring was not symmetric, so the nominal supply
+rejection read 65.7 to 75.5 dB where the schematic's balance left only numerical residue.
+
+The mirrored drawing adds 1321 fF of wiring capacitance (the sum of the capacitors in
+``build/layout/core.pex.spice`` after ``make extract``). Each pair, from the same netlist, in fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - to VSS, P
+     - to VSS, N
+     - P − N
+     - in all, P
+     - in all, N
+     - P − N
+     - between P and N
+   * - OUTP, OUTN
+     - 14.207
+     - 14.217
+     - −0.010
+     - 41.678
+     - 41.702
+     - −0.024
+     - 6.748
+   * - GMP, GMN
+     - 14.686
+     - 14.693
+     - −0.007
+     - 27.898
+     - 27.904
+     - −0.007
+     - 5.812
+   * - LOQP, LOQN
+     - 7.955
+     - 7.287
+     - +0.668
+     - 15.983
+     - 16.371
+     - −0.388
+     - 2.333
+   * - GP, GN
+     - 4.676
+     - 4.676
+     - 0.000
+     - 16.489
+     - 16.488
+     - +0.002
+     - 0.017
+   * - LGP, LGN
+     - 1.593
+     - 1.593
+     - 0.000
+     - 12.170
+     - 12.170
+     - 0.000
+     - 0.003
+   * - FGP, FGN
+     - 10.918
+     - 10.921
+     - −0.003
+     - 22.116
+     - 22.114
+     - +0.002
+     - 0.003
+   * - IFP, IFN
+     - 7.716
+     - 7.612
+     - +0.104
+     - 23.624
+     - 23.594
+     - +0.030
+     - 6.353
+   * - RFP, RFN
+     - 5.046
+     - 5.047
+     - −0.001
+     - 9.035
+     - 9.032
+     - +0.002
+     - 0.000
+   * - GATEP, GATEN
+     - 22.291
+     - 22.272
+     - +0.020
+     - 28.662
+     - 28.641
+     - +0.021
+     - 0.000
+
+Every pair but the LO is equal within 0.1 fF in all. The LO pair differs because the quad's cross
+puts LOQP on the outer units of both rows and LOQN on the inner ones; mirrored with the outputs
+swapped, each LO net couples equally into both outputs (LOQP 2.485 fF into each, LOQN 3.046 and
+3.059 fF), so the differential LO coupling into the outputs is 0.013 fF, against 0.15 fF in the
+first drawing. The twisted pairs cross on Metal4 and Metal5, and the OUT pairs below and above the
+LO pair cross the other way round, so the LO pair's crossing sees both outputs alike. The
+feedback pair's gates see the same surroundings (FGP and FGN each 2.00 fF to VCM, 0.35 fF to
+FBIAS and 0.002 fF to CTL). ``ip/afload.spice`` names IFP and IFN as the top plates of the coupling
+capacitors, so FGP and FGN are their Metal5 bottom plates; the layout follows the netlist.
+
+With the core extracted at tt, the nominal supply rejection reads 110.6 dB
+(``signoff sim signoff/mixer.toml psrr --corner tt --samples 0 --out build/bal_psrr``, after ``make
+extract``), against 71.8 dB with the first drawing, and the LO feedthrough −87.3 dBc
+(``signoff sim signoff/mixer.toml conv --corner tt --samples 0 --out build/bal_conv``), against
+−66.6 dBc. The extra capacitance on GMP and GMN (27.9 fF against about 10 fF) and on the LO pair
+costs gain. ``signoff run signoff/core.toml`` (SIGNOFF PASS) gives conversion of 6.22 dB at tt,
+4.03 dB at ss, 6.84 dB at ss_cold, 3.03 dB at ss_bcs and 8.16 dB at ff, 0.20 to 0.85 dB below the
+first drawing, so ss_bcs keeps 0.03 dB over the 3 dB row.
 
 The picture below is generated from ``build/layout/core.gds`` by ``KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
-klayout -zz -rd width=420 -r layout/png.py``, with the kit's layer colours.
+klayout -zz -rd width=420 -r layout/png.py``, with the kit's layer colours: 420 by 771 pixels, about
+0.47 µm a pixel.
 
 .. image:: core_layout.png
    :width: 300

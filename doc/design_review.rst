@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed (R1 to R10), and a second readi
 the specification added S1 and S2. The review of the first circuit gave C1 to C7. The new
 active-feedback load, its common-mode loop and the IF buffer were then read, before the core was
 drawn, by a reviewer that had no part in them and was given only the specification, the plan and
-the netlists; its cases are N1 to N8. Each finding is kept below with the test or run that now
+the netlists; its cases are N1 to N8. The review of the drawn core and the release gave D1 to D8, of
+which D4 to D6 concern the drawing and are kept here. Each finding is kept below with the test or run that now
 covers it. Figures are from the final ``signoff run signoff/mixer.toml`` (signoff 1.6c, 2026-12-23, verdict OPEN), with the core
 extracted, unless a row names another run; the runs outside CI are named where they are used, and
 their figures are on the schematic.
@@ -271,6 +272,47 @@ Findings
      - Within the 20 mV of the plan at every corner; the mismatch error is within the amplifier's
        range (-1.75 to +3 mA of load current).
      - Row conversion_gain_mismatch; the review's operating points.
+   * - D4
+     - The drawn core carried milliamps through single cuts and signal-width supplies: each load and
+       transconductor drain (3 to 3.5 mA) left its row through one Via1 and one Via2, 4 to 9 times
+       the 0.4 mA a cut of the SG13G2 Process Specification allows, and 0.8 µm Metal4 supplies carried
+       6 to 7 mA. About 27 Ω on each drain, which C-only extraction cannot see.
+     - serious
+     - Every stub, cut array, lane and riser sized from a current column (ss_bcs operating point,
+       a quad device fully on) against section 2.15 of the specification; the script stops where a
+       strap holds too few cuts. Fingers contacted for source and drain on separate parts under their
+       own Metal2 straps. VDD and VSS on 4 µm TopMetal2 spines with via stacks to every supply lane.
+       The drains' series resistance is now estimated at 5.8 Ω (load) and 5.0 Ω (transconductor),
+       24 and 21 mV at 4.2 mA (doc/design.rst).
+     - ``make layout`` (kit DRC, clean) and ``signoff run signoff/core.toml`` (DRC, LVS, extraction,
+       conversion_gain, SIGNOFF PASS); the current check runs in every ``make layout-gds``.
+   * - D5
+     - The wiring was not symmetric: feedback-pair gates over bias lanes under one side, OUTN inside
+       the loads' well, IFP beside VCM and IFN beside FBIAS, LOQN sharing a track with VSS. Nominal
+       supply rejection 71.8 dB at tt (65.7 to 75.5 dB) and LO feedthrough −66.6 dBc at tt, from
+       wiring alone.
+     - serious
+     - One half drawn and mirrored with P and N swapped, the pairs on fixed tracks twisted at the
+       axis, wells kept out of the channels. Every pair now differs by 0.03 fF or less in all but the
+       LO pair (0.39 fF, its outer and inner quad units), whose coupling into the two outputs is equal
+       within 0.013 fF. With the core extracted at tt the supply rejection reads 110.6 dB and the LO
+       feedthrough −87.3 dBc. Not done: the feedback-pair gates on the capacitors' top plates, since
+       ``ip/afload.spice`` names IFP and IFN as the top plates; FGP and FGN are the bottom plates over
+       mirrored rows (22.116 against 22.114 fF).
+     - ``signoff sim signoff/mixer.toml psrr --corner tt --samples 0`` and ``conv`` likewise, with
+       the core extracted; the pair table from ``build/layout/core.pex.spice`` (doc/design.rst).
+       The extra wiring (1321 fF against 720 fF) costs 0.20 to 0.85 dB of gain, and ss_bcs keeps
+       0.03 dB over conversion_gain.
+   * - D6
+     - The layout script routed by search, so 23% of the Metal4 area and 44% of the Metal3 area had
+       no mirror image and stub counts followed strap length, not current.
+     - moderate
+     - No search: tracks, twists and riser slots declared in tables, stub counts from the current
+       column, and a collision (two nets within spacing on one layer, a cut on a foreign net, a net
+       without a track or lanes that nothing joins) stops the script with what to change. The
+       script is 826 lines, over the 500 that the plan aims at.
+     - Every ``make layout-gds``; the layout fault (``tests/faults/quad_drain_on_outn.patch``) is
+       caught by LVS in ``signoff run signoff/core.toml``.
 
 Changes to the plan
 -------------------

@@ -252,8 +252,8 @@ CELLS = {}
 
 
 def unit_cell(key, make):
-    """A unit: (cell, frame, straps), each strap (role, layer, x1, x2, y1, y2, side, stubs) with side
-    +1 or -1 in the unit's frame; stubs on one side share their slots when their straps overlap."""
+    """A unit: (cell, frame, straps), each strap (role, layer, x1, x2, y1, y2, side, stubs, current)
+    with side +1 or -1 in the unit's frame, where its stubs leave."""
     if key not in CELLS:
         CELLS[key] = make()
     return CELLS[key]
@@ -382,7 +382,7 @@ def cap_unit(w, l, top_side, bottom_side):
         island = sorted((edge + 1.4 * top_side, edge + 3.6 * top_side))
         box(cell, "tm1", 0.6, min(island[0], l - 2.4) if top_side > 0 else island[0], 2.8,
             island[1] if top_side > 0 else max(island[1], 2.4))
-        box(cell, "m5", 0.6, *island[:1], 2.8, island[1])
+        box(cell, "m5", 0.6, island[0], 2.8, island[1])
         vias(cell, "topvia1", 0.6, island[0], 2.8, island[1], ex=0.42, ey=0.42)
         edge = plate.top if bottom_side > 0 else plate.bottom
         straps = [("t", "m5", 0.6, 2.8, *island, top_side, 1, 0.0),
