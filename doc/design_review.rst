@@ -329,9 +329,9 @@ Findings
        axis, wells kept out of the channels. Every pair now differs by 0.03 fF or less in all but the
        LO pair (0.39 fF, its outer and inner quad units), whose coupling into the two outputs is equal
        within 0.013 fF. With the core extracted at tt the supply rejection reads 110.6 dB and the LO
-       feedthrough −87.3 dBc. Not done: the feedback-pair gates on the capacitors' top plates, since
-       ``ip/afload.spice`` names IFP and IFN as the top plates; FGP and FGN are the bottom plates over
-       mirrored rows (22.116 against 22.114 fF).
+       feedthrough −87.3 dBc. The feedback-pair gates FGP and FGN are the top plates of their
+       coupling capacitors (``ip/afload.spice`` names them first), with IFP and IFN on the bottom
+       plates over mirrored rows.
      - ``signoff sim signoff/mixer.toml psrr --corner tt --samples 0`` and ``conv`` likewise, with
        the core extracted; the pair table from ``build/layout/core.pex.spice`` (doc/design.rst).
        The extra wiring (1321 fF against 720 fF) costs 0.20 to 0.85 dB of gain, and ss_bcs keeps

@@ -54,8 +54,8 @@ xcfb FBIAS VSS cap_cmim w=26u l=26u
 
 * feedback pair inputs
 * taken from the buffered outputs, rb·cc 20 ns
-xcfp IFP FGP cap_cmim w=26u l=26u
-xcfn IFN FGN cap_cmim w=26u l=26u
+xcfp FGP IFP cap_cmim w=26u l=26u
+xcfn FGN IFN cap_cmim w=26u l=26u
 xrfp FGP FBIAS VSS rppd w=0.5u l=38u
 xrfn FGN FBIAS VSS rppd w=0.5u l=38u
 

@@ -53,7 +53,7 @@ ROWS = [
     ("channel", "t", ["VDD", "FTAIL"]),
     ("row", "fb", ["afload.xcnp", ("gap", 1.2), ("afload.xrdp", 2), ("gap", 3.0), "tap", "dummy", "afload.xmfp", "tap"], [],
      dict(gate="up", high="d", rail="up", t="up", b="up", flip=True)),
-    ("channel", "f", ["VDD", "GP", "VCM", "FGP", ("twist", "IFN", "IFP"), "FBIAS", "VSS"]),
+    ("channel", "f", ["VDD", "GP", "VCM", ("twist", "IFN", "IFP"), "FGP", "FBIAS", "VSS"]),
     ("row", "fcap", ["afload.xcfp", ("gap", 1.2), ("afload.xrfp", 4)], ["afload.xcfb"], dict(t="down", b="down")),
     ("channel", "g", ["VCM", "VSS"]),
     ("row", "vcm_n", ["tap", "afload.xmsk", "tap", "afload.xmws"], ["afload.xmrd"],
