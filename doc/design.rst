@@ -561,7 +561,7 @@ The first drawing's wiring added 720 fF in all. Its outputs held about 14 fF eac
 about 10 fF and the quad gates about 8 fF, and its wiring was not symmetric, so the nominal supply
 rejection read 65.7 to 75.5 dB where the schematic's balance left only numerical residue.
 
-The mirrored drawing adds 1321 fF of wiring capacitance (the sum of the capacitors in
+The mirrored drawing adds 1320 fF of wiring capacitance (the sum of the capacitors in
 ``build/layout/core.pex.spice`` after ``make extract``). Each pair, from the same netlist, in fF:
 
 .. list-table::
@@ -616,21 +616,21 @@ The mirrored drawing adds 1321 fF of wiring capacitance (the sum of the capacito
      - 0.000
      - 0.003
    * - FGP, FGN
-     - 10.918
-     - 10.921
-     - −0.003
-     - 22.116
-     - 22.114
-     - +0.002
+     - 6.930
+     - 6.938
+     - −0.008
+     - 19.494
+     - 19.488
+     - +0.006
      - 0.003
    * - IFP, IFN
-     - 7.716
-     - 7.612
-     - +0.104
-     - 23.624
-     - 23.594
-     - +0.030
-     - 6.353
+     - 11.668
+     - 11.558
+     - +0.110
+     - 24.824
+     - 24.798
+     - +0.026
+     - 3.265
    * - RFP, RFN
      - 5.046
      - 5.047
@@ -654,9 +654,9 @@ swapped, each LO net couples equally into both outputs (LOQP 2.485 fF into each,
 3.059 fF), so the differential LO coupling into the outputs is 0.013 fF, against 0.15 fF in the
 first drawing. The twisted pairs cross on Metal4 and Metal5, and the OUT pairs below and above the
 LO pair cross the other way round, so the LO pair's crossing sees both outputs alike. The
-feedback pair's gates see the same surroundings (FGP and FGN each 2.00 fF to VCM, 0.35 fF to
-FBIAS and 0.002 fF to CTL). ``ip/afload.spice`` names IFP and IFN as the top plates of the coupling
-capacitors, so FGP and FGN are their Metal5 bottom plates; the layout follows the netlist.
+feedback pair's gates sit on the top plates of their coupling capacitors, with IFP and IFN on the
+Metal5 bottom plates, and see the same surroundings (FGP and FGN each 3.38 fF to VDD, 2.91 fF to
+their own IF output and 2.70 fF to FBIAS).
 
 With the core extracted at tt, the nominal supply rejection reads 110.6 dB
 (``signoff sim signoff/mixer.toml psrr --corner tt --samples 0 --out build/bal_psrr``, after ``make

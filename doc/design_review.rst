@@ -334,7 +334,7 @@ Findings
        plates over mirrored rows.
      - ``signoff sim signoff/mixer.toml psrr --corner tt --samples 0`` and ``conv`` likewise, with
        the core extracted; the pair table from ``build/layout/core.pex.spice`` (doc/design.rst).
-       The extra wiring (1321 fF against 720 fF) costs 0.20 to 0.85 dB of gain, and ss_bcs keeps
+       The extra wiring (1320 fF against 720 fF) costs 0.20 to 0.85 dB of gain, and ss_bcs keeps
        0.03 dB over conversion_gain.
    * - D6
      - The layout script routed by search, so 23% of the Metal4 area and 44% of the Metal3 area had
