@@ -66,13 +66,13 @@ foreach wide 1 0
       alter iprn acmag=0
       alter vprp acmag=1
       alter vprn acmag=$sign
-      ac dec 200 1meg 100g
+      ac dec 200 10k 100g
       write loops_{$wide}_{$hold}_{$sign}_voltage.raw v(gp) v(lgp)
       alter vprp acmag=0
       alter vprn acmag=0
       alter iprp acmag=1
       alter iprn acmag=$sign
-      ac dec 200 1meg 100g
+      ac dec 200 10k 100g
       write loops_{$wide}_{$hold}_{$sign}_current.raw i(vprp)
     end
   end

@@ -25,8 +25,10 @@ xmeh DC DC VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 xmei CTL DC VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 
 * dominant pole
-* the series resistor puts a zero near 200 MHz against the output common-mode pole
-xcc CTL CZ cap_cmim w=40u l=40u
+* the series resistor puts a zero near 200 MHz against the output common-mode pole; 5.4 pF keeps
+* the crossover below the amplifier's mirror poles, which the drawn wiring (about 50 fF on each of
+* DA, DB and DC) brings down to a few hundred MHz
+xcc CTL CZ cap_cmim w=60u l=60u
 xrz CZ VSS VSS rppd w=1u l=1u
 
 * vcm driver
