@@ -130,7 +130,21 @@ IBQ above the bias block's output range at ss_cold
    block's cascoded PMOS output needs 0.19 V. The replica current then falls and the quad sources
    sit some tens of millivolts low. No row fails on it. No attempt made yet.
 
-Supply rejection in mismatch, small margin
+Gain spread wider than the plan's aim
+   The first circuit converted with 1.48 dB at ss_bcs and 8.61 dB at ff (at the five corners with
+   100 ns of settling, on the first circuit's commit), because Ro followed the loads' output
+   resistance and the follower lost 1.7 to 3.4 dB. The gain budget (doc/design.rst) named the
+   follower and Ro's transistor part as the spreading terms. Attempt 1, kept: the
+   flipped-voltage-follower IF buffer (1.12 to 1.31 dB of loss) and the new load: 3.61 dB at ss_bcs to 8.77 dB at ff in the
+   budget bench on the schematic, and 3.23 to 8.70 dB with the core extracted (final sign-off run).
+   The ±1.5 dB aim about the median (7.07 dB, extracted) is not reached at ss, ss_bcs and ff; the
+   rest of the spread is Ro's transistor part (doc/design.rst), and conversion_gain is met with
+   0.23 dB to spare at ss_bcs. Attempts: 1.
+
+Fixed
+-----
+
+Supply rejection in mismatch
    The nominal circuit is balanced, and in the fixed-seed run at tt the least sample is the one
    whose mismatch turns the most output common-mode ripple into a differential tone. 20 mV of
    ripple at VDD leaves 22 mV of common-mode ripple at OUTP and OUTN and 26 mV at IFP and IFN, and
@@ -167,19 +181,31 @@ Supply rejection in mismatch, small margin
    gates held quiet at 200 MHz without loading the tank at 24 GHz, and a common-mode loop whose
    sensitivity does not peak at the ripple frequency. No further attempt made.
 
-Gain spread wider than the plan's aim
-   The first circuit converted with 1.48 dB at ss_bcs and 8.61 dB at ff (at the five corners with
-   100 ns of settling, on the first circuit's commit), because Ro followed the loads' output
-   resistance and the follower lost 1.7 to 3.4 dB. The gain budget (doc/design.rst) named the
-   follower and Ro's transistor part as the spreading terms. Attempt 1, kept: the
-   flipped-voltage-follower IF buffer (1.12 to 1.31 dB of loss) and the new load: 3.61 dB at ss_bcs to 8.77 dB at ff in the
-   budget bench on the schematic, and 3.23 to 8.70 dB with the core extracted (final sign-off run).
-   The ±1.5 dB aim about the median (7.07 dB, extracted) is not reached at ss, ss_bcs and ff; the
-   rest of the spread is Ro's transistor part (doc/design.rst), and conversion_gain is met with
-   0.23 dB to spare at ss_bcs. Attempts: 1.
+   7. The core redrawn as one half mirrored with P and N swapped (doc/design.rst, "The drawn
+      core"), which takes the nominal supply rejection with the core extracted from 71.8 dB to
+      105.9 dB at tt, and the common-mode loop's dominant-pole capacitor at 5.4 pF (below). Least of
+      ten samples at tt with the core extracted 31.28 dB (``signoff sim signoff/mixer.toml psrr
+      --corner tt --samples 10``), met. Kept.
 
-Fixed
------
+   The worst samples' differential ripple came in equal parts from the wiring's asymmetry and the
+   mismatch itself; the mirrored drawing removed the first part. The margin stays small, because
+   the common-mode ripple at the outputs is still about the supply's.
+
+Common-mode margin lost with the mirrored drawing
+   The first full sign-off run with the mirrored core gave phase_margin_cm of 39° at tt and 29° at
+   ff, against 56.8° or more with the first drawing, and the loops bench could not decide the
+   winding at ss_cold. The extraction put about 50 fF on each of the error amplifier's mirror nodes
+   DA, DB and DC (5 to 7 fF before), where diodes of about 0.1 mS bring the pole down to a few
+   hundred MHz, near the loop's crossover. Fixed by the dominant-pole capacitor at 60 µm square
+   (5.4 pF) in place of 40 µm: 62.8° to 76.1° over the five corners with the core extracted
+   (``signoff sim signoff/mixer.toml loops --corner tt,ss,ss_cold,ss_bcs,ff --samples 0``). The
+   loop probes now sweep from 10 kHz, since the slower loop's return ratio is still turning at 1
+   MHz at ss_cold. Attempts: 1.
+
+Crossed-feedback fault no longer applying
+   The fault's patch named the first drawing's channel table, so its build failed on the mirrored
+   script. Its new patch twists the gate nodes' tracks in channel f, so that each half's crossed
+   drain reaches the other gate node. Attempts: 1.
 
 Two fault builds at once broke the layout script
    With the model's fault added, ``signoff run signoff/mixer.toml`` built both faults' copies at
