@@ -46,6 +46,11 @@ IF response not flat in wide mode
       natural frequency sits near 3 GHz), while ss_bcs rises by 2.0 to 5.1 dB at 4 GHz. No
       setting serves both.
 
+   The mirrored drawing adds about 28 fF on each output (42 fF against 14 fF), which lowers the
+   bare output pole: with it the worst corner is ss_cold, drooping 4.70 dB (1.24 to 2.64 dB at the
+   other corners; loops, ifac and p1db at the five corners with the core extracted, ``signoff sim
+   signoff/mixer.toml``). The best figure stays the first drawing's 3.51 dB.
+
    The wide response is second order, and its natural frequency and peaking follow Ro, 226 Ω at
    ss_bcs against 384 Ω at ss_cold, more than the feedback. A flat response at every corner needs
    Ro set by the sense resistors with the loads' own output resistance well above it (N6), so that
@@ -66,6 +71,9 @@ Compression at -12 dBm
    3. VREF at 6/11 of VDD in place of 7/12, the outputs lower and further from the loads' triode
       edge: 1.31 dB at ss_cold, with the transconductor then the first to leave saturation.
       Reverted.
+
+   With the mirrored drawing, 1.24 dB at ss_cold, 1.06 dB at ff and 1.00 dB at tt (p1db at the five
+   corners with the core extracted), the gain having fallen 0.2 to 0.6 dB with the wiring.
 
    The compression is set by the gain at ss_cold; the gain spread of 5.5 dB over the corners
    (3.23 dB at ss_bcs to 8.70 dB at ff, core extracted) leaves no room to lower it there without losing

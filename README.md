@@ -198,22 +198,25 @@ noise estimate.
 
 ## Status
 
-Built: the six blocks as transistors, the whole mixer, the drawn core (`layout/core.py`: DRC, LVS
-and C-only extraction pass in `signoff/core.toml`, whose last line is SIGNOFF PASS), every bench of
-the specification, the model and its bench, the crossings and block benches outside CI, the long
-sweeps (`results/sweep_if.csv`, `results/p1db_full.csv`), the datasheet (`doc/datasheet.rst`), the
-measurement code and its tests, and the planted faults. The crossed feedback drains and the damping
-resistors drawn at half width are both caught by peak_return_ratio_dm on the extracted core (0.86
-and 0.99 at ss_bcs against 0.8), and a quad drain on the wrong output in the layout is caught by
-LVS.
+Built: the six blocks as transistors, the whole mixer, the drawn core (`layout/core.py`, one half
+mirrored with P and N swapped, straps and cuts sized from a current column: DRC, LVS and C-only
+extraction pass in `signoff/core.toml`, whose last line is SIGNOFF PASS), every bench of the
+specification, the model and its bench with the held-switched and converting states, the budget
+bench with the terms of 1/Ro, the crossings and block benches outside CI, the long sweeps
+(`results/sweep_if.csv`, `results/p1db_full.csv`), the datasheet (`doc/datasheet.rst`), the
+measurement code and its tests, and the planted faults. The crossed feedback drains and the
+damping resistors drawn at half width are both caught by peak_return_ratio_dm on the extracted
+core, and a quad drain on the wrong output in the layout is caught by LVS.
 
-The release run above, `signoff run --release signoff/mixer.toml`, ends SIGNOFF FAIL, and the
-same run without `--release` (as `make test` and CI run it) ends SIGNOFF OPEN: if_flatness (3.51 dB
-at ss_bcs), compression (1.35 dB at ss_cold) and supply_rejection_mismatch (29.9 dB in one of ten
-samples) miss their limits. Each stands in `signoff/pending` with its best figure and reason, and
-`doc/failures.rst` keeps the analysis and at least three attempts for each. `signoff run --release
-signoff/core.toml` ends SIGNOFF PASS. The model agrees with the transistors within 0.10 dB at 2
-GHz IF at every corner. The crossings outside CI miss further rows, listed in
-`signoff/pending` under crossings and in `doc/design.rst`. signoff's table and values name every
-figure of this run "schematic", because the blocks around the core are schematics; the cells that
-each run simulated hold the extracted core, and the table above reads them.
+`signoff run signoff/mixer.toml`, as `make test` and CI run it, ends SIGNOFF OPEN: if_flatness and
+compression miss their limits and stand in `signoff/pending` with their best figures and reasons.
+`doc/failures.rst` keeps the analysis and the attempts, among them four at a load whose Ro is a
+ratio of resistors, none of which kept conversion_gain and peak_return_ratio_dm. The mirrored
+drawing met supply_rejection_mismatch (31.3 dB at the least of ten samples) but adds about 28 fF on
+each output, which took the worst flatness from 3.51 dB to 4.70 dB, and conversion_gain keeps only
+0.03 dB at ss_bcs. A release run (`--release`) admits no pending row, so it ends SIGNOFF FAIL.
+`make sweep-if` and `make p1db-full` were last run on the first drawing, and their tables say so.
+The crossings outside CI miss further rows, listed in `signoff/pending` under crossings and in
+`doc/design.rst`. signoff's table and values name every figure "schematic", because the blocks
+around the core are schematics; the cells that each run simulated hold the extracted core, and the
+table above reads them.
