@@ -387,10 +387,11 @@ The tables of ``layout/core.py`` hold all of this: ``ROWS`` (rows and channels w
 and twists), ``RISERS`` and ``CURRENT``. Sizes are read from ``ip/*.spice`` on every run, so a
 changed size needs no layout edit, and a new device (for example a matched pair of current sources
 at the outputs) needs a place in ``ROWS`` and, if it carries more than 0.1 mA, a row in
-``CURRENT``. The script does not search for room. A net without a track, a unit too narrow for its
+``CURRENT``. The script does not search for room, but for the risers beyond the rows: each is
+placed in the order of its slot and pushed outwards past the risers before it. A net without a track, a unit too narrow for its
 stubs, two nets within spacing on one layer, a cut on a foreign net, or lanes that nothing joins
-stop it with a message that names what to change. The drawing is 193.4 µm by 358.4 µm
-(69 320 µm², 55 devices), against 88.8 µm by 223.7 µm for the first drawing, which routed by search
+stop it with a message that names what to change. The drawing is 198.6 µm by 378.4 µm
+(75 156 µm², 55 devices, with the 60 µm square common-mode capacitor), against 88.8 µm by 223.7 µm for the first drawing, which routed by search
 with signal-width supplies. ``make layout`` runs the kit's DRC; ``signoff run signoff/core.toml``
 runs DRC, LVS and C-only extraction, and the spec rows on the extracted core.
 
@@ -668,8 +669,8 @@ costs gain. ``signoff run signoff/core.toml`` (SIGNOFF PASS) gives conversion of
 first drawing, so ss_bcs keeps 0.03 dB over the 3 dB row.
 
 The picture below is generated from ``build/layout/core.gds`` by ``KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
-klayout -zz -rd width=420 -r layout/png.py``, with the kit's layer colours: 420 by 771 pixels, about
-0.47 µm a pixel.
+klayout -zz -rd width=420 -r layout/png.py``, with the kit's layer colours: 420 by 792 pixels, about
+0.48 µm a pixel.
 
 .. image:: core_layout.png
    :width: 300
