@@ -340,10 +340,11 @@ Findings
      - The layout script routed by search, so 23% of the Metal4 area and 44% of the Metal3 area had
        no mirror image and stub counts followed strap length, not current.
      - moderate
-     - No search: tracks, twists and riser slots declared in tables, stub counts from the current
-       column, and a collision (two nets within spacing on one layer, a cut on a foreign net, a net
-       without a track or lanes that nothing joins) stops the script with what to change. The
-       script is 826 lines, over the 500 that the plan aims at.
+     - Tracks, twists and riser slots declared in tables, stub counts from the current column, and
+       a collision (two nets within spacing on one layer, a cut on a foreign net, a net without a
+       track or lanes that nothing joins) stops the script with what to change. Not done in full:
+       each riser beyond the rows is still pushed outwards past the risers before it, and the
+       script is 727 lines, over the 500 that the plan aims at.
      - Every ``make layout-gds``; the layout fault (``tests/faults/quad_drain_on_outn.patch``) is
        caught by LVS in ``signoff run signoff/core.toml``.
    * - D7
