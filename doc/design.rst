@@ -558,6 +558,13 @@ start-up 39.1 ns at the most; 18.2 mW at tt; device stress 1.51 V at the most. O
 if_flatness and compression miss, the rest is met; the extracted core adds the miss of
 supply_rejection_mismatch.
 
+The sign-off run of the mirrored core (``.ci/run`` on a clean clone, ``signoff run
+signoff/mixer.toml``, SIGNOFF OPEN) gives conversion of 3.03 dB (ss_bcs) to 8.16 dB (ff),
+flatness 1.24 to 4.70 dB (ss_cold), compression 0.69 to 1.24 dB (ss_cold), supply rejection 31.3 dB
+at the least of ten samples, common-mode margin 62.8° or more, peak return ratio 0.774 and start-up
+120 ns at ss, where the larger common-mode capacitor slows the output common mode's settling
+(38 ns before). The noise estimate rose to 15.2 dB at ss (14.4 dB before), a stretch row.
+
 The first drawing's wiring added 720 fF in all. Its outputs held about 14 fF each, GMP and GMN
 about 10 fF and the quad gates about 8 fF, and its wiring was not symmetric, so the nominal supply
 rejection read 65.7 to 75.5 dB where the schematic's balance left only numerical residue.

@@ -47,7 +47,7 @@ IF response not flat in wide mode
       setting serves both.
 
    The mirrored drawing adds about 28 fF on each output (42 fF against 14 fF), which lowers the
-   bare output pole: with it the worst corner is ss_cold, drooping 4.70 dB (1.24 to 2.64 dB at the
+   bare output pole: with it the worst corner is ss_cold, drooping 4.70 dB (1.24 to 2.63 dB at the
    other corners; loops, ifac and p1db at the five corners with the core extracted, ``signoff sim
    signoff/mixer.toml``). The best figure stays the first drawing's 3.51 dB.
 

@@ -25,31 +25,31 @@ run and sweeps.
 ## Results
 
 <!-- results: written by python3 -m jacmix.tables readme from results/signoff_mixer.csv, the record of the run below -->
-From `signoff run --release signoff/mixer.toml` (signoff 1.6c, 2026-12-23), last line SIGNOFF FAIL, as a release admits no row on the pending list. Each row's status says what its worst figure simulated: the core extracted (the blocks around it from their schematics) or the schematic. model_agreement holds the model against the whole mixer with the core extracted; no other row comes from the model. The first 14 rows are the specification's, locked in `signoff/mixer.limits.toml`, and the last 5 are the project's own, in `signoff/mixer.toml`.
+From `signoff run signoff/mixer.toml` (signoff 1.6c, 2026-12-23), last line SIGNOFF OPEN. Each row's status says what its worst figure simulated: the core extracted (the blocks around it from their schematics) or the schematic. model_agreement holds the model against the whole mixer with the core extracted; no other row comes from the model. The first 14 rows are the specification's, locked in `signoff/mixer.limits.toml`, and the last 5 are the project's own, in `signoff/mixer.toml`.
 
 | row | limit | worst | corner | least | greatest | status |
 |---|---|---|---|---|---|---|
-| conversion_gain | ≥ 3 dB | 3.23 dB | ss_bcs | 3.23 | 8.7 | pass, core extracted |
-| conversion_gain_typ | ≥ 3 dB | 7.07 dB | tt | 7.07 | 7.07 | pass, core extracted |
-| if_flatness | ≤ 1.5 dB | 3.51 dB | ss_bcs | 0.939 | 3.51 | open, in signoff/pending, core extracted |
-| narrow_bandwidth | ≥ 1.2 GHz | 2.69 GHz | ss_cold | 2.69 | 4.42 | pass, core extracted |
-| compression | ≤ 1 dB | 1.35 dB | ss_cold | 0.808 | 1.35 | open, in signoff/pending, core extracted |
-| supply_rejection | ≥ 30 dB | 65.7 dB | ss_bcs | 65.7 | 75.5 | pass, core extracted |
-| supply_rejection_mismatch | ≥ 30 dB | 29.9 dB | tt sample 9 | 29.9 | 49.8 | open, in signoff/pending, core extracted |
+| conversion_gain | ≥ 3 dB | 3.03 dB | ss_bcs | 3.03 | 8.16 | pass, core extracted |
+| conversion_gain_typ | ≥ 3 dB | 6.22 dB | tt | 6.22 | 6.22 | pass, core extracted |
+| if_flatness | ≤ 1.5 dB | 4.7 dB | ss_cold | 1.24 | 4.7 | open, in signoff/pending, core extracted |
+| narrow_bandwidth | ≥ 1.2 GHz | 2.23 GHz | ss_cold | 2.23 | 3.63 | pass, core extracted |
+| compression | ≤ 1 dB | 1.24 dB | ss_cold | 0.691 | 1.24 | open, in signoff/pending, core extracted |
+| supply_rejection | ≥ 30 dB | 101 dB | ff | 101 | 119 | pass, core extracted |
+| supply_rejection_mismatch | ≥ 30 dB | 31.3 dB | tt sample 2 | 31.3 | 43.2 | pass, core extracted |
 | phase_margin_dm | ≥ 50 deg | 180 deg | tt | 180 | 180 | pass, core extracted |
-| phase_margin_cm | ≥ 50 deg | 56.8 deg | ff | 56.8 | 74.2 | pass, core extracted |
-| startup | ≤ 200 ns | 38 ns | ss_cold | 23 | 38 | pass, core extracted |
-| power | ≤ 30 mW | 17.9 mW | tt | 17.9 | 17.9 | pass, core extracted |
-| model_agreement | ≤ 1 dB | 0.0957 dB | ss_cold | 0.0136 | 0.0957 | pass, model against core extracted |
-| noise_figure (stretch) | ≤ 14 dB | 14.4 dB | ss | 9.23 | 14.4 | stretch, core extracted |
-| lo_feedthrough (stretch) | ≤ -30 dBc | -61.3 dBc | ss_bcs | -70.8 | -61.3 | stretch, core extracted |
-| peak_return_ratio_dm | ≤ 0.8 | 0.799 | ss_bcs | 0.64 | 0.799 | pass, core extracted |
-| return_ratio_dm_seen | ≥ 0.1 | 0.64 | ss_cold | 0.64 | 0.799 | pass, core extracted |
-| return_ratio_cm_seen | ≥ 1 | 41.7 | ss | 41.7 | 136 | pass, core extracted |
-| conversion_gain_mismatch | ≥ 3 dB | 6.5 dB | ss_cold sample 9 | 6.5 | 7.47 | pass, core extracted |
-| device_stress | ≤ 1.65 V | 1.43 V | ss_bcs | 1.24 | 1.43 | pass, core extracted |
+| phase_margin_cm | ≥ 50 deg | 62.8 deg | ff | 62.8 | 76.1 | pass, core extracted |
+| startup | ≤ 200 ns | 120 ns | ss | 23 | 120 | pass, core extracted |
+| power | ≤ 30 mW | 18.2 mW | tt | 18.2 | 18.2 | pass, core extracted |
+| model_agreement | ≤ 1 dB | 0.237 dB | ss_cold | 0.0246 | 0.237 | pass, model against core extracted |
+| noise_figure (stretch) | ≤ 14 dB | 15.2 dB | ss | 9.83 | 15.2 | stretch, core extracted |
+| lo_feedthrough (stretch) | ≤ -30 dBc | -82.3 dBc | ss_bcs | -91.6 | -82.3 | stretch, core extracted |
+| peak_return_ratio_dm | ≤ 0.8 | 0.774 | ss_bcs | 0.617 | 0.774 | pass, core extracted |
+| return_ratio_dm_seen | ≥ 0.1 | 0.617 | ss_cold | 0.617 | 0.774 | pass, core extracted |
+| return_ratio_cm_seen | ≥ 1 | 138 | ss_bcs | 138 | 395 | pass, core extracted |
+| conversion_gain_mismatch | ≥ 3 dB | 6.66 dB | ss_cold sample 9 | 6.66 | 7.04 | pass, core extracted |
+| device_stress | ≤ 1.65 V | 1.52 V | ss_bcs | 1.31 | 1.52 | pass, core extracted |
 
-phase_margin_dm reads 180 deg at every corner because the active-feedback loop is designed to stay below a return ratio of unity, so it has no unity-gain crossing at which to take a margin. The loops bench then prints 180 with the peak return ratio beside it, and peak_return_ratio_dm bounds that ratio (0.799 at ss_bcs against at most 0.8).
+phase_margin_dm reads 180 deg at every corner because the active-feedback loop is designed to stay below a return ratio of unity, so it has no unity-gain crossing at which to take a margin. The loops bench then prints 180 with the peak return ratio beside it, and peak_return_ratio_dm bounds that ratio (0.774 at ss_bcs against at most 0.8).
 <!-- end of results -->
 
 The whole mixer converts 24.5 GHz to 0.5 GHz at every corner. Open rows are listed in
@@ -96,7 +96,8 @@ and took 3.6 minutes, which `TYP_JOBS=6` asks for.
 
 The test command is `make test`. It runs the Python tests, draws and extracts the core
 (`make extract`), and then runs `signoff run` on each configuration in `signoff/`, using every core.
-The final sign-off took 26 minutes on 8 cores. `.ci/run` does the same from a clean clone.
+`.ci/run` does the same from a clean clone, and took 37 minutes on this machine's 8 cores with an
+empty HOME, for the run recorded above.
 
 ## Sign-off
 
@@ -171,9 +172,9 @@ The transient benches settle for five coupling time constants (the deck paramete
 before their window, on the window's 1 ps step throughout, because a coarser step while settling
 moves the LO path's operating point (`doc/design_review.rst`, C3). At tt with one ngspice thread
 one conv run takes 129 s, one p1db run 238 s and one psrr run 272 s on the schematic, against 10 s,
-18 s and 28 s with the 5 ns of settling before. With the core extracted, the final `make signoff` took 26.1
-minutes on 8 cores (188 CPU minutes), of which the spec check of `signoff/mixer.toml` took 1373 s
-and that of `signoff/core.toml` 164 s; each bench's `minutes` is set from the longest run seen with the extracted core on shared cores.
+18 s and 28 s with the 5 ns of settling before. With the mirrored core extracted, the recorded `.ci/run` took 37
+minutes on 8 cores, of which the spec check of `signoff/mixer.toml` took 1759 s and that of
+`signoff/core.toml` 218 s; each bench's `minutes` is set from the longest run seen with the extracted core on shared cores.
 The rppd resistors make noise in .noise (a 9.8 kΩ rppd gave 1.27e-8 V/√Hz), so they count in the
 noise estimate.
 
@@ -215,7 +216,8 @@ ratio of resistors, none of which kept conversion_gain and peak_return_ratio_dm.
 drawing met supply_rejection_mismatch (31.3 dB at the least of ten samples) but adds about 28 fF on
 each output, which took the worst flatness from 3.51 dB to 4.70 dB, and conversion_gain keeps only
 0.03 dB at ss_bcs. A release run (`--release`) admits no pending row, so it ends SIGNOFF FAIL.
-`make sweep-if` and `make p1db-full` were last run on the first drawing, and their tables say so.
+`make sweep-if` and `make p1db-full` were last run before the core was redrawn, so their tables
+and plots are the first drawing's and were not rerun on the mirrored core.
 The crossings outside CI miss further rows, listed in `signoff/pending` under crossings and in
 `doc/design.rst`. signoff's table and values name every figure "schematic", because the blocks
 around the core are schematics; the cells that each run simulated hold the extracted core, and the
