@@ -300,8 +300,6 @@ def modeswitch(folder):
 # drain currents of the budget deck, in the order of its quad and transconductor
 QUAD_CURRENT = "i(@n.xdut.xcore.xquad.xm{}.nsg13_lv_nmos[ids])"
 GM_CURRENT = "i(@n.xdut.xcore.xgm.xm{}.nsg13_lv_nmos[ids])"
-# amplitude of the budget deck's test current into the outputs (itest)
-BUDGET_TEST_CURRENT = 20e-6
 
 
 def budget(folder):
@@ -323,12 +321,15 @@ def budget(folder):
     report("gm_rf_ms", gm_rf / abs(tones.rf_tone) * 1e3)
     report("conversion_db", tones.gain_db())
 
-    _, held = waveform.read_raw_point(folder / "budget_held.raw")
+    held_freq, held = waveform.read_raw_point(folder / "budget_held.raw")
     ftest = float(saved(v, "par_ftest")[0])
+    # the deck types the held run's frequency in its control block, so a changed ftest must show here
+    if not math.isclose(abs(held_freq[0]), ftest, rel_tol=1e-6):
+        raise measure.MeasureError(f"the held admittance is taken at {abs(held_freq[0]):g} Hz, the running tone at {ftest:g} Hz")
     swing = tones.tone(saved(v, "xdut.outp") - saved(v, "xdut.outn"), ftest)
     held_ms = float(saved(held, "g_held_ftest_ms")[0].real)
     through_ms = float(saved(held, "g_through_ms")[0].real)
-    report("g_q_ms", quad_conductance_ms(swing, BUDGET_TEST_CURRENT, held_ms, through_ms))
+    report("g_q_ms", quad_conductance_ms(swing, float(saved(v, "par_itest")[0]), held_ms, through_ms))
 
 
 def quad_conductance_ms(swing, test_current, held_ms, through_ms):

@@ -35,8 +35,9 @@ iout xdut.outn xdut.outp dc 0 ac 0 sin(0 {itest} {ftest} 0 0 90)
 vfif par_fif 0 {fif}
 vflo par_flo 0 {flo}
 vftest par_ftest 0 {ftest}
+vitest par_itest 0 {itest}
 
-.save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.outp) v(xdut.outn) v(par_fif) v(par_flo) v(par_ftest) v(vdd) v(xdut.xcore.gmp)
+.save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.outp) v(xdut.outn) v(par_fif) v(par_flo) v(par_ftest) v(par_itest) v(vdd) v(xdut.xcore.gmp)
 + @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xgm.xm2.nsg13_lv_nmos[ids]
 + @n.xdut.xcore.xquad.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xquad.xm2.nsg13_lv_nmos[ids]
 + @n.xdut.xcore.xquad.xm3.nsg13_lv_nmos[ids] @n.xdut.xcore.xquad.xm4.nsg13_lv_nmos[ids]
