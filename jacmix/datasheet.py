@@ -192,9 +192,11 @@ def build():
     text += [f"From {run}, whose last line is {verdict}.",
              "The source names what the worst figure's run simulated: the core extracted, with the",
              "blocks around it from their schematics, or the schematic. The model's row compares the model with the",
-             "transistors of the whole mixer with the core extracted.", ""]
+             "transistors of the whole mixer with the core extracted. Conversion gain is the differential IF voltage",
+             "at IFP/IFN over the differential RF voltage at RFP/RFN, a voltage gain and not a power gain.", ""]
     text += table(["row", "limit", "worst", "corner", "range", "source", "status"], [
-        [row["row"], row["limit"], f"{float(row['worst']):.3g} {row['unit']}".strip() if row["worst"] else "not measured",
+        [row["row"] + (" (settle_ns counts the six bias currents, not VREF)" if row["row"] == "startup" else ""), row["limit"],
+         f"{float(row['worst']):.3g} {row['unit']}".strip() if row["worst"] else "not measured",
          row["where"], spread(row), row["source"], row["status"]]
         for row in rows])
     note = tables.phase_margin_note(rows)

@@ -203,7 +203,9 @@ def readme():
     lines = [
         BEGIN,
         f"From {comments[0].removeprefix('figures of ')}. Each row's status says what its worst figure simulated: the core"
-        " extracted (the blocks around it from their schematics) or the schematic. model_agreement holds the"
+        " extracted (the blocks around it from their schematics) or the schematic. Conversion gain is the"
+        " differential IF voltage at IFP/IFN over the differential RF voltage at RFP/RFN, a voltage gain and not a"
+        " power gain. model_agreement holds the"
         " model against the whole mixer with the core extracted; no other row comes from the model."
         f" The first {len(specs) - len(own)} rows are the specification's, locked in `signoff/mixer.limits.toml`,"
         f" and the last {len(own)} are the project's own, in `signoff/mixer.toml`.",

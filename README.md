@@ -25,7 +25,7 @@ run and sweeps.
 ## Results
 
 <!-- results: written by python3 -m jacmix.tables readme from results/signoff_mixer.csv, the record of the run below -->
-From `signoff run signoff/mixer.toml` (signoff 1.6c, 2026-12-23), last line SIGNOFF OPEN. Each row's status says what its worst figure simulated: the core extracted (the blocks around it from their schematics) or the schematic. model_agreement holds the model against the whole mixer with the core extracted; no other row comes from the model. The first 14 rows are the specification's, locked in `signoff/mixer.limits.toml`, and the last 5 are the project's own, in `signoff/mixer.toml`.
+From `signoff run signoff/mixer.toml` (signoff 1.6c, 2026-12-23), last line SIGNOFF OPEN. Each row's status says what its worst figure simulated: the core extracted (the blocks around it from their schematics) or the schematic. Conversion gain is the differential IF voltage at IFP/IFN over the differential RF voltage at RFP/RFN, a voltage gain and not a power gain. model_agreement holds the model against the whole mixer with the core extracted; no other row comes from the model. The first 14 rows are the specification's, locked in `signoff/mixer.limits.toml`, and the last 5 are the project's own, in `signoff/mixer.toml`.
 
 | row | limit | worst | corner | least | greatest | status |
 |---|---|---|---|---|---|---|
@@ -163,7 +163,7 @@ the gain budget, the crossings, the mode change and the drawn core.
 | `benches/ifac.sp` | flat_db, narrow_bw_ghz | AC from the RF pins, the quad held switched by a current through its gates' own bias resistors, 0.3 V across each, as the LO buffer loads them |
 | `benches/psrr.sp` | rejection_db | ripple on and off in one sample, each settled 100 ns, FFT of the difference over 5 ns |
 | `benches/loops.sp` | pm_dm_deg, pm_cm_deg, peak_rr_dm | double-injection return ratios at the load gates, frozen LO states, both modes |
-| `benches/startup.sp` | settle_ns | 1 µs supply ramp from every node at 0 V |
+| `benches/startup.sp` | settle_ns | 1 µs supply ramp from every node at 0 V; settle_ns counts the six bias currents, each within 1%, and not VREF |
 | `benches/nf.sp` | nf_dsb_db | an estimate from .noise at frozen LO states, not a periodic noise analysis |
 | model (`jacmix/modelbench.py`, decks in `benches/model/`) | gain_error_db and the model's figures | block simulations at the corner, the model from them, and conv's transient at 2 GHz IF |
 
