@@ -314,9 +314,17 @@ unfinished, so no mismatch figure at a crossing is recorded.
      - 66.4
      - 0.570
 
-Every crossing converts with more than 3 dB, keeps the narrow bandwidth above 1.2 GHz, the power
-under 30 mW and both loops stable (phase_margin_dm reads 180° everywhere, the active-feedback loop
+The seventh crossing, x_ff_bcs_hot_low (ff, best-case passives, 85 C, 1.14 V), was run for conv
+alone with the core extracted (``signoff sim benches/crossings.toml conv --corner x_ff_bcs_hot_low
+--samples 0``): 2.81 dB of conversion gain against at least 3 dB, with 0.484 V of LO at the quad,
+23.8 mW and 1.51 V of device stress. The budget bench there (schematic) gives Ro 205 Ω, switching
+0.513 and a running quad Gq of 3.02 mS per side, against 226 Ω, 0.597 and 1.99 mS at ss_bcs.
+
+The six crossings of the table convert with more than 3 dB, keep the narrow bandwidth above 1.2 GHz,
+the power under 30 mW and both loops stable (phase_margin_dm reads 180° everywhere, the active-feedback loop
 having no unity crossing). What misses a row:
+
+- conversion_gain at x_ff_bcs_hot_low, 2.81 dB against 3 dB, the core extracted.
 
 - if_flatness at all six (1.75 to 4.88 dB), as at the locked corners; x_ss_bcs_hot_high peaks by
   4.9 dB, where the best-case resistors' low Ro and the high supply's strong feedback meet.

@@ -220,6 +220,7 @@ each output, which took the worst flatness from 3.51 dB to 4.70 dB, and conversi
 of its 0.5 GHz value from 0.1 to 4 GHz at tt, ss and ff. `make p1db-full` was last run before the
 core was redrawn, so its table and plot are the first drawing's.
 The crossings outside CI miss further rows, listed in `signoff/pending` under crossings and in
-`doc/design.rst`. signoff's table and values name every figure "schematic", because the blocks
+`doc/design.rst`; among them conversion_gain at ff with best-case passives, 85 C and 1.14 V
+(x_ff_bcs_hot_low), 2.81 dB with the core extracted. signoff's table and values name every figure "schematic", because the blocks
 around the core are schematics; the cells that each run simulated hold the extracted core, and the
 table above reads them.
