@@ -9,8 +9,8 @@ block benches.
 Gain budget
 -----------
 
-``signoff sim benches/crossings.toml budget --corner tt,ss,ss_cold,ss_bcs,ff --schematic``, the
-budget block bench (``benches/blocks/budget.sp``). gm is the transconductor device's small-signal
+``signoff sim benches/crossings.toml budget --corner tt,ss,ss_cold,ss_bcs,ff,x_ff_bcs_hot_low
+--schematic``, the budget block bench (``benches/blocks/budget.sp``). gm is the transconductor device's small-signal
 transconductance at the operating point, and gm_rf the differential RF current at 24.5 GHz over the
 RF pin voltage. Ro is the differential output resistance with the quad held switched, at 0.5 GHz.
 The switched share is the RF current that reaches the quad over the transconductor's own, the
@@ -28,7 +28,7 @@ follower the IF buffer's gain from OUTP−OUTN to IFP−IFN.
      - switching
      - follower (dB)
      - conversion (dB)
-   * - tt
+    * - tt
      - 22.6
      - 21.7
      - 337
@@ -39,41 +39,50 @@ follower the IF buffer's gain from OUTP−OUTN to IFP−IFN.
    * - ss
      - 20.9
      - 20.1
-     - 310
+     - 311
      - 0.683
-     - 0.589
+     - 0.591
      - -1.24
-     - 4.77
+     - 4.80
    * - ss_cold
-     - 19.8
-     - 19.4
-     - 384
-     - 0.701
-     - 0.725
+     - 20.7
+     - 19.9
+     - 370
+     - 0.694
+     - 0.691
      - -1.20
-     - 7.60
+     - 7.23
    * - ss_bcs
-     - 22.5
-     - 21.4
-     - 226
-     - 0.708
-     - 0.597
+     - 21.6
+     - 20.9
+     - 235
+     - 0.707
+     - 0.620
      - -1.31
-     - 3.61
+     - 3.81
    * - ff
-     - 22.8
-     - 22.3
-     - 356
-     - 0.746
-     - 0.762
+     - 22.5
+     - 22.1
+     - 357
+     - 0.748
+     - 0.769
      - -1.12
-     - 8.77
+     - 8.82
+   * - x_ff_bcs_hot_low
+     - 23.1
+     - 22.3
+     - 232
+     - 0.706
+     - 0.583
+     - -1.36
+     - 4.11
 
-The terms that spread are Ro, 226 Ω at ss_bcs against 384 Ω at ss_cold (4.6 dB), and the
-switching, 0.589 at ss against 0.762 at ff (2.2 dB). Both are worst hot: the loads' and the quad's
-output conductance rise with temperature and with the current that best-case resistors give the
-bias, so Ro falls from the sense resistors' value, and the quad's switching at 24 GHz is slower.
-gm spreads by 1.2 dB, the switched share by 0.8 dB and the follower by 0.2 dB.
+The terms that spread are Ro, 232 Ω at x_ff_bcs_hot_low and 235 Ω at ss_bcs against 370 Ω at
+ss_cold (4.0 dB), and the switching, 0.583 at x_ff_bcs_hot_low and 0.591 at ss against 0.769 at ff
+(2.4 dB). Both are worst hot: the loads' and the quad's output conductance rise with temperature
+and with the current that best-case resistors give the bias, so Ro falls from the sense resistors'
+value, and the quad's switching at 24 GHz is slower. gm spreads by 0.9 dB, the switched share by
+0.8 dB and the follower by 0.2 dB.
 
 The same bench on the first circuit (its netlists before the new load, the follower and the fifth
 corner's limits were changed) gave Ro of 342, 315, 393, 225 and 355 Ω, switched shares of 0.72,
@@ -83,7 +92,7 @@ ss_cold, ss_bcs, ff). The first circuit's source followers were the other spread
 flipped-voltage-follower IF buffer removed it, and its loss no longer follows the corner.
 
 The gain is not yet a resistor ratio (doc/design_review.rst, N6): the loads' output conductance,
-1.42 to 2.2 mS per side, exceeds the sense resistors', 0.85 to 1.04 mS.
+1.59 to 2.33 mS per side at the five corners, exceeds the sense resistors', 0.87 to 1.08 mS.
 
 Terms of the output resistance
 ------------------------------
@@ -95,7 +104,7 @@ seen through the on switch is gds·gds_on/(gds + gds_on + gm_on + gmb_on) of the
 What the four terms leave of 1/Ro in narrow mode is given as the rest. Gq is what the running quad
 adds, from a 20 µA test tone at 1.5 GHz into the outputs with the LO running, less the held
 admittance without its switch term. All in mS per side, from ``signoff sim benches/crossings.toml
-budget --corner tt,ss,ss_cold,ss_bcs,ff --schematic --samples 0``.
+budget --corner tt,ss,ss_cold,ss_bcs,ff,x_ff_bcs_hot_low --schematic --samples 0``.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +119,7 @@ budget --corner tt,ss,ss_cold,ss_bcs,ff --schematic --samples 0``.
      - 1/Ro wide
      - Gq running
      - load current (mA)
-   * - tt
+    * - tt
      - 0.97
      - 1.76
      - 0.31
@@ -122,54 +131,65 @@ budget --corner tt,ss,ss_cold,ss_bcs,ff --schematic --samples 0``.
      - 3.38
    * - ss
      - 0.87
-     - 1.90
+     - 1.89
      - 0.49
      - 0.11
      - 0.19
-     - 3.56
-     - 3.23
-     - 1.92
+     - 3.55
+     - 3.22
+     - 1.90
      - 3.59
    * - ss_cold
      - 0.89
-     - 1.57
-     - 0.21
+     - 1.59
+     - 0.26
      - 0.11
-     - 0.15
-     - 2.93
-     - 2.60
-     - 0.90
-     - 2.63
+     - 0.18
+     - 3.03
+     - 2.70
+     - 1.12
+     - 2.67
    * - ss_bcs
      - 1.06
-     - 2.37
-     - 0.60
+     - 2.33
+     - 0.58
      - 0.14
-     - 0.64
-     - 4.82
-     - 4.43
-     - 1.99
-     - 4.45
+     - 0.53
+     - 4.64
+     - 4.26
+     - 1.83
+     - 4.38
    * - ff
      - 1.08
-     - 1.65
+     - 1.64
      - 0.16
      - 0.14
      - 0.13
-     - 3.16
-     - 2.81
-     - 1.03
-     - 3.21
+     - 3.15
+     - 2.80
+     - 0.98
+     - 3.19
+   * - x_ff_bcs_hot_low
+     - 1.06
+     - 2.21
+     - 0.70
+     - 0.14
+     - 0.58
+     - 4.69
+     - 4.31
+     - 2.59
+     - 4.35
 
-The resistors give only 25% (ss_bcs) to 39% (ff) of 1/Ro in narrow mode. The loads' drain
+The resistors give only 26% (ss_bcs) to 39% (ff) of 1/Ro in narrow mode. The loads' drain
 conductance is the largest term at every corner and follows their current, which the constant-gm
-bias raises from 2.63 mA at ss_cold to 4.45 mA at ss_bcs to hold the transconductance against the
-mobility and the resistors. At ss_bcs the transconductor sits 16 mV above its saturation voltage in
-the held state (gds 3.78 mS against 1.46 mS at ss_cold), which gives the largest through term and
-most of the rest. With the LO running, Gq is as large as the loads at the hot corners and about
-half of them cold, so the converting Ro spreads more than the held one. The feedback lowers 1/Ro
-by 0.33 to 0.39 mS at 0.5 GHz in wide mode. The model's Ro therefore ranges over 226 to 384 Ω held
-(208 to 342 Ω in narrow mode), with the running quad's conductance on top.
+bias raises from 2.67 mA at ss_cold to 4.38 mA at ss_bcs to hold the transconductance against the
+mobility and the resistors. At ss_bcs and x_ff_bcs_hot_low the transconductor sits at the edge of
+saturation in the held state (gds 4.17 and 3.78 mS against 1.39 mS at ss_cold), which gives the
+largest through terms and most of the rest. With the LO running, Gq is as large as the loads at the
+hot corners and 0.6 to 0.7 of them cold, so the converting Ro spreads more than the held one. The
+feedback lowers 1/Ro by 0.33 to 0.38 mS at 0.5 GHz in wide mode. Ro therefore ranges over 235 to
+370 Ω held at the five corners (215 to 330 Ω in narrow mode), with the running quad's conductance
+on top.
 
 Making Ro a ratio was tried in scratch copies with resistor pull-ups from VDD to each output (rppd,
 carrying 25 to 40% of the DC, so that the loads carry less and the pull-ups add a poly term), a
@@ -314,24 +334,73 @@ unfinished, so no mismatch figure at a crossing is recorded.
      - 66.4
      - 0.570
 
-The seventh crossing, x_ff_bcs_hot_low (ff, best-case passives, 85 C, 1.14 V), was run for conv
-alone with the core extracted (``signoff sim benches/crossings.toml conv --corner x_ff_bcs_hot_low
---samples 0``): 2.81 dB of conversion gain against at least 3 dB, with 0.484 V of LO at the quad,
-23.8 mW and 1.51 V of device stress. The budget bench there (schematic) gives Ro 205 Ω, switching
-0.513 and a running quad Gq of 3.02 mS per side, against 226 Ω, 0.597 and 1.99 mS at ss_bcs.
-
 The six crossings of the table convert with more than 3 dB, keep the narrow bandwidth above 1.2 GHz,
 the power under 30 mW and both loops stable (phase_margin_dm reads 180° everywhere, the active-feedback loop
-having no unity crossing). What misses a row:
+having no unity crossing).
 
-- conversion_gain at x_ff_bcs_hot_low, 2.81 dB against 3 dB, the core extracted.
+conv alone was run again with the core extracted and the present circuit at the six crossings and a
+seventh, x_ff_bcs_hot_low (ff, best-case passives, 85 C, 1.14 V), which pairs heat, the low supply
+and best-case resistors with fast transistors (``signoff sim benches/crossings.toml conv --corner
+x_ss_cold_typ,x_ff_hot_low,x_ss_bcs_hot_high,x_ss_bcs_cold_low,x_ff_wcs_cold_low,x_ff_wcs_cold_high,x_ff_bcs_hot_low
+--samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - gain (dB)
+     - LO at the quad (V)
+     - power (mW)
+     - vmax (V)
+   * - x_ss_cold_typ
+     - 6.46
+     - 0.335
+     - 14.5
+     - 1.379
+   * - x_ff_hot_low
+     - 3.70
+     - 0.450
+     - 20.7
+     - 1.408
+   * - x_ss_bcs_hot_high
+     - 5.25
+     - 0.496
+     - 28.2
+     - 1.586
+   * - x_ss_bcs_cold_low
+     - 6.39
+     - 0.359
+     - 16.4
+     - 1.392
+   * - x_ff_wcs_cold_low
+     - 6.49
+     - 0.324
+     - 13.0
+     - 1.260
+   * - x_ff_wcs_cold_high
+     - 8.12
+     - 0.325
+     - 15.6
+     - 1.320
+   * - x_ff_bcs_hot_low: ff, best-case passives, 85 C, 1.14 V
+     - 3.53
+     - 0.486
+     - 23.5
+     - 1.436
+
+Every crossing converts with more than 3 dB, and vmax, the figure of device_stress, stays within
+1.65 V. The least gain is at x_ff_bcs_hot_low, where the quad's gate replica of rhigh holds the quad
+sources at 0.23 V (operating point, LO off; doc/failures.rst, "Conversion gain below 3 dB at ff,
+best-case passives, 85 C and 1.14 V").
+
+What misses a row in the table of the first drawing on the schematic (device_stress at
+x_ss_bcs_hot_high, 1.668 V there, is met by conv above):
 
 - if_flatness at all six (1.75 to 4.88 dB), as at the locked corners; x_ss_bcs_hot_high peaks by
   4.9 dB, where the best-case resistors' low Ro and the high supply's strong feedback meet.
 - compression at four (1.08 to 1.29 dB), those cold or at ff with worst-case passives, where the
   gain is highest.
-- peak_return_ratio_dm at x_ss_bcs_hot_high, 0.855 against 0.8.
-- device_stress at x_ss_bcs_hot_high, 1.668 V against 1.65 V, with the LO at the quad 0.50 V
+- peak_return_ratio_dm at x_ss_bcs_hot_high, 0.855 against 0.8, with the LO at the quad 0.50 V
   against 0.33 V at tt: the best-case resistors raise the LO buffer's tail current at 1.32 V.
 
 These are listed in ``signoff/pending`` under the key crossings.

@@ -6,7 +6,7 @@ the specification added S1 and S2. The review of the first circuit gave C1 to C7
 active-feedback load, its common-mode loop and the IF buffer were then read, before the core was
 drawn, by a reviewer that had no part in them and was given only the specification, the plan and
 the netlists; its cases are N1 to N8. The review of the drawn core and the release gave D1 to D8,
-and the reading of the plan's revision after it P1 to P4. Each finding is kept below with the test or run that now
+and the reading of the plan's revision after it P1 to P4. A crossing outside the locked corners gave X1. Each finding is kept below with the test or run that now
 covers it. Figures are from the final ``signoff run signoff/mixer.toml`` (signoff 1.6c, 2026-12-23, verdict OPEN), with the core
 extracted, unless a row names another run; the runs outside CI are named where they are used, and
 their figures are on the schematic.
@@ -278,7 +278,7 @@ Findings
        sense resistors, and the best sizes-only variant broke the peak return ratio at ff.
      - serious
      - Not fixed. The terms of 1/Ro were measured first: the resistors give 25 to 39% of it, and
-       every transistor term follows the transconductor's current (2.63 to 4.45 mA). Four
+       every transistor term follows the transconductor's current (2.67 to 4.38 mA). Four
        attempts at a ratio load (pull-ups, a wider transconductor and quad, a resistor-following
        bias, the feedback retuned) each broke conversion_gain at ss_bcs or peak_return_ratio_dm,
        and none was kept. if_flatness stays in ``signoff/pending``.
@@ -353,7 +353,9 @@ Findings
        stress reaches 1.668 V and the peak return ratio 0.855.
      - moderate
      - Not fixed. The LO tail follows the bias block's 1/R², and a tail that does not rise with
-       best-case resistors is not yet built. Listed under crossings in ``signoff/pending``.
+       best-case resistors is not yet built. conv with the present circuit and the core extracted
+       reads 1.586 V of device stress there; the peak return ratio was not run again. Listed under
+       crossings in ``signoff/pending``.
      - Crossings run (doc/design.rst, "Crossings").
    * - D8
      - A newcomer's first hour: no first command or times in the set-up, make typ deleting results
@@ -391,10 +393,16 @@ Findings
      - Ro keeps a third, transistor term of at least 1.18 mS at ss_bcs besides the resistors and
        the loads.
      - serious
-     - Confirmed and measured: at ss_bcs the transconductor through the on switch gives 0.60 mS and
-       the rest 0.64 mS in narrow mode, because the transconductor sits 16 mV above saturation in
-       the held state; the running quad's Gq is 0.90 to 1.99 mS. Not reduced (D1).
+     - Confirmed and measured: at ss_bcs the transconductor through the on switch gives 0.58 mS and
+       the rest 0.53 mS in narrow mode, because the transconductor sits at the edge of saturation in
+       the held state; the running quad's Gq is 0.98 to 1.90 mS. Not reduced (D1).
      - Budget bench (doc/design.rst, "Terms of the output resistance").
+   * - X1
+     - conversion_gain 2.81 dB at ff, best-case passives, 85 C, 1.14 V: the quad sources rose
+       with the bias current, the switches leaving saturation at the LO peaks.
+     - moderate
+     - Quad replica resistor of rhigh: 3.53 dB.
+     - Crossing x_ff_bcs_hot_low, conv extracted.
 
 Changes to the plan
 -------------------

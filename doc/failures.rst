@@ -81,9 +81,9 @@ Compression at -12 dBm
 
 Ro not a ratio of resistors
    The budget bench's terms of 1/Ro (doc/design.rst, "Terms of the output resistance") show the
-   resistors giving 25 to 39% of the output conductance, the loads the largest term and the running
-   quad's Gq (0.90 to 1.99 mS) as much again, all following the transconductor's current, which
-   spreads from 2.63 mA (ss_cold) to 4.45 mA (ss_bcs). A load whose Ro is set by resistors was
+   resistors giving 26 to 39% of the output conductance, the loads the largest term and the running
+   quad's Gq (0.98 to 1.90 mS) as much again, all following the transconductor's current, which
+   spreads from 2.67 mA (ss_cold) to 4.38 mA (ss_bcs). A load whose Ro is set by resistors was
    tried in scratch copies, with ifac at the five corners and loops, conv and p1db at the corners
    named, all on the schematic through ``signoff sim benches/crossings.toml``. Attempts on this
    load, 4:
@@ -133,9 +133,9 @@ Ro not a ratio of resistors
    response needs a feedback tail whose current rises with the sheet resistance, which the bias
    block does not yet provide.
 
-IBQ above the bias block's output range at ss_cold
-   The quad-gate replica in the LO buffer needs IBQ within 30 mV of VDD at ss_cold, where the bias
-   block's cascoded PMOS output needs 0.19 V. The replica current then falls and the quad sources
+IBQ above the bias block's output range at the slow corners
+   The quad-gate replica in the LO buffer holds IBQ 86 to 97 mV from VDD at ss, ss_cold and ss_bcs
+   (operating point, LO off), where the bias block's cascoded PMOS output needs 0.19 V. The replica current then falls and the quad sources
    sit some tens of millivolts low. No row fails on it. No attempt made yet.
 
 Gain spread wider than the plan's aim
@@ -151,6 +151,31 @@ Gain spread wider than the plan's aim
 
 Fixed
 -----
+
+Conversion gain below 3 dB at ff, best-case passives, 85 C and 1.14 V
+   The crossing x_ff_bcs_hot_low converted with 2.81 dB against 3 dB, the core extracted. The budget
+   bench there gave a running quad Gq of 3.02 mS per side against 1.99 mS at ss_bcs, and switching
+   of 0.513 against 0.597: with 0.484 V of LO at the quad gates the on switches left saturation at
+   the LO peaks, the outputs at 0.65 V and the quad sources at 0.28 V (operating point, LO off)
+   against 0.26 V at tt. The LO buffer's replica sets the sources at IBQ times its resistor, and
+   with a rppd there they followed the bias current's rise with temperature. Attempts, 4 (conv with
+   the core extracted at the crossing and at ss_bcs, in scratch copies through ``signoff sim
+   benches/crossings.toml``):
+
+   1. The LO tail at 26 times IBLO (52 µm) in place of 30, for less LO: 2.84 dB at the crossing and
+      2.90 dB at ss_bcs. Rejected.
+   2. VREF at 8/12 of VDD in place of 7/12, the outputs 95 mV higher: 3.28 dB at the crossing but
+      2.75 dB at ss_bcs. Rejected.
+   3. The replica rppd 8, 7 and 6 µm long in place of 10 µm, the sources lower at every corner:
+      3.31, 3.58 and 3.84 dB at the crossing and 3.16, 3.24 and 3.33 dB at ss_bcs, but ifac's
+      flatness at ss_cold 4.76, 4.80 and 4.85 dB against 4.70 dB, and at 8 µm compression at tt
+      1.07 dB against 1.00 dB. Rejected.
+   4. The replica resistor of rhigh, 1 µm by 3.43 µm (the same 5.3 kΩ at tt), whose fall of
+      2300 ppm/K cancels most of the current's rise: the sources at 0.21 to 0.26 V over the five
+      corners and the crossing, against 0.22 to 0.28 V, and 0.23 V at the crossing. Kept: 3.53 dB at the crossing and 3.23 dB
+      at ss_bcs; ifac's flatness 4.66 dB at ss_cold and 1.29 dB at ff; compression 1.22 dB at
+      ss_cold, 1.05 dB at ff and 0.99 dB at tt; the peak return ratio 0.766 at ss_bcs; conv at
+      the six other crossings 3.70 dB or more.
 
 Supply rejection in mismatch
    The nominal circuit is balanced, and in the fixed-seed run at tt the least sample is the one

@@ -33,10 +33,12 @@ xrop LOQP IBQ VSS rppd w=0.5u l=21u
 xron LOQN IBQ VSS rppd w=0.5u l=21u
 
 * quad gate replica
-* one thirtieth of a quad switch at its current density over 5.3 kohm puts the quad sources near 0.27 V
-* note that IBQ then sits within 30 mV of VDD at ss_cold, beyond the bias block's output range,
-* so the replica current falls there and the quad sources drop by some tens of millivolts
+* one thirtieth of a quad switch at its current density over 5.3 kohm of rhigh, whose -2300 ppm/K offsets
+* the bias current's rise with temperature, holds the quad sources at 0.21 to 0.26 V over the corners, so
+* the switches keep their room at the LO peaks when hot at 1.14 V
+* IBQ then sits 86 to 97 mV from VDD at the slow corners (LO off), within the 0.19 V that the bias block's
+* cascoded output needs, so the replica current falls there and the quad sources drop some tens of mV
 xm7 IBQ IBQ REPLICA VSS sg13_lv_nmos w=0.93u l=0.13u ng=1
-xrr REPLICA VSS VSS rppd w=0.5u l=10u
+xrr REPLICA VSS VSS rhigh w=1u l=3.43u
 xcr IBQ VSS cap_cmim w=10u l=10u
 .ends lobuf

@@ -162,7 +162,7 @@ def build():
     text += section("jacmix-wideif datasheet", "=")
     text += [
         "jacmix-wideif is a 24 GHz double-balanced down-conversion mixer for IHP SG13G2, built from sg13_lv MOS at",
-        "1.2 V, cap_cmim and rppd. A pseudo-differential transconductor drives an NMOS switching quad, and PMOS",
+        "1.2 V, cap_cmim, rppd and rhigh. A pseudo-differential transconductor drives an NMOS switching quad, and PMOS",
         "loads with an active-feedback amplifier turn the IF current back into voltage. In wide mode the feedback",
         "drives the loads' gates through inductors, which cancels part of the output capacitance and keeps the IF",
         "response up to 4 GHz. In narrow mode the feedback is off. Flipped-voltage followers drive the IF outputs.",

@@ -1,7 +1,7 @@
 # jacmix-wideif
 
 jacmix-wideif is a 24 GHz double-balanced down-conversion mixer for IHP SG13G2, built from
-sg13_lv MOS at 1.2 V, cap_cmim and rppd. A pseudo-differential transconductor turns the RF voltage
+sg13_lv MOS at 1.2 V, cap_cmim, rppd and rhigh. A pseudo-differential transconductor turns the RF voltage
 into current, an NMOS quad commutates it at the LO rate, and PMOS loads turn the IF current back
 into voltage. A feedback amplifier drives the loads' gates through inductors, which adds a negative
 capacitance at the output node and widens the IF response in wide mode. In narrow mode the
@@ -220,7 +220,7 @@ each output, which took the worst flatness from 3.51 dB to 4.70 dB, and conversi
 of its 0.5 GHz value from 0.1 to 4 GHz at tt, ss and ff. `make p1db-full` was last run before the
 core was redrawn, so its table and plot are the first drawing's.
 The crossings outside CI miss further rows, listed in `signoff/pending` under crossings and in
-`doc/design.rst`; among them conversion_gain at ff with best-case passives, 85 C and 1.14 V
-(x_ff_bcs_hot_low), 2.81 dB with the core extracted. signoff's table and values name every figure "schematic", because the blocks
+`doc/design.rst`. conv with the core extracted holds conversion_gain at all seven crossings, the
+least 3.53 dB at ff with best-case passives, 85 C and 1.14 V (x_ff_bcs_hot_low). signoff's table and values name every figure "schematic", because the blocks
 around the core are schematics; the cells that each run simulated hold the extracted core, and the
 table above reads them.
