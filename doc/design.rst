@@ -764,11 +764,11 @@ Long sweeps
 
 ``make sweep-if`` runs conv, the whole mixer's transient with the core extracted and RF = LO + IF,
 at seven IFs from 0.1 to 4 GHz in both modes at tt, ss and ff (``results/sweep_if.csv``, plot
-``doc/sweep_if.png``), on the mirrored core. The 0.1 GHz point takes a 10 ns window, one whole IF
-period. By conversion, the wide response departs from its 0.5 GHz value by at most 0.90 dB at tt,
-0.46 dB at ss and 0.96 dB at ff, each a rise near 3 GHz, so the converting response is within
-1.5 dB from 0.1 to 4 GHz at all three; the narrow response falls by 3.65, 3.54 and 4.15 dB at
-4 GHz. With the first drawing the wide response rose by 2.29, 1.34 and 2.40 dB at 4 GHz; the
+``doc/sweep_if.png``), on the mirrored core and the present circuit. The 0.1 GHz point takes a 10 ns
+window, one whole IF period. By conversion, the wide response departs from its 0.5 GHz value by at
+most 0.90 dB at tt, 0.45 dB at ss and 0.92 dB at ff, each a rise near 3 GHz, so the converting
+response is within 1.5 dB from 0.1 to 4 GHz at all three; the narrow response falls by 3.64, 3.56
+and 4.23 dB at 4 GHz. With the first drawing the wide response rose by 2.29, 1.34 and 2.40 dB at 4 GHz; the
 mirrored drawing's extra output capacitance lowers the converting peak as it deepens the held
 droop at ss_cold. Below 0.5 GHz every curve stays within 0.12 dB, so the input and coupling
 high-passes cost nothing measurable at 0.1 GHz. if_flatness itself is judged by the held-switched ifac bench, whose

@@ -293,7 +293,7 @@ Findings
        transconductor's drain node) and, converting, the running quad's Gq + s·Cq. Held, it is
        within 0.27 dB of ifac from 0.1 to 4 GHz at the five corners (schematic). Converting, it
        rises 1.2 to 1.6 dB more than the transistors at 4 GHz, because Gq, Cq and the switched
-       share are taken at one IF. On the mirrored core the converting response is within 0.96 dB of
+       share are taken at one IF. On the mirrored core the converting response is within 0.92 dB of
        its 0.5 GHz value from 0.1 to 4 GHz at tt, ss and ff (``make sweep-if``).
      - Model bench figures model_flat_held_db and model_flat_converting_db (doc/design.rst, "The
        model's two states"); ``make sweep-if`` at tt, ss and ff (doc/design.rst, "Long sweeps").

@@ -216,7 +216,7 @@ ratio of resistors, none of which kept conversion_gain and peak_return_ratio_dm.
 drawing met supply_rejection_mismatch (31.3 dB at the least of ten samples) but adds about 28 fF on
 each output, which took the worst flatness from 3.51 dB to 4.70 dB, and conversion_gain keeps only
 0.03 dB at ss_bcs. A release run (`--release`) admits no pending row, so it ends SIGNOFF FAIL.
-`make sweep-if` was rerun on the mirrored core: the converting wide response stays within 0.96 dB
+`make sweep-if` was rerun on the present circuit: the converting wide response stays within 0.92 dB
 of its 0.5 GHz value from 0.1 to 4 GHz at tt, ss and ff. `make p1db-full` was last run before the
 core was redrawn, so its table and plot are the first drawing's.
 The crossings outside CI miss further rows, listed in `signoff/pending` under crossings and in
