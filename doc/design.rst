@@ -775,10 +775,11 @@ high-passes cost nothing measurable at 0.1 GHz. if_flatness itself is judged by 
 difference from conversion is explained above.
 
 ``make p1db-full`` runs conv at 0.5 GHz IF from -30 to 0 dBm at the five corners
-(``results/p1db_full.csv``, plot ``doc/p1db_full.png``). The input 1 dB compression point,
-interpolated between the points, is -13.1 dBm at tt, -12.0 dBm at ss, -13.6 dBm at ss_cold,
--11.0 dBm at ss_bcs and -12.8 dBm at ff. tt, ss_cold and ff, whose points lie below -12 dBm, are
-the corners where the compression row misses its 1 dB at -12 dBm, and ss sits on the limit.
+(``results/p1db_full.csv``, plot ``doc/p1db_full.png``), on the mirrored core and the present
+circuit. The input 1 dB compression point, interpolated between the points, is -12.0 dBm at tt,
+-11.1 dBm at ss, -13.1 dBm at ss_cold, -10.4 dBm at ss_bcs and -12.3 dBm at ff. ss_cold and ff,
+whose points lie below -12 dBm, are the corners where the compression row misses its 1 dB at
+-12 dBm, and tt sits on the limit.
 
 Model
 -----
