@@ -635,12 +635,13 @@ start-up 39.1 ns at the most; 18.2 mW at tt; device stress 1.51 V at the most. O
 if_flatness and compression miss, the rest is met; the extracted core adds the miss of
 supply_rejection_mismatch.
 
-The sign-off run of the mirrored core (``.ci/run`` on a clean clone, ``signoff run
-signoff/mixer.toml``, SIGNOFF OPEN) gives conversion of 3.03 dB (ss_bcs) to 8.16 dB (ff),
-flatness 1.24 to 4.70 dB (ss_cold), compression 0.69 to 1.24 dB (ss_cold), supply rejection 31.3 dB
-at the least of ten samples, common-mode margin 62.8° or more, peak return ratio 0.774 and start-up
-120 ns at ss, where the larger common-mode capacitor slows the output common mode's settling
-(38 ns before). The noise estimate rose to 15.2 dB at ss (14.4 dB before), a stretch row.
+The sign-off run of the mirrored core with the present circuit (``.ci/run`` on a clean clone,
+``signoff run signoff/mixer.toml``, 2026-12-24, SIGNOFF OPEN) gives conversion of 3.23 dB (ss_bcs)
+to 8.21 dB (ff), flatness 1.29 to 4.66 dB (ss_cold), compression 0.71 to 1.22 dB (ss_cold), supply
+rejection 31.2 dB at the least of ten samples, common-mode margin 62.9° or more, peak return ratio
+0.766 and start-up 118 ns at ss, where the larger common-mode capacitor slows the output common
+mode's settling (38 ns with the first drawing). The noise estimate is 15.2 dB at ss (14.4 dB with
+the first drawing), a stretch row.
 
 The first drawing's wiring added 720 fF in all. Its outputs held about 14 fF each, GMP and GMN
 about 10 fF and the quad gates about 8 fF, and its wiring was not symmetric, so the nominal supply
@@ -748,9 +749,10 @@ With the core extracted at tt, the nominal supply rejection reads 110.6 dB
 extract``), against 71.8 dB with the first drawing, and the LO feedthrough −87.3 dBc
 (``signoff sim signoff/mixer.toml conv --corner tt --samples 0 --out build/bal_conv``), against
 −66.6 dBc. The extra capacitance on GMP and GMN (27.9 fF against about 10 fF) and on the LO pair
-costs gain. ``signoff run signoff/core.toml`` (SIGNOFF PASS) gives conversion of 6.22 dB at tt,
-4.03 dB at ss, 6.84 dB at ss_cold, 3.03 dB at ss_bcs and 8.16 dB at ff, 0.20 to 0.85 dB below the
-first drawing, so ss_bcs keeps 0.03 dB over the 3 dB row.
+costs gain. ``signoff run signoff/core.toml`` (SIGNOFF PASS, 2026-12-24, present circuit) gives
+conversion of 6.22 dB at tt, 4.06 dB at ss, 6.45 dB at ss_cold, 3.23 dB at ss_bcs and 8.21 dB at ff;
+with the earlier quad replica of rppd the mirrored drawing gave 0.20 to 0.85 dB less than the first
+drawing and kept 0.03 dB over the 3 dB row at ss_bcs, and the replica of rhigh gives 0.23 dB there.
 
 The picture below is generated from ``build/layout/core.gds`` by ``KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
 klayout -zz -rd width=420 -r layout/png.py``, with the kit's layer colours: 420 by 792 pixels, about

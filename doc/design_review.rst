@@ -7,7 +7,7 @@ active-feedback load, its common-mode loop and the IF buffer were then read, bef
 drawn, by a reviewer that had no part in them and was given only the specification, the plan and
 the netlists; its cases are N1 to N8. The review of the drawn core and the release gave D1 to D8,
 and the reading of the plan's revision after it P1 to P4. A crossing outside the locked corners gave X1. Each finding is kept below with the test or run that now
-covers it. Figures are from the final ``signoff run signoff/mixer.toml`` (signoff 1.6c, 2026-12-23, verdict OPEN), with the core
+covers it. Figures are from the final ``signoff run signoff/mixer.toml`` (signoff 1.6c, 2026-12-24, verdict OPEN), with the core
 extracted, unless a row names another run; the runs outside CI are named where they are used, and
 their figures are on the schematic.
 
@@ -335,8 +335,8 @@ Findings
        plates over mirrored rows.
      - ``signoff sim signoff/mixer.toml psrr --corner tt --samples 0`` and ``conv`` likewise, with
        the core extracted; the pair table from ``build/layout/core.pex.spice`` (doc/design.rst).
-       The extra wiring (1320 fF against 720 fF) costs 0.20 to 0.85 dB of gain, and ss_bcs keeps
-       0.03 dB over conversion_gain.
+       The extra wiring (1320 fF against 720 fF) costs 0.20 to 0.85 dB of gain; ss_bcs keeps
+       0.23 dB over conversion_gain with the present circuit.
    * - D6
      - The layout script routed by search, so 23% of the Metal4 area and 44% of the Metal3 area had
        no mirror image and stub counts followed strap length, not current.

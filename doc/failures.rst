@@ -49,7 +49,8 @@ IF response not flat in wide mode
    The mirrored drawing adds about 28 fF on each output (42 fF against 14 fF), which lowers the
    bare output pole: with it the worst corner is ss_cold, drooping 4.70 dB (1.24 to 2.63 dB at the
    other corners; loops, ifac and p1db at the five corners with the core extracted, ``signoff sim
-   signoff/mixer.toml``). The best figure stays the first drawing's 3.51 dB.
+   signoff/mixer.toml``), and 4.66 dB with the quad replica of rhigh (1.29 to 2.64 dB at the other
+   corners, sign-off run of 2026-12-24). The best figure stays the first drawing's 3.51 dB.
 
    The wide response is second order, and its natural frequency and peaking follow Ro, 226 Ω at
    ss_bcs against 384 Ω at ss_cold, more than the feedback. A flat response at every corner needs
@@ -73,7 +74,9 @@ Compression at -12 dBm
       Reverted.
 
    With the mirrored drawing, 1.24 dB at ss_cold, 1.06 dB at ff and 1.00 dB at tt (p1db at the five
-   corners with the core extracted), the gain having fallen 0.2 to 0.6 dB with the wiring.
+   corners with the core extracted), the gain having fallen 0.2 to 0.6 dB with the wiring; with the
+   quad replica of rhigh, 1.22 dB at ss_cold, 1.05 dB at ff and 0.99 dB at tt (sign-off run of
+   2026-12-24).
 
    The compression is set by the gain at ss_cold; the gain spread of 5.5 dB over the corners
    (3.23 dB at ss_bcs to 8.70 dB at ff, core extracted) leaves no room to lower it there without losing

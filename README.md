@@ -25,31 +25,31 @@ run and sweeps.
 ## Results
 
 <!-- results: written by python3 -m jacmix.tables readme from results/signoff_mixer.csv, the record of the run below -->
-From `signoff run signoff/mixer.toml` (signoff 1.6c, 2026-12-23), last line SIGNOFF OPEN. Each row's status says what its worst figure simulated: the core extracted (the blocks around it from their schematics) or the schematic. Conversion gain is the differential IF voltage at IFP/IFN over the differential RF voltage at RFP/RFN, a voltage gain and not a power gain. model_agreement holds the model against the whole mixer with the core extracted; no other row comes from the model. The first 14 rows are the specification's, locked in `signoff/mixer.limits.toml`, and the last 5 are the project's own, in `signoff/mixer.toml`.
+From `signoff run signoff/mixer.toml` (signoff 1.6c, 2026-12-24), last line SIGNOFF OPEN. Each row's status says what its worst figure simulated: the core extracted (the blocks around it from their schematics) or the schematic. Conversion gain is the differential IF voltage at IFP/IFN over the differential RF voltage at RFP/RFN, a voltage gain and not a power gain. model_agreement holds the model against the whole mixer with the core extracted; no other row comes from the model. The first 14 rows are the specification's, locked in `signoff/mixer.limits.toml`, and the last 5 are the project's own, in `signoff/mixer.toml`.
 
 | row | limit | worst | corner | least | greatest | status |
 |---|---|---|---|---|---|---|
-| conversion_gain | ≥ 3 dB | 3.03 dB | ss_bcs | 3.03 | 8.16 | pass, core extracted |
+| conversion_gain | ≥ 3 dB | 3.23 dB | ss_bcs | 3.23 | 8.21 | pass, core extracted |
 | conversion_gain_typ | ≥ 3 dB | 6.22 dB | tt | 6.22 | 6.22 | pass, core extracted |
-| if_flatness | ≤ 1.5 dB | 4.7 dB | ss_cold | 1.24 | 4.7 | open, in signoff/pending, core extracted |
-| narrow_bandwidth | ≥ 1.2 GHz | 2.23 GHz | ss_cold | 2.23 | 3.63 | pass, core extracted |
-| compression | ≤ 1 dB | 1.24 dB | ss_cold | 0.691 | 1.24 | open, in signoff/pending, core extracted |
-| supply_rejection | ≥ 30 dB | 101 dB | ff | 101 | 119 | pass, core extracted |
-| supply_rejection_mismatch | ≥ 30 dB | 31.3 dB | tt sample 2 | 31.3 | 43.2 | pass, core extracted |
+| if_flatness | ≤ 1.5 dB | 4.66 dB | ss_cold | 1.29 | 4.66 | open, in signoff/pending, core extracted |
+| narrow_bandwidth | ≥ 1.2 GHz | 2.24 GHz | ss_cold | 2.24 | 3.54 | pass, core extracted |
+| compression | ≤ 1 dB | 1.22 dB | ss_cold | 0.712 | 1.22 | open, in signoff/pending, core extracted |
+| supply_rejection | ≥ 30 dB | 101 dB | ff | 101 | 117 | pass, core extracted |
+| supply_rejection_mismatch | ≥ 30 dB | 31.2 dB | tt sample 2 | 31.2 | 44.6 | pass, core extracted |
 | phase_margin_dm | ≥ 50 deg | 180 deg | tt | 180 | 180 | pass, core extracted |
-| phase_margin_cm | ≥ 50 deg | 62.8 deg | ff | 62.8 | 76.1 | pass, core extracted |
-| startup | ≤ 200 ns | 120 ns | ss | 23 | 120 | pass, core extracted |
+| phase_margin_cm | ≥ 50 deg | 62.9 deg | ff | 62.9 | 76.1 | pass, core extracted |
+| startup | ≤ 200 ns | 118 ns | ss | 22.9 | 118 | pass, core extracted |
 | power | ≤ 30 mW | 18.2 mW | tt | 18.2 | 18.2 | pass, core extracted |
-| model_agreement | ≤ 1 dB | 0.237 dB | ss_cold | 0.0246 | 0.237 | pass, model against core extracted |
-| noise_figure (stretch) | ≤ 14 dB | 15.2 dB | ss | 9.83 | 15.2 | stretch, core extracted |
-| lo_feedthrough (stretch) | ≤ -30 dBc | -82.3 dBc | ss_bcs | -91.6 | -82.3 | stretch, core extracted |
-| peak_return_ratio_dm | ≤ 0.8 | 0.774 | ss_bcs | 0.617 | 0.774 | pass, core extracted |
-| return_ratio_dm_seen | ≥ 0.1 | 0.617 | ss_cold | 0.617 | 0.774 | pass, core extracted |
-| return_ratio_cm_seen | ≥ 1 | 138 | ss_bcs | 138 | 395 | pass, core extracted |
-| conversion_gain_mismatch | ≥ 3 dB | 6.66 dB | ss_cold sample 9 | 6.66 | 7.04 | pass, core extracted |
-| device_stress | ≤ 1.65 V | 1.52 V | ss_bcs | 1.31 | 1.52 | pass, core extracted |
+| model_agreement | ≤ 1 dB | 0.217 dB | ss_cold | 0.0307 | 0.217 | pass, model against core extracted |
+| noise_figure (stretch) | ≤ 14 dB | 15.2 dB | ss | 9.75 | 15.2 | stretch, core extracted |
+| lo_feedthrough (stretch) | ≤ -30 dBc | -82.5 dBc | ss_bcs | -90.9 | -82.5 | stretch, core extracted |
+| peak_return_ratio_dm | ≤ 0.8 | 0.766 | ss_bcs | 0.625 | 0.766 | pass, core extracted |
+| return_ratio_dm_seen | ≥ 0.1 | 0.625 | ss_cold | 0.625 | 0.766 | pass, core extracted |
+| return_ratio_cm_seen | ≥ 1 | 143 | ss_bcs | 143 | 396 | pass, core extracted |
+| conversion_gain_mismatch | ≥ 3 dB | 6.26 dB | ss_cold sample 9 | 6.26 | 6.79 | pass, core extracted |
+| device_stress | ≤ 1.65 V | 1.49 V | ss_bcs | 1.32 | 1.49 | pass, core extracted |
 
-phase_margin_dm reads 180 deg at every corner because the active-feedback loop is designed to stay below a return ratio of unity, so it has no unity-gain crossing at which to take a margin. The loops bench then prints 180 with the peak return ratio beside it, and peak_return_ratio_dm bounds that ratio (0.774 at ss_bcs against at most 0.8).
+phase_margin_dm reads 180 deg at every corner because the active-feedback loop is designed to stay below a return ratio of unity, so it has no unity-gain crossing at which to take a margin. The loops bench then prints 180 with the peak return ratio beside it, and peak_return_ratio_dm bounds that ratio (0.766 at ss_bcs against at most 0.8).
 <!-- end of results -->
 
 The whole mixer converts 24.5 GHz to 0.5 GHz at every corner. Open rows are listed in
@@ -213,9 +213,9 @@ core, and a quad drain on the wrong output in the layout is caught by LVS.
 compression miss their limits and stand in `signoff/pending` with their best figures and reasons.
 `doc/failures.rst` keeps the analysis and the attempts, among them four at a load whose Ro is a
 ratio of resistors, none of which kept conversion_gain and peak_return_ratio_dm. The mirrored
-drawing met supply_rejection_mismatch (31.3 dB at the least of ten samples) but adds about 28 fF on
-each output, which took the worst flatness from 3.51 dB to 4.70 dB, and conversion_gain keeps only
-0.03 dB at ss_bcs. A release run (`--release`) admits no pending row, so it ends SIGNOFF FAIL.
+drawing met supply_rejection_mismatch (31.2 dB at the least of ten samples) but adds about 28 fF on
+each output, which took the worst flatness from 3.51 dB to 4.66 dB; conversion_gain keeps 0.23 dB at
+ss_bcs. A release run (`--release`) admits no pending row, so it ends SIGNOFF FAIL.
 `make sweep-if` was rerun on the present circuit: the converting wide response stays within 0.92 dB
 of its 0.5 GHz value from 0.1 to 4 GHz at tt, ss and ff, and `make p1db-full` gives input 1 dB
 compression points of -13.1 dBm (ss_cold) to -10.4 dBm (ss_bcs).
