@@ -95,6 +95,10 @@ def corners():
         return tomllib.load(handle)["corner"]
 
 
+# what a row's figure counts, where its name alone does not say it
+ROW_NOTES = {"startup": "settle_ns counts the six bias currents, not VREF"}
+
+
 def pending_rows():
     keyed = []
     for line in PENDING.read_text(encoding="utf-8").splitlines():
@@ -192,10 +196,9 @@ def build():
     text += [f"From {run}, whose last line is {verdict}.",
              "The source names what the worst figure's run simulated: the core extracted, with the",
              "blocks around it from their schematics, or the schematic. The model's row compares the model with the",
-             "transistors of the whole mixer with the core extracted. Conversion gain is the differential IF voltage",
-             "at IFP/IFN over the differential RF voltage at RFP/RFN, a voltage gain and not a power gain.", ""]
+             "transistors of the whole mixer with the core extracted.", tables.GAIN_DEFINITION, ""]
     text += table(["row", "limit", "worst", "corner", "range", "source", "status"], [
-        [row["row"] + (" (settle_ns counts the six bias currents, not VREF)" if row["row"] == "startup" else ""), row["limit"],
+        [f"{row['row']} ({ROW_NOTES[row['row']]})" if row["row"] in ROW_NOTES else row["row"], row["limit"],
          f"{float(row['worst']):.3g} {row['unit']}".strip() if row["worst"] else "not measured",
          row["where"], spread(row), row["source"], row["status"]]
         for row in rows])

@@ -15,6 +15,9 @@ README = ROOT / "README.md"
 RECORD = ROOT / "results" / "signoff_mixer.csv"
 BEGIN = "<!-- results: written by python3 -m jacmix.tables readme from results/signoff_mixer.csv, the record of the run below -->"
 END = "<!-- end of results -->"
+# what the conversion-gain rows divide by what, said once where the README and the datasheet introduce the rows
+GAIN_DEFINITION = ("Conversion gain is the differential IF voltage at IFP/IFN over the differential RF voltage at"
+                   " RFP/RFN, a voltage gain and not a power gain.")
 JUDGED_IF = "0.5g"
 
 
@@ -203,9 +206,8 @@ def readme():
     lines = [
         BEGIN,
         f"From {comments[0].removeprefix('figures of ')}. Each row's status says what its worst figure simulated: the core"
-        " extracted (the blocks around it from their schematics) or the schematic. Conversion gain is the"
-        " differential IF voltage at IFP/IFN over the differential RF voltage at RFP/RFN, a voltage gain and not a"
-        " power gain. model_agreement holds the"
+        " extracted (the blocks around it from their schematics) or the schematic. "
+        f"{GAIN_DEFINITION} model_agreement holds the"
         " model against the whole mixer with the core extracted; no other row comes from the model."
         f" The first {len(specs) - len(own)} rows are the specification's, locked in `signoff/mixer.limits.toml`,"
         f" and the last {len(own)} are the project's own, in `signoff/mixer.toml`.",
