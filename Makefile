@@ -39,8 +39,8 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# every configuration to its last line, on the drawn and extracted core; SIGNOFF OPEN passes only
-# with the pending list below
+# every configuration to its last line: mixer and core on the drawn and extracted core, startup on
+# the schematic; SIGNOFF OPEN passes only with the pending list below
 signoff: extract
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \

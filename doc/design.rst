@@ -631,9 +631,11 @@ other corners too), then ``loops startup nf`` at the five corners with ``--sampl
 (ss_cold), over 1 dB at tt (1.07), ss_cold and ff (1.08); supply rejection 146 dB nominal (the
 measurement's floor) and 30.98 dB at the least of ten samples; conversion in the ss_cold mismatch
 run 7.38 to 7.88 dB; common-mode margin 58.6° or more; peak return ratio 0.767 at the most;
-start-up 39.1 ns at the most; 18.2 mW at tt; device stress 1.51 V at the most. On the schematic,
+18.2 mW at tt; device stress 1.51 V at the most. On the schematic,
 if_flatness and compression miss, the rest is met; the extracted core adds the miss of
-supply_rejection_mismatch.
+supply_rejection_mismatch. Start-up on the schematic with the present circuit (``signoff run
+signoff/startup.toml``, every block from its schematic) misses at ss_cold with 279.7 ns against
+200 ns (``doc/failures.rst``).
 
 The sign-off run of the mirrored core with the present circuit (``.ci/run`` on a clean clone,
 ``signoff run signoff/mixer.toml``, 2026-12-24, SIGNOFF OPEN) gives conversion of 3.23 dB (ss_bcs)

@@ -136,10 +136,16 @@ Ro not a ratio of resistors
    response needs a feedback tail whose current rises with the sheet resistance, which the bias
    block does not yet provide.
 
-IBQ above the bias block's output range at the slow corners
-   The quad-gate replica in the LO buffer holds IBQ 86 to 97 mV from VDD at ss, ss_cold and ss_bcs
-   (operating point, LO off), where the bias block's cascoded PMOS output needs 0.19 V. The replica current then falls and the quad sources
-   sit some tens of millivolts low. No row fails on it. No attempt made yet.
+Start-up beyond 200 ns at ss_cold on the schematic
+   ``signoff run signoff/startup.toml`` (every block from its schematic) reads settle_ns 279.7 ns
+   at ss_cold against 200 ns, and 248 ns there in narrow mode; the other corners settle within
+   115 ns, and the five bias lines other than IBQ within 37 ns at ss_cold. The quad-gate replica
+   in the LO buffer holds IBQ 86 to 97 mV from VDD at ss, ss_cold and ss_bcs (operating point, LO
+   off), below the 0.19 V that the bias block's cascoded PMOS output needs, so IBQ follows its
+   node: when the load's output common mode comes up, about 270 ns after the ramp at ss_cold, the
+   node rises about 5 mV and IBQ falls 1.16% below its final value. With the core extracted the
+   dip is 0.93% at ss_cold and 1.02% at ss, inside the band and just outside it, which gives the
+   signed-off 118 ns at ss. No attempt made yet.
 
 Gain spread wider than the plan's aim
    The first circuit converted with 1.48 dB at ss_bcs and 8.61 dB at ff (at the five corners with

@@ -106,7 +106,10 @@ machine, and it runs the benches at every corner of `signoff/mixer.limits.toml` 
 locked limits), holds each figure to its row and plants the faults listed in `signoff/mixer.toml`.
 `signoff/core.toml` judges the drawn core alone: the kit's DRC, LVS, extraction and conversion
 gain at the corners of `signoff/core.limits.toml`, with the extracted core in the whole mixer.
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+`signoff/startup.toml` holds start-up at the same corners with every block, the core too, simulated
+from its schematic, as the specification asks of start-up; it lists the locked corners itself,
+since including the locked limits would bring every row with them, and a test holds the two lists
+equal. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list in `signoff/pending`, which `make test` prints.
 
 `benches/crossings.toml` includes `signoff/mixer.toml` and adds, outside CI, the crossings that the
@@ -215,7 +218,10 @@ compression miss their limits and stand in `signoff/pending` with their best fig
 ratio of resistors, none of which kept conversion_gain and peak_return_ratio_dm. The mirrored
 drawing met supply_rejection_mismatch (31.2 dB at the least of ten samples) but adds about 28 fF on
 each output, which took the worst flatness from 3.51 dB to 4.66 dB; conversion_gain keeps 0.23 dB at
-ss_bcs. A release run (`--release`) admits no pending row, so it ends SIGNOFF FAIL.
+ss_bcs. `signoff run signoff/startup.toml` ends SIGNOFF OPEN: on the schematic the bias settles in
+279.7 ns at ss_cold against 200 ns, where IBQ sits 93 mV from VDD, below the 0.19 V that the bias
+block's cascoded output needs; with the core extracted the same corner settles within the limit.
+A release run (`--release`) admits no pending row, so it ends SIGNOFF FAIL.
 `make sweep-if` was rerun on the present circuit: the converting wide response stays within 0.92 dB
 of its 0.5 GHz value from 0.1 to 4 GHz at tt, ss and ff, and `make p1db-full` gives input 1 dB
 compression points of -13.1 dBm (ss_cold) to -10.4 dBm (ss_bcs).
