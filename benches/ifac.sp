@@ -20,8 +20,8 @@ xdut vdd 0 lop lon rfp rfn ifp ifn wide jacmix
 * quad held switched
 * a current through each gate's bias resistor (rbias, its typical value) moves the gates apart by
 * twice hold, so they keep the lo buffer's own loading: the coupling capacitors into the tank
-iqp xdut.ibq xdut.loqp dc {hold/rbias}
-iqn xdut.loqn xdut.ibq dc {hold/rbias}
+iqp xdut.xlo.qb xdut.loqp dc {hold/rbias}
+iqn xdut.loqn xdut.xlo.qb dc {hold/rbias}
 
 cifp ifp 0 300f
 cifn ifn 0 300f

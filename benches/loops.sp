@@ -39,8 +39,8 @@ rlop lop 0 50
 rlon lon 0 50
 rrfp rfp 0 50
 rrfn rfn 0 50
-iqp ibq loqp dc 0
-iqn loqn ibq dc 0
+iqp xlo.qb loqp dc 0
+iqn loqn xlo.qb dc 0
 
 cifp ifp 0 300f
 cifn ifn 0 300f

@@ -28,60 +28,60 @@ follower the IF buffer's gain from OUTP−OUTN to IFP−IFN.
      - switching
      - follower (dB)
      - conversion (dB)
-    * - tt
-     - 22.6
-     - 21.7
-     - 337
-     - 0.705
-     - 0.664
+   * - tt
+     - 22.7
+     - 21.8
+     - 336
+     - 0.704
+     - 0.660
      - -1.17
-     - 6.93
+     - 6.88
    * - ss
-     - 20.9
-     - 20.1
-     - 311
-     - 0.683
-     - 0.591
+     - 21.7
+     - 20.5
+     - 297
+     - 0.684
+     - 0.548
      - -1.24
-     - 4.80
+     - 4.24
    * - ss_cold
-     - 20.7
-     - 19.9
-     - 370
-     - 0.694
-     - 0.691
+     - 21.3
+     - 20.3
+     - 355
+     - 0.687
+     - 0.651
      - -1.20
-     - 7.23
+     - 6.70
    * - ss_bcs
-     - 21.6
-     - 20.9
-     - 235
-     - 0.707
-     - 0.620
-     - -1.31
-     - 3.81
-   * - ff
-     - 22.5
-     - 22.1
-     - 357
-     - 0.748
-     - 0.769
-     - -1.12
-     - 8.82
-   * - x_ff_bcs_hot_low
-     - 23.1
-     - 22.3
-     - 232
+     - 21.2
+     - 20.7
+     - 238
      - 0.706
-     - 0.583
+     - 0.630
+     - -1.31
+     - 3.88
+   * - ff
+     - 22.3
+     - 22.1
+     - 358
+     - 0.748
+     - 0.771
+     - -1.12
+     - 8.83
+   * - x_ff_bcs_hot_low
+     - 21.3
+     - 21.5
+     - 248
+     - 0.702
+     - 0.626
      - -1.36
-     - 4.11
+     - 4.48
 
-The terms that spread are Ro, 232 Ω at x_ff_bcs_hot_low and 235 Ω at ss_bcs against 370 Ω at
-ss_cold (4.0 dB), and the switching, 0.583 at x_ff_bcs_hot_low and 0.591 at ss against 0.769 at ff
-(2.4 dB). Both are worst hot: the loads' and the quad's output conductance rise with temperature
+The terms that spread are Ro, 238 Ω at ss_bcs and 248 Ω at x_ff_bcs_hot_low against 358 Ω at ff
+(3.5 dB), and the switching, 0.548 at ss and 0.626 at x_ff_bcs_hot_low against 0.771 at ff
+(3.0 dB). Both are worst hot: the loads' and the quad's output conductance rise with temperature
 and with the current that best-case resistors give the bias, so Ro falls from the sense resistors'
-value, and the quad's switching at 24 GHz is slower. gm spreads by 0.9 dB, the switched share by
+value, and the quad's switching at 24 GHz is slower. gm spreads by 0.6 dB, the switched share by
 0.8 dB and the follower by 0.2 dB.
 
 The same bench on the first circuit (its netlists before the new load, the follower and the fifth
@@ -92,7 +92,7 @@ ss_cold, ss_bcs, ff). The first circuit's source followers were the other spread
 flipped-voltage-follower IF buffer removed it, and its loss no longer follows the corner.
 
 The gain is not yet a resistor ratio (doc/design_review.rst, N6): the loads' output conductance,
-1.59 to 2.33 mS per side at the five corners, exceeds the sense resistors', 0.87 to 1.08 mS.
+1.61 to 2.32 mS per side at the five corners, exceeds the sense resistors', 0.87 to 1.08 mS.
 
 Terms of the output resistance
 ------------------------------
@@ -119,76 +119,76 @@ budget --corner tt,ss,ss_cold,ss_bcs,ff,x_ff_bcs_hot_low --schematic --samples 0
      - 1/Ro wide
      - Gq running
      - load current (mA)
-    * - tt
+   * - tt
      - 0.97
      - 1.76
-     - 0.31
+     - 0.32
      - 0.12
      - 0.17
-     - 3.33
-     - 2.97
-     - 1.64
+     - 3.34
+     - 2.98
+     - 1.68
      - 3.38
    * - ss
      - 0.87
-     - 1.89
-     - 0.49
+     - 1.92
+     - 0.57
      - 0.11
-     - 0.19
-     - 3.55
-     - 3.22
-     - 1.90
-     - 3.59
+     - 0.22
+     - 3.70
+     - 3.36
+     - 2.30
+     - 3.64
    * - ss_cold
      - 0.89
-     - 1.59
-     - 0.26
+     - 1.61
+     - 0.34
      - 0.11
-     - 0.18
-     - 3.03
-     - 2.70
-     - 1.12
-     - 2.67
+     - 0.19
+     - 3.14
+     - 2.81
+     - 1.40
+     - 2.71
    * - ss_bcs
      - 1.06
-     - 2.33
-     - 0.58
+     - 2.32
+     - 0.57
      - 0.14
-     - 0.53
-     - 4.64
-     - 4.26
-     - 1.83
-     - 4.38
+     - 0.49
+     - 4.58
+     - 4.19
+     - 1.77
+     - 4.35
    * - ff
      - 1.08
      - 1.64
      - 0.16
      - 0.14
-     - 0.13
-     - 3.15
-     - 2.80
-     - 0.98
-     - 3.19
+     - 0.12
+     - 3.14
+     - 2.79
+     - 0.97
+     - 3.18
    * - x_ff_bcs_hot_low
      - 1.06
-     - 2.21
-     - 0.70
+     - 2.15
+     - 0.64
      - 0.14
-     - 0.58
-     - 4.69
-     - 4.31
-     - 2.59
-     - 4.35
+     - 0.42
+     - 4.41
+     - 4.03
+     - 2.29
+     - 4.22
 
 The resistors give only 26% (ss_bcs) to 39% (ff) of 1/Ro in narrow mode. The loads' drain
 conductance is the largest term at every corner and follows their current, which the constant-gm
-bias raises from 2.67 mA at ss_cold to 4.38 mA at ss_bcs to hold the transconductance against the
+bias raises from 2.71 mA at ss_cold to 4.35 mA at ss_bcs to hold the transconductance against the
 mobility and the resistors. At ss_bcs and x_ff_bcs_hot_low the transconductor sits at the edge of
-saturation in the held state (gds 4.17 and 3.78 mS against 1.39 mS at ss_cold), which gives the
-largest through terms and most of the rest. With the LO running, Gq is as large as the loads at the
-hot corners and 0.6 to 0.7 of them cold, so the converting Ro spreads more than the held one. The
-feedback lowers 1/Ro by 0.33 to 0.38 mS at 0.5 GHz in wide mode. Ro therefore ranges over 235 to
-370 Ω held at the five corners (215 to 330 Ω in narrow mode), with the running quad's conductance
+saturation in the held state (gds 4.35 and 4.38 mS against 1.34 mS at ss_cold), which gives the
+largest through terms and most of the rest. With the LO running, Gq is 0.76 to 1.2 times the loads'
+term at the hot corners and 0.6 to 0.9 of it at the others, so the converting Ro spreads more than the held one. The
+feedback lowers 1/Ro by 0.33 to 0.38 mS at 0.5 GHz in wide mode. Ro therefore ranges over 238 to
+358 Ω held at the five corners (218 to 318 Ω in narrow mode), with the running quad's conductance
 on top.
 
 Making Ro a ratio was tried in scratch copies with resistor pull-ups from VDD to each output (rppd,
@@ -353,45 +353,46 @@ x_ss_cold_typ,x_ff_hot_low,x_ss_bcs_hot_high,x_ss_bcs_cold_low,x_ff_wcs_cold_low
      - power (mW)
      - vmax (V)
    * - x_ss_cold_typ
-     - 6.46
-     - 0.335
-     - 14.5
-     - 1.379
+     - 6.22
+     - 0.336
+     - 14.6
+     - 1.402
    * - x_ff_hot_low
-     - 3.70
+     - 3.91
      - 0.450
      - 20.7
-     - 1.408
+     - 1.391
    * - x_ss_bcs_hot_high
-     - 5.25
-     - 0.496
-     - 28.2
-     - 1.586
+     - 5.46
+     - 0.493
+     - 28.0
+     - 1.547
    * - x_ss_bcs_cold_low
-     - 6.39
+     - 6.42
      - 0.359
-     - 16.4
-     - 1.392
+     - 16.5
+     - 1.387
    * - x_ff_wcs_cold_low
-     - 6.49
-     - 0.324
-     - 13.0
-     - 1.260
+     - 6.11
+     - 0.323
+     - 13.1
+     - 1.288
    * - x_ff_wcs_cold_high
-     - 8.12
-     - 0.325
-     - 15.6
+     - 7.87
+     - 0.326
+     - 15.8
      - 1.320
    * - x_ff_bcs_hot_low: ff, best-case passives, 85 C, 1.14 V
-     - 3.53
+     - 3.90
      - 0.486
-     - 23.5
-     - 1.436
+     - 23.3
+     - 1.387
 
 Every crossing converts with more than 3 dB, and vmax, the figure of device_stress, stays within
-1.65 V. The least gain is at x_ff_bcs_hot_low, where the quad's gate replica of rhigh holds the quad
-sources at 0.23 V (operating point, LO off; doc/failures.rst, "Conversion gain below 3 dB at ff,
-best-case passives, 85 C and 1.14 V").
+1.65 V. The least gains are at x_ff_bcs_hot_low (3.90 dB) and x_ff_hot_low (3.91 dB), hot at the low
+supply, where the LO buffer's quad gate bias holds the quad sources at 0.20 and 0.25 V (operating
+point, LO off; doc/failures.rst, "Conversion gain below 3 dB at ff, best-case passives, 85 C and
+1.14 V", and "Start-up beyond 200 ns at ss_cold on the schematic").
 
 What misses a row in the table of the first drawing on the schematic (device_stress at
 x_ss_bcs_hot_high, 1.668 V there, is met by conv above):
@@ -634,8 +635,8 @@ run 7.38 to 7.88 dB; common-mode margin 58.6° or more; peak return ratio 0.767 
 18.2 mW at tt; device stress 1.51 V at the most. On the schematic,
 if_flatness and compression miss, the rest is met; the extracted core adds the miss of
 supply_rejection_mismatch. Start-up on the schematic with the present circuit (``signoff run
-signoff/startup.toml``, every block from its schematic) misses at ss_cold with 279.7 ns against
-200 ns (``doc/failures.rst``).
+signoff/startup.toml``, every block from its schematic) settles in 21 to 34 ns at the five corners,
+in narrow mode too (``doc/failures.rst``, "Start-up beyond 200 ns at ss_cold on the schematic").
 
 The sign-off run of the mirrored core with the present circuit (``.ci/run`` on a clean clone,
 ``signoff run signoff/mixer.toml``, 2026-12-24, SIGNOFF OPEN) gives conversion of 3.23 dB (ss_bcs)

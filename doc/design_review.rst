@@ -6,7 +6,7 @@ the specification added S1 and S2. The review of the first circuit gave C1 to C7
 active-feedback load, its common-mode loop and the IF buffer were then read, before the core was
 drawn, by a reviewer that had no part in them and was given only the specification, the plan and
 the netlists; its cases are N1 to N8. The review of the drawn core and the release gave D1 to D8,
-and the reading of the plan's revision after it P1 to P4. A crossing outside the locked corners gave X1. Each finding is kept below with the test or run that now
+and the reading of the plan's revision after it P1 to P4. A crossing outside the locked corners gave X1, and start-up on the schematic X2. Each finding is kept below with the test or run that now
 covers it. Figures are from the final ``signoff run signoff/mixer.toml`` (signoff 1.6c, 2026-12-24, verdict OPEN), with the core
 extracted, unless a row names another run; the runs outside CI are named where they are used, and
 their figures are on the schematic.
@@ -401,8 +401,14 @@ Findings
      - conversion_gain 2.81 dB at ff, best-case passives, 85 C, 1.14 V: the quad sources rose
        with the bias current, the switches leaving saturation at the LO peaks.
      - moderate
-     - Quad replica resistor of rhigh: 3.53 dB.
+     - Quad replica resistor of rhigh: 3.53 dB; 3.90 dB with the quad gate bias loop (X2).
      - Crossing x_ff_bcs_hot_low, conv extracted.
+   * - X2
+     - startup 279.7 ns at ss_cold on the schematic: IBQ fed the quad gate line 93 mV from VDD and
+       dipped 1.16%.
+     - moderate
+     - IBQ into the replica's drain; a PMOS follower drives the gate line: 34 ns.
+     - ``signoff/startup.toml``, every corner.
 
 Changes to the plan
 -------------------

@@ -50,7 +50,9 @@ IF response not flat in wide mode
    bare output pole: with it the worst corner is ss_cold, drooping 4.70 dB (1.24 to 2.63 dB at the
    other corners; loops, ifac and p1db at the five corners with the core extracted, ``signoff sim
    signoff/mixer.toml``), and 4.66 dB with the quad replica of rhigh (1.29 to 2.64 dB at the other
-   corners, sign-off run of 2026-12-24). The best figure stays the first drawing's 3.51 dB.
+   corners, sign-off run of 2026-12-24), as with the quad gate bias loop (4.66 dB at ss_cold, 1.30 to
+   2.61 dB at the others; ifac at the five corners with the core extracted). The best figure stays
+   the first drawing's 3.51 dB.
 
    The wide response is second order, and its natural frequency and peaking follow Ro, 226 Ω at
    ss_bcs against 384 Ω at ss_cold, more than the feedback. A flat response at every corner needs
@@ -76,7 +78,9 @@ Compression at -12 dBm
    With the mirrored drawing, 1.24 dB at ss_cold, 1.06 dB at ff and 1.00 dB at tt (p1db at the five
    corners with the core extracted), the gain having fallen 0.2 to 0.6 dB with the wiring; with the
    quad replica of rhigh, 1.22 dB at ss_cold, 1.05 dB at ff and 0.99 dB at tt (sign-off run of
-   2026-12-24).
+   2026-12-24); with the quad gate bias loop, whose quad sources sit 26 to 36 mV higher at ss and
+   ss_cold, 1.15 dB at ss_cold, 1.05 dB at ff and 0.99 dB at tt (p1db at the five corners with the
+   core extracted).
 
    The compression is set by the gain at ss_cold; the gain spread of 5.5 dB over the corners
    (3.23 dB at ss_bcs to 8.70 dB at ff, core extracted) leaves no room to lower it there without losing
@@ -136,62 +140,12 @@ Ro not a ratio of resistors
    response needs a feedback tail whose current rises with the sheet resistance, which the bias
    block does not yet provide.
 
-Start-up beyond 200 ns at ss_cold on the schematic
-   ``signoff run signoff/startup.toml`` (every block from its schematic) reads settle_ns 279.7 ns
-   at ss_cold against 200 ns, and 248 ns there in narrow mode; the other corners settle within
-   115 ns, and the five bias lines other than IBQ within 37 ns at ss_cold. The quad-gate replica
-   in the LO buffer holds IBQ 86 to 97 mV from VDD at ss, ss_cold and ss_bcs (operating point, LO
-   off), below the 0.19 V that the bias block's cascoded PMOS output needs, so IBQ follows its
-   node: when the load's output common mode comes up, about 270 ns after the ramp at ss_cold, the
-   node rises about 5 mV and IBQ falls 1.16% below its final value. With the core extracted the
-   dip is 0.93% at ss_cold and 1.02% at ss, inside the band and just outside it, which gives the
-   signed-off 118 ns at ss. No attempt made yet.
-
-Gain spread wider than the plan's aim
-   The first circuit converted with 1.48 dB at ss_bcs and 8.61 dB at ff (at the five corners with
-   100 ns of settling, on the first circuit's commit), because Ro followed the loads' output
-   resistance and the follower lost 1.7 to 3.4 dB. The gain budget (doc/design.rst) named the
-   follower and Ro's transistor part as the spreading terms. Attempt 1, kept: the
-   flipped-voltage-follower IF buffer (1.12 to 1.31 dB of loss) and the new load: 3.61 dB at ss_bcs to 8.77 dB at ff in the
-   budget bench on the schematic, and 3.23 to 8.70 dB with the core extracted (final sign-off run).
-   The ±1.5 dB aim about the median (7.07 dB, extracted) is not reached at ss, ss_bcs and ff; the
-   rest of the spread is Ro's transistor part (doc/design.rst), and conversion_gain is met with
-   0.23 dB to spare at ss_bcs. Attempts: 1.
-
-Fixed
------
-
-Conversion gain below 3 dB at ff, best-case passives, 85 C and 1.14 V
-   The crossing x_ff_bcs_hot_low converted with 2.81 dB against 3 dB, the core extracted. The budget
-   bench there gave a running quad Gq of 3.02 mS per side against 1.99 mS at ss_bcs, and switching
-   of 0.513 against 0.597: with 0.484 V of LO at the quad gates the on switches left saturation at
-   the LO peaks, the outputs at 0.65 V and the quad sources at 0.28 V (operating point, LO off)
-   against 0.26 V at tt. The LO buffer's replica sets the sources at IBQ times its resistor, and
-   with a rppd there they followed the bias current's rise with temperature. Attempts, 4 (conv with
-   the core extracted at the crossing and at ss_bcs, in scratch copies through ``signoff sim
-   benches/crossings.toml``):
-
-   1. The LO tail at 26 times IBLO (52 µm) in place of 30, for less LO: 2.84 dB at the crossing and
-      2.90 dB at ss_bcs. Rejected.
-   2. VREF at 8/12 of VDD in place of 7/12, the outputs 95 mV higher: 3.28 dB at the crossing but
-      2.75 dB at ss_bcs. Rejected.
-   3. The replica rppd 8, 7 and 6 µm long in place of 10 µm, the sources lower at every corner:
-      3.31, 3.58 and 3.84 dB at the crossing and 3.16, 3.24 and 3.33 dB at ss_bcs, but ifac's
-      flatness at ss_cold 4.76, 4.80 and 4.85 dB against 4.70 dB, and at 8 µm compression at tt
-      1.07 dB against 1.00 dB. Rejected.
-   4. The replica resistor of rhigh, 1 µm by 3.43 µm (the same 5.3 kΩ at tt), whose fall of
-      2300 ppm/K cancels most of the current's rise: the sources at 0.21 to 0.26 V over the five
-      corners and the crossing, against 0.22 to 0.28 V, and 0.23 V at the crossing. Kept: 3.53 dB at the crossing and 3.23 dB
-      at ss_bcs; ifac's flatness 4.66 dB at ss_cold and 1.29 dB at ff; compression 1.22 dB at
-      ss_cold, 1.05 dB at ff and 0.99 dB at tt; the peak return ratio 0.766 at ss_bcs; conv at
-      the six other crossings 3.70 dB or more.
-
 Supply rejection in mismatch
    The nominal circuit is balanced, and in the fixed-seed run at tt the least sample is the one
    whose mismatch turns the most output common-mode ripple into a differential tone. 20 mV of
    ripple at VDD leaves 22 mV of common-mode ripple at OUTP and OUTN and 26 mV at IFP and IFN, and
    the samples turn 0.2 to 2% of it into a differential tone. With the new load the least sample gave 29.9 dB against 30 dB on the schematic,
-   and with the core extracted the least of ten is 29.9 dB again, in another sample. Attempts, 6
+   and with the core extracted the least of ten is 29.9 dB again, in another sample. Attempts, 8
    (psrr at tt, ten samples or nominal with 40 ns of settling, in scratch copies, unless named):
 
    1. 1.3 pF from VCM to VDD (36 µm square): least sample 30.6 dB, common-mode margin 60° to 65°.
@@ -232,6 +186,94 @@ Supply rejection in mismatch
    The worst samples' differential ripple came in equal parts from the wiring's asymmetry and the
    mismatch itself; the mirrored drawing removed the first part. The margin stays small, because
    the common-mode ripple at the outputs is still about the supply's.
+
+   The quad gate bias loop in the LO buffer (above, "Start-up beyond 200 ns at ss_cold on the
+   schematic") adds three devices ahead of the core, and the kit's mismatch models draw per device
+   in netlist order, so every later device's draw changes: the least of ten samples at tt with the
+   core extracted is 27.1 dB (sample 1; 33.7 dB or more in the others). The former circuit with
+   three unconnected devices of the same kinds in the same places gives 26.7 dB in sample 1 and
+   38.8 dB in sample 2 against 27.1 and 38.8 dB, and the supply ripple at the quad gates, sources
+   and outputs at 200 MHz moves by 3% or less with the new bias (AC run at tt), so the draws, not the
+   circuit, moved the least sample: the margin of 1.2 dB was a property of one set of draws.
+
+   8. The quad gates held to the gate line at 200 MHz, now that it is driven from a low impedance:
+      bias resistors of 1.2 kΩ in place of 10.9 kΩ and 4 pF from the gate line to VSS. The
+      differential ripple of the worst held-switched sample fell from 45 to 27 mV per volt (AC run,
+      ten samples), but the least of ten transient samples read 26.8 dB, and the LO at the quad
+      fell from 0.44 to 0.33 V at ss_bcs, where conv read 2.20 dB. Rejected.
+
+   Open: the row needs the common-mode ripple at the outputs well below the supply's, which the
+   analysis above puts in the common-mode loop's sensitivity at 200 MHz and the tank's supply.
+
+Gain spread wider than the plan's aim
+   The first circuit converted with 1.48 dB at ss_bcs and 8.61 dB at ff (at the five corners with
+   100 ns of settling, on the first circuit's commit), because Ro followed the loads' output
+   resistance and the follower lost 1.7 to 3.4 dB. The gain budget (doc/design.rst) named the
+   follower and Ro's transistor part as the spreading terms. Attempt 1, kept: the
+   flipped-voltage-follower IF buffer (1.12 to 1.31 dB of loss) and the new load: 3.61 dB at ss_bcs to 8.77 dB at ff in the
+   budget bench on the schematic, and 3.23 to 8.70 dB with the core extracted (final sign-off run).
+   The ±1.5 dB aim about the median (7.07 dB, extracted) is not reached at ss, ss_bcs and ff; the
+   rest of the spread is Ro's transistor part (doc/design.rst), and conversion_gain is met with
+   0.23 dB to spare at ss_bcs. Attempts: 1.
+
+Fixed
+-----
+
+Start-up beyond 200 ns at ss_cold on the schematic
+   ``signoff run signoff/startup.toml`` (every block from its schematic) read settle_ns 279.7 ns at
+   ss_cold against 200 ns, and 248 ns there in narrow mode. The quad-gate replica in the LO buffer,
+   a diode fed by IBQ, held IBQ 86 to 97 mV from VDD at ss, ss_cold and ss_bcs (operating point, LO
+   off), below the 0.19 V that the bias block's cascoded PMOS output needs, so IBQ followed its node:
+   when the load's output common mode came up, about 270 ns after the ramp at ss_cold, the outputs'
+   rise coupled through the quad's gate-drain capacitance into the gate line, lifted it about 5 mV,
+   and IBQ fell 1.16% below its final value. With the core extracted the dip was 0.93% at ss_cold
+   and 1.02% at ss, which set the 118 ns of the earlier sign-off. The quad's gates sit 0.8 V above
+   its sources, so no current source fits under them at 1.14 V: the fix feeds IBQ into the
+   replica's drain and drives the gate line QB from a PMOS follower under the replica's loop, with a
+   rppd pull-up from VDD. Attempts, 3 (operating point and start-up at the five corners on the
+   schematic, conv and p1db with the core extracted, in scratch copies through ``signoff sim``):
+
+   1. The follower 40 µm wide with its well on VDD, the pull-up 3.1 kΩ, the replica rhigh 3.0 µm
+      long: start-up 22 to 50 ns, but the replica current was no longer starved at the slow
+      corners (53.8 against 47.5 µA at ss), the quad sources sat 28 to 30 mV higher at ss and
+      ss_bcs, and conv at ss_bcs read 2.94 dB. Rejected.
+   2. A rhigh of 18 µm from the replica's drain to VSS, whose current rises with the drain
+      voltage, highest at the slow and hot corners, and the replica 6.95 µm: conv 3.28 dB at ss_bcs
+      and 3.81 dB at x_ff_bcs_hot_low, compression 0.98 dB at tt, start-up 32 ns at the most; but at
+      ff the replica's drain sat at 0.196 V, 29 mV below its saturation voltage. Rejected.
+   3. The follower 80 µm wide in a well of its own and the replica 7.8 µm, kept: the replica 49 mV
+      or more above saturation at every corner and crossing, IBQ 0.38 V or more from VDD, the gate
+      line 43 to 413 mV below VDD. Start-up 21 to 34 ns on the schematic in both modes and with the
+      core extracted; conv with the core extracted 6.17 dB at tt, 3.51 dB at ss, 5.89 dB at ss_cold,
+      3.29 dB at ss_bcs and 3.90 dB or more at the seven crossings; compression 0.99 dB at tt; the
+      peak return ratio 0.763 at ss_bcs; the gate line settles without overshoot within 38 ns of a
+      2.5 µA step of IBQ (lobuf block bench, five corners). The supply rejection's fixed-seed samples
+      were redrawn by the three new devices ("Supply rejection in mismatch").
+
+Conversion gain below 3 dB at ff, best-case passives, 85 C and 1.14 V
+   The crossing x_ff_bcs_hot_low converted with 2.81 dB against 3 dB, the core extracted. The budget
+   bench there gave a running quad Gq of 3.02 mS per side against 1.99 mS at ss_bcs, and switching
+   of 0.513 against 0.597: with 0.484 V of LO at the quad gates the on switches left saturation at
+   the LO peaks, the outputs at 0.65 V and the quad sources at 0.28 V (operating point, LO off)
+   against 0.26 V at tt. The LO buffer's replica sets the sources at IBQ times its resistor, and
+   with a rppd there they followed the bias current's rise with temperature. Attempts, 4 (conv with
+   the core extracted at the crossing and at ss_bcs, in scratch copies through ``signoff sim
+   benches/crossings.toml``):
+
+   1. The LO tail at 26 times IBLO (52 µm) in place of 30, for less LO: 2.84 dB at the crossing and
+      2.90 dB at ss_bcs. Rejected.
+   2. VREF at 8/12 of VDD in place of 7/12, the outputs 95 mV higher: 3.28 dB at the crossing but
+      2.75 dB at ss_bcs. Rejected.
+   3. The replica rppd 8, 7 and 6 µm long in place of 10 µm, the sources lower at every corner:
+      3.31, 3.58 and 3.84 dB at the crossing and 3.16, 3.24 and 3.33 dB at ss_bcs, but ifac's
+      flatness at ss_cold 4.76, 4.80 and 4.85 dB against 4.70 dB, and at 8 µm compression at tt
+      1.07 dB against 1.00 dB. Rejected.
+   4. The replica resistor of rhigh, 1 µm by 3.43 µm (the same 5.3 kΩ at tt), whose fall of
+      2300 ppm/K cancels most of the current's rise: the sources at 0.21 to 0.26 V over the five
+      corners and the crossing, against 0.22 to 0.28 V, and 0.23 V at the crossing. Kept: 3.53 dB at the crossing and 3.23 dB
+      at ss_bcs; ifac's flatness 4.66 dB at ss_cold and 1.29 dB at ff; compression 1.22 dB at
+      ss_cold, 1.05 dB at ff and 0.99 dB at tt; the peak return ratio 0.766 at ss_bcs; conv at
+      the six other crossings 3.70 dB or more.
 
 Common-mode margin lost with the mirrored drawing
    The first full sign-off run with the mirrored core gave phase_margin_cm of 39° at tt and 29° at

@@ -25,8 +25,8 @@ cifn ifn 0 300f
 rif ifp ifn 1k
 
 * quad held for the ac run by 0.3 V across each gate's bias resistor (10.9 kohm typical)
-iqp xdut.ibq xdut.loqp dc 0
-iqn xdut.loqn xdut.ibq dc 0
+iqp xdut.xlo.qb xdut.loqp dc 0
+iqn xdut.loqn xdut.xlo.qb dc 0
 * differential test current into the outputs: ac for the held state, and a tone at ftest with the lo
 * running, three periods of the window, so that the running quad's admittance shows beside the if
 .param ftest=1.5g itest=20u

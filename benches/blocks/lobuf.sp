@@ -1,12 +1,20 @@
 lobuf block testbench with the quad load at 24 GHz
 * signoff sim benches/crossings.toml supplies the corner's models, temperature and vdd, and the cells
+* the quad is no listed cell of the sign-off (the core is), so the deck includes it
+.include ../../ip/quad.spice
 .options method=gear reltol=1e-4
 
-* supply and bias currents
+* supply and bias
 vdd VDD 0 {vdd}
 vss VSS 0 0
-iblo VDD IBLO 50u
-ibq VDD IBQ 50u
+* the bias block feeds IBLO and IBQ at the corner's currents; its other outputs end in resistors
+xbias VDD VSS IBGM IBLO IBQ IBCM IBFB IBIF VREF bias
+rbgm IBGM VSS 5k
+rbcm IBCM VSS 5k
+rbfb VDD IBFB 5k
+rbif VDD IBIF 5k
+* a 2.5 uA step of IBQ at 20 ns (5% at tt), after the LO run, for the quad bias loop's step response
+istep VDD IBQ dc 0 pwl(0 0 20n 0 20.1n 2.5u)
 
 * lo buffer and tank
 * ltank puts the largest quad drive at 24 GHz with ideal sinks under the quad; the transconductor
@@ -32,17 +40,19 @@ rlon SRCN LON 50
 .control
 set num_threads=1
 save vdd vss lop lon tankp tankn loqp loqn gmp gmn outp outn iblo ibq i(vdd)
-+ xlobuf.mirror xlobuf.gatep xlobuf.gaten xlobuf.midp xlobuf.midn xlobuf.tail xlobuf.replica
++ xlobuf.mirror xlobuf.gatep xlobuf.gaten xlobuf.midp xlobuf.midn xlobuf.tail xlobuf.replica xlobuf.qb
 
 op
 let gmp_dc = v(gmp)
 let iblo_dc = v(iblo)
 let ibq_dc = v(ibq)
 let tail_dc = v(xlobuf.tail)
+let qb_dc = v(xlobuf.qb)
 set gmp_dc = "$&gmp_dc"
 set iblo_dc = "$&iblo_dc"
 set ibq_dc = "$&ibq_dc"
 set tail_dc = "$&tail_dc"
+set qb_dc = "$&qb_dc"
 
 tran 0.5p 3n 0 0.5p
 
@@ -80,7 +90,7 @@ let supply_ma = -1000*supply
 * a node name that does not resolve leaves the device's figures undefined instead of repeating the previous device
 set devices = ( m1 m2 m3 m4 m5 m6 m7 quad1 quad2 quad3 quad4 )
 set drains = ( xlobuf.mirror xlobuf.midp xlobuf.midn tankn tankp xlobuf.tail ibq outp outn outp outn )
-set gates = ( xlobuf.mirror xlobuf.gatep xlobuf.gaten vdd vdd xlobuf.mirror ibq loqp loqn loqn loqp )
+set gates = ( xlobuf.mirror xlobuf.gatep xlobuf.gaten vdd vdd xlobuf.mirror xlobuf.qb loqp loqn loqn loqp )
 set sources = ( vss xlobuf.tail xlobuf.tail xlobuf.midp xlobuf.midn vss xlobuf.replica gmp gmp gmn gmn )
 define peak(a, b) vecmax(abs(a - b))
 let vmax_gate = 0
@@ -122,5 +132,24 @@ echo "ibq_v = $ibq_dc"
 echo "iblo_v = $iblo_dc"
 echo "tail_dc_v = $tail_dc"
 echo "tail_min_v = $&tail_low"
+echo "qb_v = $qb_dc"
+
+* the quad bias loop (replica, follower and pull-up) after the step of IBQ, LO off: the overshoot of
+* the gate line over its final change, and the time to within 2% of that change
+alter @vlop[sin] = [ 0 0 24g ]
+alter @vlon[sin] = [ 0 0 24g ]
+tran 20p 60n
+meas tran qb_before avg v(xlobuf.qb) from=15n to=20n
+meas tran qb_final find v(xlobuf.qb) at=60n
+meas tran qb_peak max v(xlobuf.qb) from=20n to=60n
+let qb_step = qb_final - qb_before
+let qb_level = qb_before + 0.98*qb_step
+meas tran qb_t98 when v(xlobuf.qb)=$&qb_level rise=1
+let qb_step_mv = 1000*qb_step
+let qb_overshoot = 100*(qb_peak - qb_final)/qb_step
+let qb_settle = 1e9*(qb_t98 - 20n)
+echo "qb_step_mv = $&qb_step_mv"
+echo "qb_overshoot_pct = $&qb_overshoot"
+echo "qb_settle_ns = $&qb_settle"
 .endc
 .end

@@ -17,8 +17,8 @@ rrfn rfn0 rfn 50
 
 xdut vdd 0 lop lon rfp rfn ifp ifn wide jacmix
 
-iqp xdut.ibq xdut.loqp dc {hold/rbias}
-iqn xdut.loqn xdut.ibq dc {hold/rbias}
+iqp xdut.xlo.qb xdut.loqp dc {hold/rbias}
+iqn xdut.loqn xdut.xlo.qb dc {hold/rbias}
 
 cifp ifp 0 300f
 cifn ifn 0 300f

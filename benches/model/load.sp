@@ -48,8 +48,8 @@ rrfp rfp0 rfp 50
 rrfn rfn0 rfn 50
 
 * quad held switched by a current through each gate's bias resistor, as in the ifac bench
-iqp ibq loqp dc {hold/rbias}
-iqn loqn ibq dc {hold/rbias}
+iqp xlo.qb loqp dc {hold/rbias}
+iqn loqn xlo.qb dc {hold/rbias}
 
 * differential test currents into the outputs and into the gate node, which lacks the load gates here
 iout outn outp dc 0 ac 0

@@ -216,11 +216,13 @@ core, and a quad drain on the wrong output in the layout is caught by LVS.
 compression miss their limits and stand in `signoff/pending` with their best figures and reasons.
 `doc/failures.rst` keeps the analysis and the attempts, among them four at a load whose Ro is a
 ratio of resistors, none of which kept conversion_gain and peak_return_ratio_dm. The mirrored
-drawing met supply_rejection_mismatch (31.2 dB at the least of ten samples) but adds about 28 fF on
-each output, which took the worst flatness from 3.51 dB to 4.66 dB; conversion_gain keeps 0.23 dB at
-ss_bcs. `signoff run signoff/startup.toml` ends SIGNOFF OPEN: on the schematic the bias settles in
-279.7 ns at ss_cold against 200 ns, where IBQ sits 93 mV from VDD, below the 0.19 V that the bias
-block's cascoded output needs; with the core extracted the same corner settles within the limit.
+drawing adds about 28 fF on each output, which took the worst flatness from 3.51 dB to 4.66 dB.
+supply_rejection_mismatch misses too, with 27.1 dB in one of its ten fixed-seed samples: the
+quad gate bias's three devices redrew every later device's mismatch, and the former circuit with
+three unconnected devices in their places gives 26.7 dB in the same sample, so its earlier
+31.2 dB was one set of draws. `signoff run signoff/startup.toml` ends SIGNOFF PASS: on the schematic the bias settles within
+34 ns at every corner, since IBQ feeds the LO buffer's quad-gate replica at its drain and a PMOS
+follower drives the quad gate line, which sits 43 mV below VDD at ss.
 A release run (`--release`) admits no pending row, so it ends SIGNOFF FAIL.
 `make sweep-if` was rerun on the present circuit: the converting wide response stays within 0.92 dB
 of its 0.5 GHz value from 0.1 to 4 GHz at tt, ss and ff, and `make p1db-full` gives input 1 dB
