@@ -187,10 +187,11 @@ Supply rejection in mismatch
    mismatch itself; the mirrored drawing removed the first part. The margin stays small, because
    the common-mode ripple at the outputs is still about the supply's.
 
-   The quad gate bias loop in the LO buffer (above, "Start-up beyond 200 ns at ss_cold on the
+   The quad gate bias loop in the LO buffer (under Fixed, "Start-up beyond 200 ns at ss_cold on the
    schematic") adds three devices ahead of the core, and the kit's mismatch models draw per device
    in netlist order, so every later device's draw changes: the least of ten samples at tt with the
-   core extracted is 27.1 dB (sample 1; 33.7 dB or more in the others). The former circuit with
+   core extracted is 27.3 dB in the sign-off run (sample 1; 33.7 dB or more in the others), 27.1 dB
+   in a scratch run of the same netlist through benches/crossings.toml. The former circuit with
    three unconnected devices of the same kinds in the same places gives 26.7 dB in sample 1 and
    38.8 dB in sample 2 against 27.1 and 38.8 dB, and the supply ripple at the quad gates, sources
    and outputs at 200 MHz moves by 3% or less with the new bias (AC run at tt), so the draws, not the
@@ -285,6 +286,15 @@ Common-mode margin lost with the mirrored drawing
    (``signoff sim signoff/mixer.toml loops --corner tt,ss,ss_cold,ss_bcs,ff --samples 0``). The
    loop probes now sweep from 10 kHz, since the slower loop's return ratio is still turning at 1
    MHz at ss_cold. Attempts: 1.
+
+Crossed-feedback fault not caught by the peak return ratio
+   With the quad gate bias loop, the crossed feedback drains read a peak return ratio of 0.799 at
+   ss_bcs and 0.796 at ff against 0.8 (the fault's run in ``.ci/run``), so peak_return_ratio_dm, the
+   fault's row, no longer failed: crossing the drains reverses the loop's sign but hardly moves its
+   magnitude, and the catch had rested on a few thousandths. The crossed drains make the wide
+   response droop by 6.4 to 8.4 dB at the five corners (ifac with the fault's patch and the core
+   extracted, in a scratch copy), so the fault now fails if_flatness, at the corners where it
+   holds. Attempts: 1.
 
 Crossed-feedback fault no longer applying
    The fault's patch named the first drawing's channel table, so its build failed on the mirrored

@@ -146,14 +146,16 @@ logic bench, the reset test, the OpenROAD flow and the logic fault do not apply.
 | inductor | `ip/inductor.spice` | A B, parameters l, q and f0 |
 | drawn core | `layout/core.py` | the core's layout from IHP's PCells, with the ports of `ip/core.spice` labelled on metal (`doc/design.rst`) |
 
-The inductors are lumped models outside the core: the LO tank (0.405 nH, Q of 12 at 24 GHz) and
-the feedback inductors (1.1 nH, Q of 10 at 4 GHz). The bias block sources IBGM, IBLO, IBQ and IBCM
-and sinks IBFB and IBIF, 50 µA each at tt, and gives VREF at 7/12 of VDD. The loads' gates (LGP,
-LGN) are core ports of their own, joined to GP and GN at the top level, and the loops bench opens
-that joint for its probes. The IF buffer is a flipped voltage follower on each side with a
-pull-down fed forward from the other input. The active-feedback load holds its output common mode
-with a symmetrical error amplifier that drives a sink on VCM, a VCM diode of half a load, and a
-return sink that copies half of the feedback tail's current in wide mode.
+The inductors are lumped models outside the core: the LO tank (0.405 nH, Q of 12 at 24 GHz) and the
+feedback inductors (1.1 nH, Q of 10 at 4 GHz). The bias block sources IBGM, IBLO, IBQ and IBCM and
+sinks IBFB and IBIF, 50 µA each at tt, and gives VREF at 7/12 of VDD. The LO buffer sets the quad's
+gate bias with a replica of one thirtieth of a quad switch: IBQ feeds the replica's drain, and a
+PMOS follower under the replica's loop drives the gate line, which sits only 43 mV below VDD at ss.
+The loads' gates (LGP, LGN) are core ports of their own, joined to GP and GN at the top level, and
+the loops bench opens that joint for its probes. The IF buffer is a flipped voltage follower on each
+side with a pull-down fed forward from the other input. The active-feedback load holds its output
+common mode with a symmetrical error amplifier that drives a sink on VCM, a VCM diode of half a
+load, and a return sink that copies half of the feedback tail's current in wide mode.
 `doc/design_review.rst` lists where the circuit departs from the plan, and `doc/design.rst` holds
 the gain budget, the crossings, the mode change and the drawn core.
 
@@ -208,16 +210,17 @@ extraction pass in `signoff/core.toml`, whose last line is SIGNOFF PASS), every 
 specification, the model and its bench with the held-switched and converting states, the budget
 bench with the terms of 1/Ro, the crossings and block benches outside CI, the long sweeps
 (`results/sweep_if.csv`, `results/p1db_full.csv`), the datasheet (`doc/datasheet.rst`), the
-measurement code and its tests, and the planted faults. The crossed feedback drains and the
-damping resistors drawn at half width are both caught by peak_return_ratio_dm on the extracted
-core, and a quad drain on the wrong output in the layout is caught by LVS.
+measurement code and its tests, and the planted faults. The crossed feedback drains are caught by
+if_flatness at the corners where it holds, the damping resistors drawn at half width by
+peak_return_ratio_dm, both on the extracted core, and a quad drain on the wrong output in the
+layout by LVS.
 
 `signoff run signoff/mixer.toml`, as `make test` and CI run it, ends SIGNOFF OPEN: if_flatness and
 compression miss their limits and stand in `signoff/pending` with their best figures and reasons.
 `doc/failures.rst` keeps the analysis and the attempts, among them four at a load whose Ro is a
 ratio of resistors, none of which kept conversion_gain and peak_return_ratio_dm. The mirrored
 drawing adds about 28 fF on each output, which took the worst flatness from 3.51 dB to 4.66 dB.
-supply_rejection_mismatch misses too, with 27.1 dB in one of its ten fixed-seed samples: the
+supply_rejection_mismatch misses too, with 27.3 dB in one of its ten fixed-seed samples: the
 quad gate bias's three devices redrew every later device's mismatch, and the former circuit with
 three unconnected devices in their places gives 26.7 dB in the same sample, so its earlier
 31.2 dB was one set of draws. `signoff run signoff/startup.toml` ends SIGNOFF PASS: on the schematic the bias settles within
