@@ -639,12 +639,11 @@ signoff/startup.toml``, every block from its schematic) settles in 21 to 34 ns a
 in narrow mode too (``doc/failures.rst``, "Start-up beyond 200 ns at ss_cold on the schematic").
 
 The sign-off run of the mirrored core with the present circuit (``.ci/run`` on a clean clone,
-``signoff run signoff/mixer.toml``, 2026-12-24, SIGNOFF OPEN) gives conversion of 3.23 dB (ss_bcs)
-to 8.21 dB (ff), flatness 1.29 to 4.66 dB (ss_cold), compression 0.71 to 1.22 dB (ss_cold), supply
-rejection 31.2 dB at the least of ten samples, common-mode margin 62.9° or more, peak return ratio
-0.766 and start-up 118 ns at ss, where the larger common-mode capacitor slows the output common
-mode's settling (38 ns with the first drawing). The noise estimate is 15.2 dB at ss (14.4 dB with
-the first drawing), a stretch row.
+``signoff run signoff/mixer.toml``, 2026-12-24, SIGNOFF OPEN) gives conversion of 3.29 dB (ss_bcs)
+to 8.23 dB (ff), flatness 1.30 to 4.66 dB (ss_cold), compression 0.72 to 1.15 dB (ss_cold), supply
+rejection 27.3 dB at the least of ten samples (a miss, ``doc/failures.rst``), common-mode margin
+62.6° or more, peak return ratio 0.763 and start-up 34 ns at ss_cold. The noise estimate is 16.0 dB
+at ss (14.4 dB with the first drawing), a stretch row.
 
 The first drawing's wiring added 720 fF in all. Its outputs held about 14 fF each, GMP and GMN
 about 10 fF and the quad gates about 8 fF, and its wiring was not symmetric, so the nominal supply
@@ -753,9 +752,10 @@ extract``), against 71.8 dB with the first drawing, and the LO feedthrough −87
 (``signoff sim signoff/mixer.toml conv --corner tt --samples 0 --out build/bal_conv``), against
 −66.6 dBc. The extra capacitance on GMP and GMN (27.9 fF against about 10 fF) and on the LO pair
 costs gain. ``signoff run signoff/core.toml`` (SIGNOFF PASS, 2026-12-24, present circuit) gives
-conversion of 6.22 dB at tt, 4.06 dB at ss, 6.45 dB at ss_cold, 3.23 dB at ss_bcs and 8.21 dB at ff;
+conversion of 6.17 dB at tt, 3.51 dB at ss, 5.89 dB at ss_cold, 3.29 dB at ss_bcs and 8.23 dB at ff;
 with the earlier quad replica of rppd the mirrored drawing gave 0.20 to 0.85 dB less than the first
-drawing and kept 0.03 dB over the 3 dB row at ss_bcs, and the replica of rhigh gives 0.23 dB there.
+drawing and kept 0.03 dB over the 3 dB row at ss_bcs, and the quad gate bias loop keeps 0.29 dB
+there.
 
 The picture below is generated from ``build/layout/core.gds`` by ``KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
 klayout -zz -rd width=420 -r layout/png.py``, with the kit's layer colours: 420 by 792 pixels, about

@@ -64,7 +64,7 @@ Findings
        from a core simulation with a 4 GHz LO against a 24 GHz LO (2.9 dB) before the loads were sized.
      - ``nf`` bench prints eta_rf, the held-state ratio of the GMP/GMN signal at 24.5 GHz to that at
        0.5 GHz. The budget bench prints the switched share: 0.68 to 0.75 (doc/design.rst). Row
-       conversion_gain: 3.23 dB at ss_bcs to 8.70 dB at ff with the core extracted.
+       conversion_gain: 3.29 dB at ss_bcs to 8.23 dB at ff with the core extracted.
    * - R5
      - At ss_cold and -12 dBm the output swing of about ±0.28 V leaves the PMOS loads 0.16 V at the
        top, and an NMOS follower would leave its sink 0.06 V at the trough and lose 2.5 dB.
@@ -194,7 +194,7 @@ Findings
        spreading terms. The flipped-voltage-follower IF buffer loses 1.12 to 1.31 dB over the
        corners against 1.73 to 3.39 dB, and the sense resistors set more of Ro. The gain is not yet
        a resistor ratio (N6).
-     - Row conversion_gain at the five corners, ss_bcs the least: 3.23 dB at ss_bcs to 8.70 dB at ff with the core extracted (3.61 to 8.77 dB on the schematic in the budget bench), against 1.48 to 8.61 dB for the first circuit. Budget bench at the
+     - Row conversion_gain at the five corners, ss_bcs the least: 3.29 dB at ss_bcs to 8.23 dB at ff with the core extracted (3.88 to 8.83 dB on the schematic in the budget bench), against 1.48 to 8.61 dB for the first circuit. Budget bench at the
        five corners (doc/design.rst).
    * - C5
      - At -12 dBm the transconductor was 34 to 64 mV and the quad 47 to 94 mV below saturation at

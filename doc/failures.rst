@@ -82,8 +82,8 @@ Compression at -12 dBm
    ss_cold, 1.15 dB at ss_cold, 1.05 dB at ff and 0.99 dB at tt (p1db at the five corners with the
    core extracted).
 
-   The compression is set by the gain at ss_cold; the gain spread of 5.5 dB over the corners
-   (3.23 dB at ss_bcs to 8.70 dB at ff, core extracted) leaves no room to lower it there without losing
+   The compression is set by the gain at ss_cold; the gain spread of 4.9 dB over the corners
+   (3.29 dB at ss_bcs to 8.23 dB at ff, core extracted) leaves no room to lower it there without losing
    conversion_gain at ss_bcs.
 
 Ro not a ratio of resistors
@@ -212,10 +212,10 @@ Gain spread wider than the plan's aim
    resistance and the follower lost 1.7 to 3.4 dB. The gain budget (doc/design.rst) named the
    follower and Ro's transistor part as the spreading terms. Attempt 1, kept: the
    flipped-voltage-follower IF buffer (1.12 to 1.31 dB of loss) and the new load: 3.61 dB at ss_bcs to 8.77 dB at ff in the
-   budget bench on the schematic, and 3.23 to 8.70 dB with the core extracted (final sign-off run).
-   The ±1.5 dB aim about the median (7.07 dB, extracted) is not reached at ss, ss_bcs and ff; the
+   budget bench on the schematic, and 3.29 to 8.23 dB with the core extracted (final sign-off run).
+   The ±1.5 dB aim about the median (5.89 dB, extracted) is not reached at ss, ss_bcs and ff; the
    rest of the spread is Ro's transistor part (doc/design.rst), and conversion_gain is met with
-   0.23 dB to spare at ss_bcs. Attempts: 1.
+   0.29 dB to spare at ss_bcs. Attempts: 1.
 
 Fixed
 -----
@@ -293,8 +293,10 @@ Crossed-feedback fault not caught by the peak return ratio
    fault's row, no longer failed: crossing the drains reverses the loop's sign but hardly moves its
    magnitude, and the catch had rested on a few thousandths. The crossed drains make the wide
    response droop by 6.4 to 8.4 dB at the five corners (ifac with the fault's patch and the core
-   extracted, in a scratch copy), so the fault now fails if_flatness, at the corners where it
-   holds. Attempts: 1.
+   extracted, in a scratch copy), so the fault is aimed at if_flatness. signoff takes a fault only on a row that
+   passes without it, and if_flatness is open, so the second ``.ci/run`` reported the fault as
+   unable to catch anything; it stands in ``signoff/pending`` until if_flatness passes. Open.
+   Attempts: 1.
 
 Crossed-feedback fault no longer applying
    The fault's patch named the first drawing's channel table, so its build failed on the mirrored

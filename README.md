@@ -25,31 +25,31 @@ run and sweeps.
 ## Results
 
 <!-- results: written by python3 -m jacmix.tables readme from results/signoff_mixer.csv, the record of the run below -->
-From `signoff run signoff/mixer.toml` (signoff 1.6c, 2026-12-24), last line SIGNOFF OPEN. Each row's status says what its worst figure simulated: the core extracted (the blocks around it from their schematics) or the schematic. Conversion gain is the differential IF voltage at IFP/IFN over the differential RF voltage at RFP/RFN, a voltage gain and not a power gain. model_agreement holds the model against the whole mixer with the core extracted; no other row comes from the model. The first 14 rows are the specification's, locked in `signoff/mixer.limits.toml`, and the last 5 are the project's own, in `signoff/mixer.toml`.
+From `signoff run signoff/mixer.toml` (signoff 1.6c, 2026-12-24), last line SIGNOFF FAIL. Each row's status says what its worst figure simulated: the core extracted (the blocks around it from their schematics) or the schematic. Conversion gain is the differential IF voltage at IFP/IFN over the differential RF voltage at RFP/RFN, a voltage gain and not a power gain. model_agreement holds the model against the whole mixer with the core extracted; no other row comes from the model. The first 14 rows are the specification's, locked in `signoff/mixer.limits.toml`, and the last 5 are the project's own, in `signoff/mixer.toml`.
 
 | row | limit | worst | corner | least | greatest | status |
 |---|---|---|---|---|---|---|
-| conversion_gain | ≥ 3 dB | 3.23 dB | ss_bcs | 3.23 | 8.21 | pass, core extracted |
-| conversion_gain_typ | ≥ 3 dB | 6.22 dB | tt | 6.22 | 6.22 | pass, core extracted |
-| if_flatness | ≤ 1.5 dB | 4.66 dB | ss_cold | 1.29 | 4.66 | open, in signoff/pending, core extracted |
-| narrow_bandwidth | ≥ 1.2 GHz | 2.24 GHz | ss_cold | 2.24 | 3.54 | pass, core extracted |
-| compression | ≤ 1 dB | 1.22 dB | ss_cold | 0.712 | 1.22 | open, in signoff/pending, core extracted |
-| supply_rejection | ≥ 30 dB | 101 dB | ff | 101 | 117 | pass, core extracted |
-| supply_rejection_mismatch | ≥ 30 dB | 31.2 dB | tt sample 2 | 31.2 | 44.6 | pass, core extracted |
+| conversion_gain | ≥ 3 dB | 3.29 dB | ss_bcs | 3.29 | 8.23 | pass, core extracted |
+| conversion_gain_typ | ≥ 3 dB | 6.17 dB | tt | 6.17 | 6.17 | pass, core extracted |
+| if_flatness | ≤ 1.5 dB | 4.66 dB | ss_cold | 1.3 | 4.66 | open, in signoff/pending, core extracted |
+| narrow_bandwidth | ≥ 1.2 GHz | 2.24 GHz | ss_cold | 2.24 | 3.51 | pass, core extracted |
+| compression | ≤ 1 dB | 1.15 dB | ss_cold | 0.717 | 1.15 | open, in signoff/pending, core extracted |
+| supply_rejection | ≥ 30 dB | 101 dB | ff | 101 | 118 | pass, core extracted |
+| supply_rejection_mismatch | ≥ 30 dB | 27.3 dB | tt sample 1 | 27.3 | 47 | open, in signoff/pending, core extracted |
 | phase_margin_dm | ≥ 50 deg | 180 deg | tt | 180 | 180 | pass, core extracted |
-| phase_margin_cm | ≥ 50 deg | 62.9 deg | ff | 62.9 | 76.1 | pass, core extracted |
-| startup | ≤ 200 ns | 118 ns | ss | 22.9 | 118 | pass, core extracted |
-| power | ≤ 30 mW | 18.2 mW | tt | 18.2 | 18.2 | pass, core extracted |
-| model_agreement | ≤ 1 dB | 0.217 dB | ss_cold | 0.0307 | 0.217 | pass, model against core extracted |
-| noise_figure (stretch) | ≤ 14 dB | 15.2 dB | ss | 9.75 | 15.2 | stretch, core extracted |
-| lo_feedthrough (stretch) | ≤ -30 dBc | -82.5 dBc | ss_bcs | -90.9 | -82.5 | stretch, core extracted |
-| peak_return_ratio_dm | ≤ 0.8 | 0.766 | ss_bcs | 0.625 | 0.766 | pass, core extracted |
-| return_ratio_dm_seen | ≥ 0.1 | 0.625 | ss_cold | 0.625 | 0.766 | pass, core extracted |
-| return_ratio_cm_seen | ≥ 1 | 143 | ss_bcs | 143 | 396 | pass, core extracted |
-| conversion_gain_mismatch | ≥ 3 dB | 6.26 dB | ss_cold sample 9 | 6.26 | 6.79 | pass, core extracted |
-| device_stress | ≤ 1.65 V | 1.49 V | ss_bcs | 1.32 | 1.49 | pass, core extracted |
+| phase_margin_cm | ≥ 50 deg | 62.6 deg | ff | 62.6 | 76.6 | pass, core extracted |
+| startup | ≤ 200 ns | 33.7 ns | ss_cold | 21.4 | 33.7 | pass, core extracted |
+| power | ≤ 30 mW | 18.3 mW | tt | 18.3 | 18.3 | pass, core extracted |
+| model_agreement | ≤ 1 dB | 0.197 dB | ss_cold | 0.0339 | 0.197 | pass, model against core extracted |
+| noise_figure (stretch) | ≤ 14 dB | 16 dB | ss | 9.73 | 16 | stretch, core extracted |
+| lo_feedthrough (stretch) | ≤ -30 dBc | -82.5 dBc | ss_bcs | -90.6 | -82.5 | stretch, core extracted |
+| peak_return_ratio_dm | ≤ 0.8 | 0.763 | ss_bcs | 0.632 | 0.763 | pass, core extracted |
+| return_ratio_dm_seen | ≥ 0.1 | 0.632 | ss_cold | 0.632 | 0.763 | pass, core extracted |
+| return_ratio_cm_seen | ≥ 1 | 145 | ss_bcs | 145 | 396 | pass, core extracted |
+| conversion_gain_mismatch | ≥ 3 dB | 5.33 dB | ss_cold sample 8 | 5.33 | 6.09 | pass, core extracted |
+| device_stress | ≤ 1.65 V | 1.49 V | ss | 1.32 | 1.49 | pass, core extracted |
 
-phase_margin_dm reads 180 deg at every corner because the active-feedback loop is designed to stay below a return ratio of unity, so it has no unity-gain crossing at which to take a margin. The loops bench then prints 180 with the peak return ratio beside it, and peak_return_ratio_dm bounds that ratio (0.766 at ss_bcs against at most 0.8).
+phase_margin_dm reads 180 deg at every corner because the active-feedback loop is designed to stay below a return ratio of unity, so it has no unity-gain crossing at which to take a margin. The loops bench then prints 180 with the peak return ratio beside it, and peak_return_ratio_dm bounds that ratio (0.763 at ss_bcs against at most 0.8).
 <!-- end of results -->
 
 The whole mixer converts 24.5 GHz to 0.5 GHz at every corner. Open rows are listed in
@@ -210,13 +210,12 @@ extraction pass in `signoff/core.toml`, whose last line is SIGNOFF PASS), every 
 specification, the model and its bench with the held-switched and converting states, the budget
 bench with the terms of 1/Ro, the crossings and block benches outside CI, the long sweeps
 (`results/sweep_if.csv`, `results/p1db_full.csv`), the datasheet (`doc/datasheet.rst`), the
-measurement code and its tests, and the planted faults. The crossed feedback drains are caught by
-if_flatness at the corners where it holds, the damping resistors drawn at half width by
-peak_return_ratio_dm, both on the extracted core, and a quad drain on the wrong output in the
-layout by LVS.
+measurement code and its tests, and the planted faults. The damping resistors drawn at half width are caught by
+peak_return_ratio_dm on the extracted core, and a quad drain on the wrong output in the layout by
+LVS. The crossed feedback drains droop the wide response by 6 to 8 dB, which if_flatness shows,
+but that row is open, so the fault stands in `signoff/pending` until it passes.
 
-`signoff run signoff/mixer.toml`, as `make test` and CI run it, ends SIGNOFF OPEN: if_flatness and
-compression miss their limits and stand in `signoff/pending` with their best figures and reasons.
+`signoff run signoff/mixer.toml`, as `make test` and CI run it, is meant to end SIGNOFF OPEN: if_flatness, compression and supply_rejection_mismatch miss their limits and stand in `signoff/pending` with their best figures and reasons, as does the crossed-feedback fault. The run recorded above ended SIGNOFF FAIL, because that fault was not yet listed; no run with it listed has been made.
 `doc/failures.rst` keeps the analysis and the attempts, among them four at a load whose Ro is a
 ratio of resistors, none of which kept conversion_gain and peak_return_ratio_dm. The mirrored
 drawing adds about 28 fF on each output, which took the worst flatness from 3.51 dB to 4.66 dB.
