@@ -226,7 +226,7 @@ three unconnected devices in their places gives 26.7 dB in the same sample, so i
 34 ns at every corner, since IBQ feeds the LO buffer's quad-gate replica at its drain and a PMOS
 follower drives the quad gate line, which sits 43 mV below VDD at ss.
 A release run (`--release`) admits no pending row, so it ends SIGNOFF FAIL.
-`make sweep-if` was rerun on the present circuit: the converting wide response stays within 0.92 dB
+`make sweep-if` was last run on the circuit before the quad gate bias loop: the converting wide response stays within 0.92 dB
 of its 0.5 GHz value from 0.1 to 4 GHz at tt, ss and ff, and `make p1db-full` gives input 1 dB
 compression points of -13.1 dBm (ss_cold) to -10.4 dBm (ss_bcs).
 The crossings outside CI miss further rows, listed in `signoff/pending` under crossings and in
