@@ -33,7 +33,7 @@ xrop LOQP QB VSS rppd w=0.5u l=21u
 xron LOQN QB VSS rppd w=0.5u l=21u
 
 * quad gate bias
-* the quad gates sit within 43 to 410 mV of VDD (LO off), too close for a current source, so IBQ feeds
+* the quad gates sit 43 to 413 mV below VDD (LO off), too close for a current source, so IBQ feeds
 * the replica's drain and a PMOS follower under the replica's loop drives the gate line QB; the bias
 * block's cascoded output then keeps 0.38 V or more
 * one thirtieth of a quad switch at about half its current density; the loop sets QB where it sinks
